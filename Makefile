@@ -1,0 +1,28 @@
+# ingate build
+
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists lock clean
+
+all: lock netlists cosim
+
+include rtl/cosim.mk
+
+# copy the locked limits
+lock:
+	@if [ -d ../shared/lock ]; then rsync -rl --exclude pending ../shared/lock/ .; fi
+
+netlists: $(NETLISTS)
+
+# netlist one leaf cell as a subcircuit
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(abspath build/netlist)' $<
+	@test -s $@
+
+clean:
+	rm -rf build

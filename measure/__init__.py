@@ -1,0 +1,1 @@
+"""Measurements on ingate's simulated waveforms."""

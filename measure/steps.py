@@ -1,0 +1,61 @@
+"""Photon steps at the storage node"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure.trace import MeasureError, read_trace, value_at
+
+
+def steps_at(time, value, events, before, after):
+    """Drop of the node across each event, from `before` ahead of it to `after` behind it."""
+    events = np.asarray(events, dtype=float)
+    if events.size == 0:
+        raise MeasureError("no events")
+    drops = value_at(time, value, events - before) - value_at(time, value, events + after)
+    if np.mean(drops) <= 0:
+        raise MeasureError(f"the node rises by {-np.mean(drops) * 1e3:.3g} mV a step on average, so it is no count staircase")
+    return drops
+
+
+def spread_pct(steps):
+    """Largest deviation of a step from the mean of all, in percent of the mean."""
+    steps = np.asarray(steps, dtype=float)
+    mean = steps.mean()
+    return float(np.max(np.abs(steps - mean)) / mean * 100)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Steps of a count staircase")
+    parser.add_argument("trace", help="wrdata file: time, node voltage")
+    parser.add_argument("--events", required=True, help="file of event times in seconds, one a line")
+    parser.add_argument("--before", type=float, default=5e-9)
+    parser.add_argument("--after", type=float, default=20e-9)
+    parser.add_argument("--spread", type=int, action="append", default=[], help="print the spread of the first N steps")
+    parser.add_argument("--prefix", default="step")
+    arguments = parser.parse_args(argv)
+    try:
+        time, value = read_trace(arguments.trace)
+        try:
+            events = np.loadtxt(arguments.events, ndmin=1)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"{arguments.events}: {error}") from None
+        steps = steps_at(time, value, events, arguments.before, arguments.after)
+        for count in arguments.spread:
+            if steps.size < count:
+                raise MeasureError(f"{steps.size} steps, fewer than {count}")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"measured {steps.size} steps", file=sys.stderr)
+    for index, step in enumerate(steps):
+        print(f"{arguments.prefix}{index + 1}_mv = {step * 1e3:.4f}")
+    print(f"{arguments.prefix}_mean_mv = {steps.mean() * 1e3:.4f}")
+    for count in arguments.spread:
+        print(f"{arguments.prefix}_spread{count}_pct = {spread_pct(steps[:count]):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
