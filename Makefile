@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock clean
+.PHONY: all netlists lock column test clean
 
-all: lock netlists cosim
+all: netlists cosim
 
 include rtl/cosim.mk
 
@@ -23,6 +23,15 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(abspath build/netlist)' $<
 	@test -s $@
+
+# main job: the column at typical, with its trim code and step
+column: all
+	signoff sim signoff/ingate.toml column --corner tt
+
+# tests and sign-off, as CI runs them
+test: all
+	python3 -m pytest -q tests
+	bash scripts/signoff_all.sh
 
 clean:
 	rm -rf build

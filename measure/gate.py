@@ -20,6 +20,28 @@ def read_profile(path):
     return table[order, 0], table[order, 1]
 
 
+def read_log(path):
+    """Profile and full step from the `profile DELAY STEP` and `full STEP` lines of a bench log."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    rows, full = [], None
+    try:
+        for line in lines:
+            words = line.split()
+            if words[:1] == ["profile"]:
+                rows.append((float(words[1]), float(words[2])))
+            elif words[:1] == ["full"]:
+                full = float(words[1])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{path}: unreadable line '{line}'") from None
+    if full is None or len(rows) < 3:
+        raise MeasureError(f"{path}: needs a full step and at least three profile lines")
+    table = np.array(sorted(rows))
+    return table[:, 0], table[:, 1], full
+
+
 def edges(delay, step, full):
     """Delays at which the step crosses half of the full step, rising and then falling."""
     if full <= 0:
@@ -46,12 +68,18 @@ def share_pct(step, full):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Gate edges and shares of a full step")
-    parser.add_argument("profile", help="table of photon delay (s) and step (V)")
-    parser.add_argument("--full", type=float, required=True, help="full step (V)")
+    parser.add_argument("profile", nargs="?", help="table of photon delay (s) and step (V)")
+    parser.add_argument("--full", type=float, help="full step (V)")
+    parser.add_argument("--log", help="bench log with profile and full lines, in place of both")
     arguments = parser.parse_args(argv)
     try:
-        delay, step = read_profile(arguments.profile)
-        opening, closing = edges(delay, step, arguments.full)
+        if arguments.log:
+            delay, step, full = read_log(arguments.log)
+        elif arguments.profile and arguments.full is not None:
+            (delay, step), full = read_profile(arguments.profile), arguments.full
+        else:
+            raise MeasureError("give a profile and --full, or --log")
+        opening, closing = edges(delay, step, full)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -26,23 +26,42 @@ def spread_pct(steps):
     return float(np.max(np.abs(steps - mean)) / mean * 100)
 
 
+def read_events(arguments):
+    """Event times from a file, or from a first time, a period and a count."""
+    if arguments.events:
+        try:
+            return np.loadtxt(arguments.events, ndmin=1)
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"{arguments.events}: {error}") from None
+    if None in (arguments.first, arguments.period, arguments.count):
+        raise MeasureError("give --events, or --first, --period and --count")
+    return arguments.first + arguments.period * np.arange(arguments.count)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Steps of a count staircase")
     parser.add_argument("trace", help="wrdata file: time, node voltage")
-    parser.add_argument("--events", required=True, help="file of event times in seconds, one a line")
+    parser.add_argument("--events", help="file of event times in seconds, one a line")
+    parser.add_argument("--first", type=float, help="first event (s), in place of --events")
+    parser.add_argument("--period", type=float, help="time between events (s)")
+    parser.add_argument("--count", type=int, help="number of events")
     parser.add_argument("--before", type=float, default=5e-9)
     parser.add_argument("--after", type=float, default=20e-9)
     parser.add_argument("--spread", type=int, action="append", default=[], help="print the spread of the first N steps")
+    parser.add_argument("--figure", action="append", default=[], help="NAME=N: print the spread of the first N steps as NAME")
     parser.add_argument("--prefix", default="step")
     arguments = parser.parse_args(argv)
     try:
         time, value = read_trace(arguments.trace)
-        try:
-            events = np.loadtxt(arguments.events, ndmin=1)
-        except (OSError, ValueError) as error:
-            raise MeasureError(f"{arguments.events}: {error}") from None
+        events = read_events(arguments)
+        figures = [(f"{arguments.prefix}_spread{count}_pct", count) for count in arguments.spread]
+        for text in arguments.figure:
+            name, _, count = text.partition("=")
+            if not name or not count.isdigit():
+                raise MeasureError(f"--figure {text}: give NAME=N")
+            figures.append((name, int(count)))
         steps = steps_at(time, value, events, arguments.before, arguments.after)
-        for count in arguments.spread:
+        for name, count in figures:
             if steps.size < count:
                 raise MeasureError(f"{steps.size} steps, fewer than {count}")
     except MeasureError as error:
@@ -52,8 +71,8 @@ def main(argv=None):
     for index, step in enumerate(steps):
         print(f"{arguments.prefix}{index + 1}_mv = {step * 1e3:.4f}")
     print(f"{arguments.prefix}_mean_mv = {steps.mean() * 1e3:.4f}")
-    for count in arguments.spread:
-        print(f"{arguments.prefix}_spread{count}_pct = {spread_pct(steps[:count]):.4f}")
+    for name, count in figures:
+        print(f"{name} = {spread_pct(steps[:count]):.4f}")
     return 0
 
 

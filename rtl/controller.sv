@@ -36,18 +36,23 @@ module controller #(
 );
   // set the phase lengths and slot clocks
   localparam logic [7:0] SETTLE_LAST     = 8'd199;
-  localparam logic [7:0] RESET_LAST      = 8'd1;
   localparam logic [7:0] COUNT_LAST      = 8'd7;
-  localparam logic [7:0] HALF_COUNT_LAST = 8'd3;
   localparam logic [7:0] COMPARE_LAST    = 8'd39;
   localparam logic [7:0] COMPARE_PULSE   = 8'd38;
-  localparam logic [7:0] SLOT_LAST       = 8'd249;
   localparam logic [7:0] SIGNAL_SAMPLE   = 8'd40;
-  localparam logic [7:0] PIXEL_RESET     = 8'd41;
   localparam logic [7:0] PIXEL_RESET_END = 8'd42;
   localparam logic [7:0] RESET_SAMPLE    = 8'd82;
-  localparam logic [7:0] SELECT_LAST     = 8'd82;
-  localparam logic [7:0] PIXEL_ADVANCE   = 8'd120;
+  localparam logic [7:0] SLOT_LAST       = 8'd249;
+
+  // Split each readout slot into a signal part (clocks 0 to 39), a reset part
+  // (40 and 41), a level part (42 to 81), a release part (82 to 89) and a
+  // wait part (90 to 249). Each part restarts the counter, so the matched
+  // counts stay few and small.
+  localparam logic [7:0] RELEASE_CLOCKS  = 8'd8;
+  localparam logic [7:0] SIGNAL_LAST     = SIGNAL_SAMPLE - 8'd1;
+  localparam logic [7:0] LEVEL_LAST      = RESET_SAMPLE - PIXEL_RESET_END - 8'd1;
+  localparam logic [7:0] RELEASE_LAST    = RELEASE_CLOCKS - 8'd1;
+  localparam logic [7:0] WAIT_LAST       = SLOT_LAST - RESET_SAMPLE - RELEASE_CLOCKS;
 
   // The rounding trial follows bit 0, so its bit index wraps to 7.
   localparam logic [2:0] ROUNDING = 3'd7;
@@ -65,34 +70,72 @@ module controller #(
     READOUT
   } state_t;
 
+  typedef enum logic [2:0] {
+    SIGNAL_PART,
+    RESET_PART,
+    LEVEL_PART,
+    RELEASE_PART,
+    WAIT_PART
+  } part_t;
+
   state_t     state, state_next;
-  logic [7:0] count, count_next;
-  logic [2:0] count_low;
-  logic [4:0] count_high;
+  part_t      part, part_next;
+  logic [7:0] count;
   logic [4:0] code_next;
   logic [2:0] bit_index, bit_index_next;
   logic [2:0] pixel, pixel_next;
   logic       select, select_next;
   logic       reset_pulse, reset_pulse_next;
   logic       win_en_next, expose_next, compare_next, sample_next, trim_done_next;
-  logic       phase_end;
+  logic       count_hold, half, half_next;
+  logic       phase_end, part_end, half_end, restart;
   logic [4:0] code_kept;
 
-  assign count = {count_high, count_low};
+  // Match the current count. Every matched count ends in three ones except
+  // the compare pulse, so the decode of the low bits stays small.
+  function automatic logic at(input logic [7:0] clock);
+    return count == clock;
+  endfunction
+
+  // The clock after a restart holds the count at 0, so a phase of two clocks
+  // ends on the first clock without the hold.
+  logic second_clock;
+
+  assign second_clock = !count_hold;
 
   // find the last clock of each phase
   always_comb begin
     case (state)
-      SETTLE, SETTLE_UP, FINAL: phase_end = count == SETTLE_LAST;
-      RESET, GLOBAL:            phase_end = count == RESET_LAST;
-      COUNT:                    phase_end = count == (bit_index == ROUNDING ?
-                                                      HALF_COUNT_LAST : COUNT_LAST);
-      COUNT_UP:                 phase_end = count == HALF_COUNT_LAST;
-      COMPARE:                  phase_end = count == COMPARE_LAST;
-      READOUT:                  phase_end = count == SLOT_LAST;
+      SETTLE, SETTLE_UP, FINAL: phase_end = at(SETTLE_LAST);
+      RESET, GLOBAL:            phase_end = second_clock;
+      COUNT:                    phase_end = bit_index == ROUNDING ? second_clock && half
+                                                                  : at(COUNT_LAST);
+      COUNT_UP:                 phase_end = second_clock && half;
+      COMPARE:                  phase_end = at(COMPARE_LAST);
       default:                  phase_end = 1'b0;
     endcase
   end
+
+  // run the four-clock count phases as two halves of two clocks
+  assign half_end = ((state == COUNT && bit_index == ROUNDING) || state == COUNT_UP) &&
+                    second_clock && !half;
+
+  // find the last clock of each readout part
+  logic part_last;
+
+  always_comb
+    case (part)
+      SIGNAL_PART:  part_last = at(SIGNAL_LAST);
+      RESET_PART:   part_last = second_clock;
+      LEVEL_PART:   part_last = at(LEVEL_LAST);
+      RELEASE_PART: part_last = at(RELEASE_LAST);
+      WAIT_PART:    part_last = at(WAIT_LAST);
+      default:      part_last = 1'b0;
+    endcase
+
+  assign part_end = state == READOUT && part_last;
+
+  assign restart = state == IDLE || phase_end || half_end || part_end;
 
   // clear the tested bit when the step is too large
   assign code_kept = decision ? code : code & ~(5'b1 << bit_index);
@@ -102,8 +145,7 @@ module controller #(
     state_next     = state;
     code_next      = code;
     bit_index_next = bit_index;
-    pixel_next     = pixel;
-    count_next     = (state == IDLE || phase_end) ? 8'd0 : count + 8'd1;
+    half_next      = half_end || (half && !phase_end);
 
     case (state)
       IDLE:
@@ -157,20 +199,36 @@ module controller #(
           end
         end
 
-      FINAL: begin
-        pixel_next = 3'd0;
+      FINAL:
         if (phase_end) state_next = GLOBAL;
-      end
 
       GLOBAL:
         if (phase_end) state_next = READOUT;
 
-      READOUT:
-        if (count_next == PIXEL_ADVANCE) pixel_next = pixel + 3'd1;
+      READOUT: ;
 
       default:
         state_next = IDLE;
     endcase
+  end
+
+  // Step through the readout parts. The pixel index moves at the end of the
+  // release part, while select and reset are both low.
+  always_comb begin
+    part_next  = part;
+    pixel_next = pixel;
+    if (state == FINAL) pixel_next = 3'd0;
+    if (part_end)
+      case (part)
+        SIGNAL_PART:  part_next = RESET_PART;
+        RESET_PART:   part_next = LEVEL_PART;
+        LEVEL_PART:   part_next = RELEASE_PART;
+        RELEASE_PART: begin
+          part_next  = WAIT_PART;
+          pixel_next = pixel + 3'd1;
+        end
+        default:      part_next = SIGNAL_PART;
+      endcase
   end
 
   // decode the outputs for the coming clock
@@ -194,83 +252,147 @@ module controller #(
       COMPARE: begin
         win_en_next = 1'b0;
         select_next = 1'b1;
-        compare_next = count_next == COMPARE_PULSE;
+        compare_next = !restart && at(COMPARE_PULSE - 8'd1);
       end
       GLOBAL:
         reset_pulse_next = 1'b1;
       READOUT: begin
         trim_done_next = 1'b1;
-        select_next = count_next <= SELECT_LAST;
-        reset_pulse_next = count_next >= PIXEL_RESET && count_next <= PIXEL_RESET_END;
-        sample_next = count_next == SIGNAL_SAMPLE || count_next == RESET_SAMPLE;
+        select_next = part == SIGNAL_PART || part == RESET_PART || part == LEVEL_PART ||
+                      (part == WAIT_PART && part_end);
+        reset_pulse_next = part == RESET_PART;
+        sample_next = part_end && (part == SIGNAL_PART || part == LEVEL_PART);
       end
       default: ;
     endcase
   end
 
-  // Gate each register group to the clocks where it changes. The counter is
-  // split so that its upper five bits are clocked only on a carry or a clear.
-  logic count_low_clk, count_high_clk, control_clk;
-  logic [21:0] control, control_next;
+  // Count the phase clocks in a ripple counter. Only count[0] sees clk, and
+  // each upper bit is clocked by the fall of the bit below, so the timing
+  // flow must declare count[0] to count[7] as generated clocks divided from
+  // clk by 2 to 256. The count is read only through the decode into the next
+  // rising edge of clk, a full-cycle path that must cover the ripple delay.
+  logic count_low, count_clear_n;
 
-  assign control = {state, code, bit_index, pixel, select, reset_pulse,
-                    win_en, expose, compare, sample, trim_done};
-  assign control_next = {state_next, code_next, bit_index_next, pixel_next,
-                         select_next, reset_pulse_next, win_en_next,
-                         expose_next, compare_next, sample_next, trim_done_next};
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) count_low <= 1'b0;
+    else count_low <= !count_low && !restart;
 
-  controller_clock_gate count_low_gate (
-    .clk(clk),
-    .enable(count_next[2:0] != count[2:0]),
-    .gated_clk(count_low_clk)
-  );
+  assign count[0] = count_low;
 
-  controller_clock_gate count_high_gate (
-    .clk(clk),
-    .enable(count_next[7:3] != count[7:3]),
-    .gated_clk(count_high_clk)
-  );
+  // Clear the upper bits for the clock after each restart. The clear is
+  // released just after the next rising edge, where count[0] rises, so the
+  // nearest edge that clocks an upper bit is a full clock away.
+  assign count_clear_n = rst_n & !count_hold;
+
+  for (genvar i = 1; i < 8; i++) begin : ripple
+    logic stage;
+
+    always_ff @(negedge count[i - 1] or negedge count_clear_n)
+      if (!count_clear_n) stage <= 1'b0;
+      else stage <= !stage;
+
+    assign count[i] = stage;
+  end
+
+  // Clock each register group only when it changes. The group gates are fed
+  // from control_clk, so they see a clock only on the edges that change a
+  // register.
+  logic        control_clk, state_clk, trim_clk, slot_clk, readout_clk;
+  logic [12:0] state_bits, state_bits_next;
+  logic [3:0]  trim_outputs, trim_outputs_next;
+  logic [3:0]  slot_outputs, slot_outputs_next;
+  logic        state_change, trim_change, slot_change, readout_change;
+
+  assign state_bits        = {state, code, bit_index, half};
+  assign state_bits_next   = {state_next, code_next, bit_index_next, half_next};
+  assign trim_outputs      = {win_en, expose, compare, trim_done};
+  assign trim_outputs_next = {win_en_next, expose_next, compare_next, trim_done_next};
+  assign slot_outputs      = {select, reset_pulse, sample, count_hold};
+  assign slot_outputs_next = {select_next, reset_pulse_next, sample_next, restart};
+
+  assign state_change   = state_bits_next != state_bits;
+  assign trim_change    = trim_outputs_next != trim_outputs;
+  assign slot_change    = slot_outputs_next != slot_outputs;
+  assign readout_change = pixel_next != pixel || part_next != part;
 
   controller_clock_gate control_gate (
     .clk(clk),
-    .enable(control_next != control),
+    .enable(state_change || trim_change || slot_change || readout_change),
     .gated_clk(control_clk)
   );
 
+  controller_clock_gate state_gate (
+    .clk(control_clk),
+    .enable(state_change),
+    .gated_clk(state_clk)
+  );
+
+  controller_clock_gate trim_gate (
+    .clk(control_clk),
+    .enable(trim_change),
+    .gated_clk(trim_clk)
+  );
+
+  controller_clock_gate slot_gate (
+    .clk(control_clk),
+    .enable(slot_change),
+    .gated_clk(slot_clk)
+  );
+
+  controller_clock_gate readout_gate (
+    .clk(control_clk),
+    .enable(readout_change),
+    .gated_clk(readout_clk)
+  );
+
   // update the registers
-  always_ff @(posedge count_low_clk or negedge rst_n)
-    if (!rst_n) count_low <= '0;
-    else count_low <= count_next[2:0];
-
-  always_ff @(posedge count_high_clk or negedge rst_n)
-    if (!rst_n) count_high <= '0;
-    else count_high <= count_next[7:3];
-
-  always_ff @(posedge control_clk or negedge rst_n)
+  always_ff @(posedge state_clk or negedge rst_n)
     if (!rst_n) begin
-      state       <= IDLE;
-      code        <= '0;
-      bit_index   <= '0;
-      pixel       <= 3'(TRIM_PIXEL);
+      state     <= IDLE;
+      code      <= '0;
+      bit_index <= '0;
+      half      <= 1'b0;
+    end else begin
+      state     <= state_next;
+      code      <= code_next;
+      bit_index <= bit_index_next;
+      half      <= half_next;
+    end
+
+  always_ff @(posedge trim_clk or negedge rst_n)
+    if (!rst_n) begin
+      win_en    <= 1'b0;
+      expose    <= 1'b0;
+      compare   <= 1'b0;
+      trim_done <= 1'b0;
+    end else begin
+      win_en    <= win_en_next;
+      expose    <= expose_next;
+      compare   <= compare_next;
+      trim_done <= trim_done_next;
+    end
+
+  always_ff @(posedge slot_clk or negedge rst_n)
+    if (!rst_n) begin
       select      <= 1'b0;
       reset_pulse <= 1'b0;
-      win_en      <= 1'b0;
-      expose      <= 1'b0;
-      compare     <= 1'b0;
       sample      <= 1'b0;
-      trim_done   <= 1'b0;
+      count_hold  <= 1'b1;
     end else begin
-      state       <= state_next;
-      code        <= code_next;
-      bit_index   <= bit_index_next;
-      pixel       <= pixel_next;
       select      <= select_next;
       reset_pulse <= reset_pulse_next;
-      win_en      <= win_en_next;
-      expose      <= expose_next;
-      compare     <= compare_next;
       sample      <= sample_next;
-      trim_done   <= trim_done_next;
+      count_hold  <= restart;
+    end
+
+  always_ff @(posedge readout_clk or negedge rst_n)
+    if (!rst_n) begin
+      pixel <= 3'(TRIM_PIXEL);
+      part  <= SIGNAL_PART;
+    end else begin
+      pixel <= pixel_next;
+      part  <= part_next;
     end
 
   // Decode select and reset from registered gates. The pixel index only moves

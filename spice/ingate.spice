@@ -24,31 +24,31 @@ xbuffer tap vwl pbias vdd vss level_buffer
 xdriver window win_en_b vwl win vdd vss window_driver
 
 * controller buffers
-xbuffer_code0 code0 vss vss vdd vdd code0_b sky130_fd_sc_hd__buf_2
-xbuffer_code1 code1 vss vss vdd vdd code1_b sky130_fd_sc_hd__buf_2
-xbuffer_code2 code2 vss vss vdd vdd code2_b sky130_fd_sc_hd__buf_2
-xbuffer_code3 code3 vss vss vdd vdd code3_b sky130_fd_sc_hd__buf_2
-xbuffer_code4 code4 vss vss vdd vdd code4_b sky130_fd_sc_hd__buf_2
-xbuffer_rst0 rst0 vss vss vdd vdd rst0_b sky130_fd_sc_hd__buf_2
-xbuffer_rst1 rst1 vss vss vdd vdd rst1_b sky130_fd_sc_hd__buf_2
-xbuffer_rst2 rst2 vss vss vdd vdd rst2_b sky130_fd_sc_hd__buf_2
-xbuffer_rst3 rst3 vss vss vdd vdd rst3_b sky130_fd_sc_hd__buf_2
-xbuffer_rst4 rst4 vss vss vdd vdd rst4_b sky130_fd_sc_hd__buf_2
-xbuffer_rst5 rst5 vss vss vdd vdd rst5_b sky130_fd_sc_hd__buf_2
-xbuffer_rst6 rst6 vss vss vdd vdd rst6_b sky130_fd_sc_hd__buf_2
-xbuffer_rst7 rst7 vss vss vdd vdd rst7_b sky130_fd_sc_hd__buf_2
-xbuffer_rst_ref rst_ref vss vss vdd vdd rst_ref_b sky130_fd_sc_hd__buf_2
-xbuffer_sel0 sel0 vss vss vdd vdd sel0_b sky130_fd_sc_hd__buf_2
-xbuffer_sel1 sel1 vss vss vdd vdd sel1_b sky130_fd_sc_hd__buf_2
-xbuffer_sel2 sel2 vss vss vdd vdd sel2_b sky130_fd_sc_hd__buf_2
-xbuffer_sel3 sel3 vss vss vdd vdd sel3_b sky130_fd_sc_hd__buf_2
-xbuffer_sel4 sel4 vss vss vdd vdd sel4_b sky130_fd_sc_hd__buf_2
-xbuffer_sel5 sel5 vss vss vdd vdd sel5_b sky130_fd_sc_hd__buf_2
-xbuffer_sel6 sel6 vss vss vdd vdd sel6_b sky130_fd_sc_hd__buf_2
-xbuffer_sel7 sel7 vss vss vdd vdd sel7_b sky130_fd_sc_hd__buf_2
-xbuffer_win_en win_en vss vss vdd vdd win_en_b sky130_fd_sc_hd__buf_2
-xbuffer_compare compare vss vss vdd vdd compare_b sky130_fd_sc_hd__buf_2
-xbuffer_decision outp vss vss vdd vdd decision sky130_fd_sc_hd__buf_2
+xbuffer_code0 code0 vss vss vdd vdd code0_b sky130_fd_sc_hd__buf_1
+xbuffer_code1 code1 vss vss vdd vdd code1_b sky130_fd_sc_hd__buf_1
+xbuffer_code2 code2 vss vss vdd vdd code2_b sky130_fd_sc_hd__buf_1
+xbuffer_code3 code3 vss vss vdd vdd code3_b sky130_fd_sc_hd__buf_1
+xbuffer_code4 code4 vss vss vdd vdd code4_b sky130_fd_sc_hd__buf_1
+xbuffer_rst0 rst0 vss vss vdd vdd rst0_b sky130_fd_sc_hd__buf_1
+xbuffer_rst1 rst1 vss vss vdd vdd rst1_b sky130_fd_sc_hd__buf_1
+xbuffer_rst2 rst2 vss vss vdd vdd rst2_b sky130_fd_sc_hd__buf_1
+xbuffer_rst3 rst3 vss vss vdd vdd rst3_b sky130_fd_sc_hd__buf_1
+xbuffer_rst4 rst4 vss vss vdd vdd rst4_b sky130_fd_sc_hd__buf_1
+xbuffer_rst5 rst5 vss vss vdd vdd rst5_b sky130_fd_sc_hd__buf_1
+xbuffer_rst6 rst6 vss vss vdd vdd rst6_b sky130_fd_sc_hd__buf_1
+xbuffer_rst7 rst7 vss vss vdd vdd rst7_b sky130_fd_sc_hd__buf_1
+xbuffer_rst_ref rst_ref vss vss vdd vdd rst_ref_b sky130_fd_sc_hd__buf_1
+xbuffer_sel0 sel0 vss vss vdd vdd sel0_b sky130_fd_sc_hd__buf_1
+xbuffer_sel1 sel1 vss vss vdd vdd sel1_b sky130_fd_sc_hd__buf_1
+xbuffer_sel2 sel2 vss vss vdd vdd sel2_b sky130_fd_sc_hd__buf_1
+xbuffer_sel3 sel3 vss vss vdd vdd sel3_b sky130_fd_sc_hd__buf_1
+xbuffer_sel4 sel4 vss vss vdd vdd sel4_b sky130_fd_sc_hd__buf_1
+xbuffer_sel5 sel5 vss vss vdd vdd sel5_b sky130_fd_sc_hd__buf_1
+xbuffer_sel6 sel6 vss vss vdd vdd sel6_b sky130_fd_sc_hd__buf_1
+xbuffer_sel7 sel7 vss vss vdd vdd sel7_b sky130_fd_sc_hd__buf_1
+xbuffer_win_en win_en vss vss vdd vdd win_en_b sky130_fd_sc_hd__buf_1
+xbuffer_compare compare vss vss vdd vdd compare_b sky130_fd_sc_hd__buf_1
+xbuffer_decision outp vss vss vdd vdd decision sky130_fd_sc_hd__buf_1
 
 * Wire loads are estimates for 25 um pixels until the pixels are drawn. The
 * reference line carries the same load as the column line, to match kickback.

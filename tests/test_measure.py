@@ -104,3 +104,33 @@ def test_gate_profile_in_any_row_order():
 def test_gate_share():
     assert gate.share_pct(0.018, 0.020) == pytest.approx(90.0)
     assert gate.share_pct(-0.001, 0.020) == pytest.approx(5.0)
+
+
+def test_gate_log(tmp_path, capsys):
+    delay, step = gate.read_profile(CASES / "gate_profile.txt")
+    log = tmp_path / "run.log"
+    log.write_text("noise\n" + "".join(f"profile {d:.4g} {s:.6g}\n" for d, s in zip(delay, step)) + "full 0.02\n")
+    assert gate.main(["--log", str(log)]) == 0
+    assert figures(capsys.readouterr().out)["gate_open_ns"] == pytest.approx(0.1, abs=0.01)
+
+
+def test_gate_garbled_log_fails(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("profile 0.1e-9\nfull 0.02\n")
+    assert gate.main(["--log", str(log)]) == 1
+    assert "unreadable line" in capsys.readouterr().err
+
+
+def test_periodic_events_and_named_figure(capsys):
+    code = steps.main([str(CASES / "staircase_20mv.txt"), "--first", "100e-9", "--period", "50e-9", "--count", "16",
+                       "--figure", "step_spread_pct=16"])
+    assert code == 0
+    found = figures(capsys.readouterr().out)
+    assert found["step_mean_mv"] == pytest.approx(20.0, abs=0.01)
+    assert found["step_spread_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_too_few_steps_fail(capsys):
+    code = steps.main([str(CASES / "staircase_20mv.txt"), "--events", str(EVENTS), "--figure", "step_spread24_pct=24"])
+    assert code == 1
+    assert "fewer than 24" in capsys.readouterr().err

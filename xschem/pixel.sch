@@ -21,8 +21,8 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l10 lab=anode}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l11 lab=vq}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l12 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l13 lab=vss}
-T {quench, about 10 uA at vq} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 0 0 0 {name=MC2 L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {quench, recharges in 45 ns} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 0 0 0 {name=MC2 L=3 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,8 +30,8 @@ C {devices/lab_pin.sym} 270 -30 0 1 {name=l14 lab=node2}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l15 lab=anode}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l16 lab=node2}
 C {devices/lab_pin.sym} 270 0 0 1 {name=l17 lab=vss}
-T {high-pass capacitor, 17 fF} 190 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {high-pass capacitor, 25 fF, narrow for little junction} 190 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l18 lab=node2}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l19 lab=node3}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l20 lab=vss}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l21 lab=vss}
-T {high-pass resistor, delayed drive} 440 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=M9 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {high-pass resistor, LVT for early turn-on} 440 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 0 0 0 {name=M9 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -48,8 +48,8 @@ C {devices/lab_pin.sym} 770 -30 0 1 {name=l22 lab=anode}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 770 30 0 1 {name=l24 lab=node3}
 C {devices/lab_pin.sym} 770 0 0 1 {name=l25 lab=vss}
-T {delay resistor} 690 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MC10 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {delay resistor, LVT so node3 swings high} 690 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MC10 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,49 +57,58 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l27 lab=node3}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l28 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l29 lab=vss}
-T {delay capacitor, turns on with M3} 940 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M5 L=0.4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {delay capacitor, lets node2 peak} 940 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 0 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l30 lab=store}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l31 lab=node2}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l32 lab=win}
-C {devices/lab_pin.sym} 20 300 0 1 {name=l33 lab=vss}
-T {gating, sets the step} -60 345 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1270 -30 0 1 {name=l30 lab=node2}
+C {devices/lab_pin.sym} 1230 0 0 0 {name=l31 lab=win}
+C {devices/lab_pin.sym} 1270 30 0 1 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 1270 0 0 1 {name=l33 lab=vss}
+T {keeper, grounds node2 while the window is shut} 1190 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M5 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l34 lab=store}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l35 lab=node2}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l36 lab=win}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l37 lab=vss}
+T {gating, 20 mV near vwl 0.155 V} -60 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 300 0 0 {name=MC6 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 270 270 0 1 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 230 300 0 0 {name=l35 lab=store}
-C {devices/lab_pin.sym} 270 330 0 1 {name=l36 lab=vss}
-C {devices/lab_pin.sym} 270 300 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 270 270 0 1 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 230 300 0 0 {name=l39 lab=store}
+C {devices/lab_pin.sym} 270 330 0 1 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 270 300 0 1 {name=l41 lab=vss}
 T {counter, 17 fF in inversion} 190 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 500 300 0 0 {name=M4 L=0.5 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 270 0 1 {name=l38 lab=vrst}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l39 lab=rst}
-C {devices/lab_pin.sym} 520 330 0 1 {name=l40 lab=store}
-C {devices/lab_pin.sym} 520 300 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 520 270 0 1 {name=l42 lab=vrst}
+C {devices/lab_pin.sym} 480 300 0 0 {name=l43 lab=rst}
+C {devices/lab_pin.sym} 520 330 0 1 {name=l44 lab=store}
+C {devices/lab_pin.sym} 520 300 0 1 {name=l45 lab=vss}
 T {native reset, no threshold loss} 440 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 300 0 0 {name=M7 L=3 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 770 270 0 1 {name=l42 lab=vdd}
-C {devices/lab_pin.sym} 730 300 0 0 {name=l43 lab=store}
-C {devices/lab_pin.sym} 770 330 0 1 {name=l44 lab=follower}
-C {devices/lab_pin.sym} 770 300 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 770 270 0 1 {name=l46 lab=vdd}
+C {devices/lab_pin.sym} 730 300 0 0 {name=l47 lab=store}
+C {devices/lab_pin.sym} 770 330 0 1 {name=l48 lab=follower}
+C {devices/lab_pin.sym} 770 300 0 1 {name=l49 lab=vss}
 T {follower, 12 um2 for offset} 690 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 270 0 1 {name=l46 lab=follower}
-C {devices/lab_pin.sym} 980 300 0 0 {name=l47 lab=sel}
-C {devices/lab_pin.sym} 1020 330 0 1 {name=l48 lab=col}
-C {devices/lab_pin.sym} 1020 300 0 1 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=l50 lab=follower}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l51 lab=sel}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=l52 lab=col}
+C {devices/lab_pin.sym} 1020 300 0 1 {name=l53 lab=vss}
 T {row select} 940 345 0 0 0.2 0.2 {}

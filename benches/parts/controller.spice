@@ -1,18 +1,20 @@
 * controller in co-simulation
 
-* input pins
-xbuffer_clk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
-xbuffer_rst_n rst_n vss vss vdd vdd rst_n_b sky130_fd_sc_hd__buf_2
-xbuffer_start start vss vss vdd vdd start_b sky130_fd_sc_hd__buf_2
-xbuffer_load load vss vss vdd vdd load_b sky130_fd_sc_hd__buf_2
-xbuffer_code_in0 code_in0 vss vss vdd vdd code_in0_b sky130_fd_sc_hd__buf_2
-xbuffer_code_in1 code_in1 vss vss vdd vdd code_in1_b sky130_fd_sc_hd__buf_2
-xbuffer_code_in2 code_in2 vss vss vdd vdd code_in2_b sky130_fd_sc_hd__buf_2
-xbuffer_code_in3 code_in3 vss vss vdd vdd code_in3_b sky130_fd_sc_hd__buf_2
-xbuffer_code_in4 code_in4 vss vss vdd vdd code_in4_b sky130_fd_sc_hd__buf_2
+* input pins, straight into the bridges
+Rclk clk_source clk 50
+Vrst_n rst_n_source 0 pwl(0 0 120n 0 220n {vdd})
+Rrst_n rst_n_source rst_n 50
+Vstart start_source 0 pwl(0 0 220n 0 220.1n {vdd} 330n {vdd} 330.1n 0)
+Rstart start_source start 50
+Rload load 0 50
+Rcode_in0 code_in0 0 50
+Rcode_in1 code_in1 0 50
+Rcode_in2 code_in2 0 50
+Rcode_in3 code_in3 0 50
+Rcode_in4 code_in4 0 50
 
 * bridges and the synthesizable controller
-abridge_in [code_in4_b code_in3_b code_in2_b code_in1_b code_in0_b load_b decision start_b rst_n_b clk_b]
+abridge_in [code_in4 code_in3 code_in2 code_in1 code_in0 load decision start rst_n clk]
 + [d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_load d_decision d_start d_rst_n d_clk] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 

@@ -1,0 +1,100 @@
+ingate gate: full step, mid-window and late photons, 1.5 and 1.0 ns windows
+
+.include parts/rig.spice
+.include parts/drive.spice
+Vrst_source vrst_source 0 {vrst}
+
+.option method=gear klu
+.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=19
+
+* Windows open at 25 ns in every 50 ns period and run from the start, so vwl
+* has settled by period 240. Period 241 has a 10 ns window for the full step
+* and period 243 a 1.0 ns window.
+.param first=240 edge=100p
+Vwindow_normal window_normal 0 pulse(0 {vdd} 25n {edge} {edge} 1.4n 50n)
+Vwindow_long window_long 0 pulse(0 {vdd} {(first+1)*50n+25n} {edge} {edge} 9.9n 1)
+Vwindow_short window_short 0 pulse(0 {vdd} {(first+3)*50n+25n} {edge} {edge} 0.9n 1)
+Bwindow window_source 0 V = (time > (first+1)*50n + 5n) * (time < (first+1)*50n + 45n) * v(window_long)
++ + (time > (first+3)*50n + 5n) * (time < (first+3)*50n + 45n) * v(window_short)
++ + (1 - (time > (first+1)*50n + 5n) * (time < (first+1)*50n + 45n)
++ - (time > (first+3)*50n + 5n) * (time < (first+3)*50n + 45n)) * v(window_normal)
+Vreset reset_source 0 pwl(0 {vdd} 2.005u {vdd} 2.0051u 0)
+Vselect0 select0_source 0 0
+Vcompare compare_source 0 0
+
+* one photon a pixel, each at its own delay after the window line opens
+.param open=25.1n
+Vphoton0 trigger0 0 pulse(0 1 {(first+0)*50n+open+2.5n} 20p 20p 0.56n 1)
+Vphoton1 trigger1 0 pulse(0 1 {(first+1)*50n+open+5n} 20p 20p 0.56n 1)
+Vphoton2 trigger2 0 pulse(0 1 {(first+2)*50n+open+0.75n} 20p 20p 0.56n 1)
+Vphoton3 trigger3 0 pulse(0 1 {(first+3)*50n+open+0.5n} 20p 20p 0.56n 1)
+Vphoton4 trigger4 0 pulse(0 1 {(first+4)*50n+open-0.25n} 20p 20p 0.56n 1)
+Vphoton5 trigger5 0 pulse(0 1 {(first+5)*50n+open+0.25n} 20p 20p 0.56n 1)
+Vphoton6 trigger6 0 pulse(0 1 {(first+6)*50n+open+1.25n} 20p 20p 0.56n 1)
+Vphoton7 trigger7 0 pulse(0 1 {(first+7)*50n+open+1.75n} 20p 20p 0.56n 1)
+
+.control
+set num_threads=1
+save v(window) v(xdut.win)
++ v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
++ v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store) v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
+tran 1n 12.45u 0 5n
+
+* delay of the window line behind the bench window, in period 242
+meas tran window_open when v(window)=0.9 rise=1 td=12.1u
+meas tran line_open when v(xdut.win)=1 fall=1 td=12.1u
+let line_delay_ps = (line_open - window_open) * 1e12
+print line_delay_ps
+
+* step of each pixel across its own period
+meas tran before0 find v(xdut.xquad0.xpixel0.store) at=12020n
+meas tran after0 find v(xdut.xquad0.xpixel0.store) at=12045n
+meas tran before1 find v(xdut.xquad0.xpixel1.store) at=12070n
+meas tran after1 find v(xdut.xquad0.xpixel1.store) at=12095n
+meas tran before2 find v(xdut.xquad0.xpixel2.store) at=12120n
+meas tran after2 find v(xdut.xquad0.xpixel2.store) at=12145n
+meas tran before3 find v(xdut.xquad0.xpixel3.store) at=12170n
+meas tran after3 find v(xdut.xquad0.xpixel3.store) at=12195n
+meas tran before4 find v(xdut.xquad1.xpixel0.store) at=12220n
+meas tran after4 find v(xdut.xquad1.xpixel0.store) at=12245n
+meas tran before5 find v(xdut.xquad1.xpixel1.store) at=12270n
+meas tran after5 find v(xdut.xquad1.xpixel1.store) at=12295n
+meas tran before6 find v(xdut.xquad1.xpixel2.store) at=12320n
+meas tran after6 find v(xdut.xquad1.xpixel2.store) at=12345n
+meas tran before7 find v(xdut.xquad1.xpixel3.store) at=12370n
+meas tran after7 find v(xdut.xquad1.xpixel3.store) at=12395n
+let steps = vector(8)
+let steps[0] = before0 - after0
+let steps[1] = before1 - after1
+let steps[2] = before2 - after2
+let steps[3] = before3 - after3
+let steps[4] = before4 - after4
+let steps[5] = before5 - after5
+let steps[6] = before6 - after6
+let steps[7] = before7 - after7
+print steps
+
+* shares of the full step
+let full = steps[1]
+let full_step_mv = full * 1000
+let mid_pct = steps[2] / full * 100
+let late_pct = abs(steps[0]) / full * 100
+let mid1ns_pct = steps[3] / full * 100
+print full_step_mv mid_pct late_pct mid1ns_pct
+
+* profile for the edge script
+let s4 = steps[4]
+let s5 = steps[5]
+let s2 = steps[2]
+let s6 = steps[6]
+let s7 = steps[7]
+let s0 = steps[0]
+echo "profile -0.25e-9 $&s4"
+echo "profile 0.25e-9 $&s5"
+echo "profile 0.75e-9 $&s2"
+echo "profile 1.25e-9 $&s6"
+echo "profile 1.75e-9 $&s7"
+echo "profile 2.5e-9 $&s0"
+echo "full $&full"
+.endc
+.end

@@ -1,0 +1,64 @@
+ingate mismatch: eight pixels, one photon each, at one code
+
+.include parts/rig.spice
+Vrst_source vrst_source 0 {vrst}
+.include parts/drive.spice
+
+.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=19
+.option method=gear klu
+
+* windows run from the start, so vwl settles before the photons
+Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)
+Vreset reset_source 0 pwl(0 {vdd} 2.005u {vdd} 2.0051u 0)
+Vselect0 select0_source 0 0
+Vcompare compare_source 0 0
+
+* all eight pixels count in one window at 12 us
+Vlaser trigger0 0 pulse(0 1 {240*50n + 25.85n} 20p 20p 0.56n 1)
+Rlaser1 trigger1 trigger0 1
+Rlaser2 trigger2 trigger0 1
+Rlaser3 trigger3 trigger0 1
+Rlaser4 trigger4 trigger0 1
+Rlaser5 trigger5 trigger0 1
+Rlaser6 trigger6 trigger0 1
+Rlaser7 trigger7 trigger0 1
+
+.control
+set num_threads=1
+save v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
++ v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store) v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
+tran 1n 12.1u 0 5n
+
+* step of each pixel across the window
+meas tran before0 find v(xdut.xquad0.xpixel0.store) at=12.02u
+meas tran after0 find v(xdut.xquad0.xpixel0.store) at=12.045u
+meas tran before1 find v(xdut.xquad0.xpixel1.store) at=12.02u
+meas tran after1 find v(xdut.xquad0.xpixel1.store) at=12.045u
+meas tran before2 find v(xdut.xquad0.xpixel2.store) at=12.02u
+meas tran after2 find v(xdut.xquad0.xpixel2.store) at=12.045u
+meas tran before3 find v(xdut.xquad0.xpixel3.store) at=12.02u
+meas tran after3 find v(xdut.xquad0.xpixel3.store) at=12.045u
+meas tran before4 find v(xdut.xquad1.xpixel0.store) at=12.02u
+meas tran after4 find v(xdut.xquad1.xpixel0.store) at=12.045u
+meas tran before5 find v(xdut.xquad1.xpixel1.store) at=12.02u
+meas tran after5 find v(xdut.xquad1.xpixel1.store) at=12.045u
+meas tran before6 find v(xdut.xquad1.xpixel2.store) at=12.02u
+meas tran after6 find v(xdut.xquad1.xpixel2.store) at=12.045u
+meas tran before7 find v(xdut.xquad1.xpixel3.store) at=12.02u
+meas tran after7 find v(xdut.xquad1.xpixel3.store) at=12.045u
+let steps = vector(8)
+let steps[0] = (before0 - after0) * 1000
+let steps[1] = (before1 - after1) * 1000
+let steps[2] = (before2 - after2) * 1000
+let steps[3] = (before3 - after3) * 1000
+let steps[4] = (before4 - after4) * 1000
+let steps[5] = (before5 - after5) * 1000
+let steps[6] = (before6 - after6) * 1000
+let steps[7] = (before7 - after7) * 1000
+print steps
+let column_mean_mv = mean(steps)
+let deviation = steps - column_mean_mv
+let step_sigma_pct = sqrt(mean(deviation * deviation) * 8 / 7) / column_mean_mv * 100
+print column_mean_mv step_sigma_pct
+.endc
+.end

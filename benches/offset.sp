@@ -1,0 +1,36 @@
+ingate offset: slow ramp on the pixel side, repeated decisions, full loads
+
+.include parts/rig.spice
+.include parts/drive.spice
+
+.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=19
+.option method=gear klu
+
+* The pixel and the replica stay in reset, so their follower gates sit at
+* vrst and vref. vrst ramps through vref while the comparator decides every
+* 250 ns, so an offset step is 0.125 mV.
+Vrst_source vrst_source 0 pwl(0 {vref - 15m} 2u {vref - 15m} 32u {vref + 15m})
+Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)
+Vreset reset_source 0 {vdd}
+Vselect0 select0_source 0 {vdd}
+Vcompare compare_source 0 pulse(0 {vdd} 2.1u 100p 100p 50n 250n)
+Vdark trigger0 0 0
+Rdark1 trigger1 trigger0 1
+Rdark2 trigger2 trigger0 1
+Rdark3 trigger3 trigger0 1
+Rdark4 trigger4 trigger0 1
+Rdark5 trigger5 trigger0 1
+Rdark6 trigger6 trigger0 1
+Rdark7 trigger7 trigger0 1
+
+.control
+set num_threads=1
+save v(decision) v(vrst) v(vref) v(col) v(ref_out)
+tran 1n 32u 0 5n
+meas tran t_flip when v(decision)=0.85 rise=1 td=2.2u
+meas tran vrst_flip find v(vrst) at=$&t_flip
+meas tran vref_level find v(vref) at=$&t_flip
+let offset_mv = (vrst_flip - vref_level) * 1000
+print offset_mv
+.endc
+.end

@@ -1,0 +1,179 @@
+"""Operation bench: power-up, trim and a frame at 1 Mcount/s, with the controller's own current"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK = 50e-9
+START_EDGE = 250e-9
+TRIM_CLOCKS = 1902
+SLOT_CLOCKS = 250
+SELECT_CLOCKS = 84
+PIXELS = 8
+RATE = 1e6
+PHOTON_DELAY = 25.85e-9
+SEED = 20261219
+
+
+def trim_done_time():
+    return START_EDGE + TRIM_CLOCKS * CLOCK
+
+
+def end_time():
+    """Just after pixel 7's signal sample in the second frame."""
+    return trim_done_time() + (2 * PIXELS - 1) * SLOT_CLOCKS * CLOCK + 45 * CLOCK
+
+
+def selected(pixel, window):
+    """Whether the pixel is selected for its own read in this clock period."""
+    clock = window - round(trim_done_time() / CLOCK)
+    return clock >= 0 and clock // SLOT_CLOCKS % PIXELS == pixel and clock % SLOT_CLOCKS < SELECT_CLOCKS
+
+
+def schedule(seed=SEED):
+    """Windows with a photon for each pixel, at RATE over the column after the trim."""
+    rng = np.random.default_rng(seed)
+    first = round(trim_done_time() / CLOCK) + 1
+    last = int(end_time() / CLOCK) - 1
+    photons = {pixel: [] for pixel in range(PIXELS)}
+    for window in range(first, last):
+        if rng.random() >= RATE * CLOCK:
+            continue
+        free = [pixel for pixel in range(PIXELS) if not selected(pixel, window)]
+        photons[int(rng.choice(free))].append(window)
+    return photons
+
+
+def trigger_source(pixel, windows):
+    """A PWL trigger for one SPAD, or a grounded node where it has no photon."""
+    if not windows:
+        return f"Vtrigger{pixel} trigger{pixel} 0 0"
+    points = ["0 0"]
+    for window in windows:
+        start = window * CLOCK + PHOTON_DELAY
+        points += [f"{start:.12g} 0", f"{start + 20e-12:.12g} 1", f"{start + 580e-12:.12g} 1", f"{start + 600e-12:.12g} 0"]
+    lines = [f"Vtrigger{pixel} trigger{pixel} 0 pwl("]
+    lines += [f"+ {point}" for point in points]
+    return "\n".join(lines) + " )"
+
+
+def deck(photons, header, netlist):
+    compares = [START_EDGE + (SLOT_CLOCKS * (trial + 1) - 1) * CLOCK for trial in range(5)]
+    compares.append(START_EDGE + (5 * SLOT_CLOCKS + 450 - 1) * CLOCK)
+    frame_start = trim_done_time() + PIXELS * SLOT_CLOCKS * CLOCK
+    parts = ROOT / "benches" / "parts"
+    lines = [
+        "ingate operation: power-up, trim and a frame at 1 Mcount/s",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{parts / "rig.spice"}"',
+        f'.include "{parts / "controller.spice"}"',
+        "Vrst_source vrst_source 0 {vrst}",
+        ".option method=gear klu",
+        ".param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9",
+        "Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)",
+        "Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)",
+        *(trigger_source(pixel, photons[pixel]) for pixel in range(PIXELS)),
+        ".control",
+        "set num_threads=1",
+        "save v(col) v(ref_out) v(sample) v(decision) v(code0) v(code1) v(code2) v(code3) v(code4)"
+        " i(vsupply) i(vhi_source) i(vrst_source) i(vref_source) i(vq_source)",
+        f"tran 1n {end_time():.9g} 0 5n",
+    ]
+    for trial, time in enumerate(compares):
+        lines += [f"meas tran decision{trial} find v(decision) at={time:.9g}"]
+    for name in ("vsupply", "vhi_source", "vrst_source", "vref_source", "vq_source"):
+        lines += [f"meas tran current_{name} avg i({name}) from={frame_start:.9g} to={end_time():.9g}"]
+    for edge in range(1, 4 * PIXELS + 1):
+        lines += [f"meas tran sample{edge} when v(sample)=0.85 rise={edge}",
+                  f"let at{edge} = sample{edge} + 40n",
+                  f"meas tran col{edge} find v(col) at=$&at{edge}",
+                  f"meas tran ref{edge} find v(ref_out) at=$&at{edge}"]
+    lines += ["let code = (v(code4) > 0.85)*16 + (v(code3) > 0.85)*8 + (v(code2) > 0.85)*4 + (v(code1) > 0.85)*2 + (v(code0) > 0.85)",
+              f"meas tran final_code find code at={end_time() - 10e-9:.9g}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def values(text):
+    found = {}
+    for name, number in re.findall(r"(?m)^(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)", text):
+        found[name.lower()] = float(number)
+    return found
+
+
+def reads(found, photons):
+    """Counts of the second frame against the photons each pixel got since its reset sample."""
+    errors, lines = 0, []
+    for pixel in range(PIXELS):
+        reset_edge, signal_edge = 2 * pixel + 2, 2 * PIXELS + 2 * pixel + 1
+        try:
+            reset_time, signal_time = found[f"sample{reset_edge}"], found[f"sample{signal_edge}"]
+            column_reset, column_signal = found[f"col{reset_edge}"], found[f"col{signal_edge}"]
+            reference = found[f"ref{signal_edge}"]
+        except KeyError as missing:
+            raise RuntimeError(f"the run printed no {missing.args[0]}") from None
+        sent = sum(reset_time < window * CLOCK < signal_time for window in photons[pixel])
+        read = 8 * (column_reset - column_signal) / (column_reset - reference)
+        wrong = abs(read - sent) >= 0.5
+        errors += wrong
+        lines.append(f"pixel {pixel}: sent {sent}, read {read:.3f}{'  MISS' if wrong else ''}")
+    return errors, lines
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/operation"))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        print("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells", file=sys.stderr)
+        return 1
+
+    # simulate the column with the controller
+    photons = schedule()
+    print(f"photons per pixel: {[len(photons[pixel]) for pixel in range(PIXELS)]}", file=sys.stderr)
+    (folder / "operation.sp").write_text(deck(photons, header, netlist))
+    print("running ngspice", file=sys.stderr)
+    done = subprocess.run(["ngspice", "-b", "operation.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "operation.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)", done.stdout):
+        print(f"error: ngspice failed, see {folder / 'operation.log'}", file=sys.stderr)
+        return 1
+    found = values(done.stdout)
+
+    # score the reads
+    try:
+        errors, lines = reads(found, photons)
+        decisions = "".join(str(int(found[f"decision{trial}"] > 0.85)) for trial in range(6))
+        analog = -found["current_vsupply"] + sum(abs(found[f"current_{name}"]) for name in ("vhi_source", "vrst_source", "vref_source", "vq_source"))
+    except (KeyError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines), file=sys.stderr)
+
+    # add the controller's own current
+    power = subprocess.run([sys.executable, str(ROOT / "scripts" / "controller_power.py"), "--decisions", decisions,
+                            "--microseconds", f"{end_time() * 1e6:.3f}",
+                            "--window-start", f"{(trim_done_time() + PIXELS * SLOT_CLOCKS * CLOCK) * 1e6:.3f}",
+                            "--build", str(folder / "power")], capture_output=True, text=True)
+    print(power.stderr, file=sys.stderr)
+    controller = values(power.stdout).get("controller_ua")
+    if power.returncode != 0 or controller is None:
+        print("error: the controller's power could not be computed", file=sys.stderr)
+        return 1
+
+    print(f"final_code = {found.get('final_code', float('nan')):g}")
+    print(f"analog_ua = {analog * 1e6:.4f}")
+    print(f"controller_ua = {controller:.4f}")
+    print(f"idd_ua = {analog * 1e6 + controller:.4f}")
+    print(f"count_errors = {errors}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
