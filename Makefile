@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lock column test clean
+.PHONY: all netlists lock column test code-sweep flatness-running clean
 
 all: netlists cosim
 
@@ -27,6 +27,16 @@ build/netlist/%.spice: xschem/%.sch
 # main job: the column at typical, with its trim code and step
 column: all
 	signoff sim signoff/ingate.toml column --corner tt
+
+# step against code at every corner, no mismatch
+code-sweep: all
+	signoff sim signoff/ingate.toml mismatch --samples 0 --corner tt,ss_cold,ff_hot \
+	  --at code=4,8,12,14,16,18,20,22,24,28 -j 3 --out build/signoff/code_sweep | tee build/code_sweep.log
+
+# flatness at ff_hot with the windows running through the holds
+flatness-running: all
+	signoff sim signoff/ingate.toml flatness --corner ff_hot --at park=0 \
+	  --out build/signoff/flatness_running | tee build/flatness_running.log
 
 # tests and sign-off, as CI runs them
 test: all

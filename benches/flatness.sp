@@ -4,14 +4,15 @@ ingate flatness: 24 photons into pixel 7, each read after a 100 us hold
 .include parts/drive.spice
 Vrst_source vrst_source 0 {vrst}
 
-.option method=gear klu
-.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=19
+.option method=trap trtol=1 klu
+.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=21
 
 * Windows park at vdd during each hold and run for 10 us before each photon,
-* which keeps the run within the bench time. A cycle is 110 us.
-.param cycle=110u
+* which keeps the run within the bench time. A cycle is 110 us. With park=0
+* the windows run through the holds as in operation.
+.param cycle=110u park=1
 Vwindow_run window_run 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)
-Bwindow window_source 0 V = v(window_run) * (time - cycle * floor(time / cycle) < 10.1u)
+Bwindow window_source 0 V = v(window_run) * (1 - park + park * (time - cycle * floor(time / cycle) < 10.1u))
 Vreset reset_source 0 pwl(0 {vdd} 2.005u {vdd} 2.0051u 0)
 Vselect0 select0_source 0 0
 Vcompare compare_source 0 0
@@ -29,7 +30,7 @@ Rdark6 trigger6 trigger0 1
 .control
 set num_threads=1
 save v(xdut.xquad1.xpixel3.store)
-tran 1n 2640u 0 20n
+tran 1n 2640u 0 1u
 wrdata store.txt v(xdut.xquad1.xpixel3.store)
 .endc
 .end

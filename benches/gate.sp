@@ -4,8 +4,8 @@ ingate gate: full step, mid-window and late photons, 1.5 and 1.0 ns windows
 .include parts/drive.spice
 Vrst_source vrst_source 0 {vrst}
 
-.option method=gear klu
-.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=19
+.option method=trap trtol=1 klu
+.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=21
 
 * Windows open at 25 ns in every 50 ns period and run from the start, so vwl
 * has settled by period 240. Period 241 has a 10 ns window for the full step
@@ -35,7 +35,7 @@ Vphoton7 trigger7 0 pulse(0 1 {(first+7)*50n+open+1.75n} 20p 20p 0.56n 1)
 
 .control
 set num_threads=1
-save v(window) v(xdut.win)
+save v(window) v(xdut.win) v(anode2)
 + v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
 + v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store) v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
 tran 1n 12.45u 0 5n
@@ -45,6 +45,25 @@ meas tran window_open when v(window)=0.9 rise=1 td=12.1u
 meas tran line_open when v(xdut.win)=1 fall=1 td=12.1u
 let line_delay_ps = (line_open - window_open) * 1e12
 print line_delay_ps
+
+* edges of the window line, 10 to 90% of its swing from vdd to vwl
+meas tran line_high find v(xdut.win) at=12.12u
+meas tran line_low find v(xdut.win) at=12.126u
+let upper = line_low + 0.9 * (line_high - line_low)
+let lower = line_low + 0.1 * (line_high - line_low)
+meas tran fall_start when v(xdut.win)=$&upper fall=1 td=12.1u
+meas tran fall_end when v(xdut.win)=$&lower fall=1 td=12.1u
+meas tran rise_start when v(xdut.win)=$&lower rise=1 td=12.1u
+meas tran rise_end when v(xdut.win)=$&upper rise=1 td=12.1u
+let line_fall_ps = (fall_end - fall_start) * 1e12
+let line_rise_ps = (rise_end - rise_start) * 1e12
+print line_fall_ps line_rise_ps
+
+* anode of pixel 2, 45 ns after its avalanche
+let t_residual = 242 * 50n + 25.1n + 0.75n + 45n
+meas tran anode_residual find v(anode2) at=$&t_residual
+let anode_residual_mv = anode_residual * 1000
+print anode_residual_mv
 
 * step of each pixel across its own period
 meas tran before0 find v(xdut.xquad0.xpixel0.store) at=12020n

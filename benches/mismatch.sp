@@ -4,8 +4,8 @@ ingate mismatch: eight pixels, one photon each, at one code
 Vrst_source vrst_source 0 {vrst}
 .include parts/drive.spice
 
-.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=19
-.option method=gear klu
+.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=21
+.option method=trap trtol=1 klu
 
 * windows run from the start, so vwl settles before the photons
 Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)
@@ -25,9 +25,14 @@ Rlaser7 trigger7 trigger0 1
 
 .control
 set num_threads=1
-save v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
+save i(vsupply) v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
 + v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store) v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
 tran 1n 12.1u 0 5n
+
+* supply current with windows running, before the photons
+meas tran supply_avg avg i(vsupply) from=8u to=12u
+let windows_idd_ua = -supply_avg * 1e6
+print windows_idd_ua
 
 * step of each pixel across the window
 meas tran before0 find v(xdut.xquad0.xpixel0.store) at=12.02u

@@ -3,14 +3,14 @@ ingate offset: slow ramp on the pixel side, repeated decisions, full loads
 .include parts/rig.spice
 .include parts/drive.spice
 
-.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=19
-.option method=gear klu
+.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=21
+.option method=trap trtol=1 klu
 
 * The pixel and the replica stay in reset, so their follower gates sit at
 * vrst and vref. vrst ramps through vref while the comparator decides every
 * 250 ns, so an offset step is 0.125 mV.
 Vrst_source vrst_source 0 pwl(0 {vref - 15m} 2u {vref - 15m} 32u {vref + 15m})
-Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)
+Vwindow window_source 0 0
 Vreset reset_source 0 {vdd}
 Vselect0 select0_source 0 {vdd}
 Vcompare compare_source 0 pulse(0 {vdd} 2.1u 100p 100p 50n 250n)

@@ -62,7 +62,15 @@ def trigger_source(pixel, windows):
     return "\n".join(lines) + " )"
 
 
-def deck(photons, header, netlist):
+def controller_part(folder):
+    """The controller fragment with the project's root written in, as signoff does for decks."""
+    text = (ROOT / "benches" / "parts" / "controller.spice").read_text().replace("$ROOT", str(ROOT))
+    path = folder / "controller.spice"
+    path.write_text(text)
+    return path
+
+
+def deck(photons, header, netlist, controller):
     compares = [START_EDGE + (SLOT_CLOCKS * (trial + 1) - 1) * CLOCK for trial in range(5)]
     compares.append(START_EDGE + (5 * SLOT_CLOCKS + 450 - 1) * CLOCK)
     frame_start = trim_done_time() + PIXELS * SLOT_CLOCKS * CLOCK
@@ -72,9 +80,9 @@ def deck(photons, header, netlist):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{parts / "rig.spice"}"',
-        f'.include "{parts / "controller.spice"}"',
+        f'.include "{controller}"',
         "Vrst_source vrst_source 0 {vrst}",
-        ".option method=gear klu",
+        ".option method=trap trtol=1 klu",
         ".param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9",
         "Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)",
         "Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)",
@@ -90,11 +98,11 @@ def deck(photons, header, netlist):
     for name in ("vsupply", "vhi_source", "vrst_source", "vref_source", "vq_source"):
         lines += [f"meas tran current_{name} avg i({name}) from={frame_start:.9g} to={end_time():.9g}"]
     for edge in range(1, 4 * PIXELS + 1):
-        lines += [f"meas tran sample{edge} when v(sample)=0.85 rise={edge}",
+        lines += [f"meas tran sample{edge} when v(sample)=0.85 rise={edge} td={trim_done_time() - 100e-9:.9g}",
                   f"let at{edge} = sample{edge} + 40n",
                   f"meas tran col{edge} find v(col) at=$&at{edge}",
                   f"meas tran ref{edge} find v(ref_out) at=$&at{edge}"]
-    lines += ["let code = (v(code4) > 0.85)*16 + (v(code3) > 0.85)*8 + (v(code2) > 0.85)*4 + (v(code1) > 0.85)*2 + (v(code0) > 0.85)",
+    lines += ["let code = (v(code4) gt 0.85)*16 + (v(code3) gt 0.85)*8 + (v(code2) gt 0.85)*4 + (v(code1) gt 0.85)*2 + (v(code0) gt 0.85)",
               f"meas tran final_code find code at={end_time() - 10e-9:.9g}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -137,11 +145,11 @@ def main():
     # simulate the column with the controller
     photons = schedule()
     print(f"photons per pixel: {[len(photons[pixel]) for pixel in range(PIXELS)]}", file=sys.stderr)
-    (folder / "operation.sp").write_text(deck(photons, header, netlist))
+    (folder / "operation.sp").write_text(deck(photons, header, netlist, controller_part(folder)))
     print("running ngspice", file=sys.stderr)
     done = subprocess.run(["ngspice", "-b", "operation.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "operation.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)", done.stdout):
+    if done.returncode != 0 or re.search(r"(?mi)^\s*(error\b|.*message: .*failed to)", done.stdout + done.stderr):
         print(f"error: ngspice failed, see {folder / 'operation.log'}", file=sys.stderr)
         return 1
     found = values(done.stdout)

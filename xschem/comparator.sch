@@ -11,7 +11,7 @@ C {devices/opin.sym} 0 -140 0 0 {name=p4 lab=outp}
 C {devices/opin.sym} 0 -120 0 0 {name=p5 lab=outn}
 C {devices/iopin.sym} 0 -100 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 0 -80 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MCKP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=MCKP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 180 140 0 0 {name=p13 lab=clk}
 C {devices/lab_pin.sym} 220 170 0 1 {name=p14 lab=vss}
 C {devices/lab_pin.sym} 220 140 0 1 {name=p15 lab=vss}
 T {clock inverter} 250 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MTAIL L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 420 0 0 0 {name=MTAIL L=0.15 W=16 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 400 0 0 0 {name=p17 lab=clkb}
 C {devices/lab_pin.sym} 440 30 0 1 {name=p18 lab=tail}
 C {devices/lab_pin.sym} 440 0 0 1 {name=p19 lab=vdd}
 T {tail switch} 470 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MINP L=1 W=100 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=MINP L=1 W=140 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 620 0 0 0 {name=p21 lab=inp}
 C {devices/lab_pin.sym} 660 30 0 1 {name=p22 lab=xp}
 C {devices/lab_pin.sym} 660 0 0 1 {name=p23 lab=vdd}
 T {input pair} 690 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 0 0 0 {name=MINN L=1 W=100 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 0 0 0 {name=MINN L=1 W=140 nf=14 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 840 0 0 0 {name=p25 lab=inn}
 C {devices/lab_pin.sym} 880 30 0 1 {name=p26 lab=xn}
 C {devices/lab_pin.sym} 880 0 0 1 {name=p27 lab=vdd}
 T {input pair} 910 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 140 0 0 {name=MXP L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 140 0 0 {name=MXP L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 620 140 0 0 {name=p29 lab=decide_p}
 C {devices/lab_pin.sym} 660 170 0 1 {name=p30 lab=decide_n}
 C {devices/lab_pin.sym} 660 140 0 1 {name=p31 lab=vdd}
 T {cross pmos} 690 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 140 0 0 {name=MXN L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 140 0 0 {name=MXN L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 840 140 0 0 {name=p33 lab=decide_n}
 C {devices/lab_pin.sym} 880 170 0 1 {name=p34 lab=decide_p}
 C {devices/lab_pin.sym} 880 140 0 1 {name=p35 lab=vdd}
 T {cross pmos} 910 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 280 0 0 {name=MLP L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 640 280 0 0 {name=MLP L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 620 280 0 0 {name=p37 lab=decide_p}
 C {devices/lab_pin.sym} 660 310 0 1 {name=p38 lab=vss}
 C {devices/lab_pin.sym} 660 280 0 1 {name=p39 lab=vss}
 T {cross nmos} 690 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 280 0 0 {name=MLN L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 860 280 0 0 {name=MLN L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 1280 140 0 0 {name=p57 lab=clkb}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=p58 lab=vss}
 C {devices/lab_pin.sym} 1320 140 0 1 {name=p59 lab=vss}
 T {reset} 1350 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 280 0 0 {name=MSP L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 280 0 0 {name=MSP L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 1060 280 0 0 {name=p61 lab=decide_p}
 C {devices/lab_pin.sym} 1100 310 0 1 {name=p62 lab=set_b}
 C {devices/lab_pin.sym} 1100 280 0 1 {name=p63 lab=vdd}
 T {isolation} 1130 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 420 0 0 {name=MSN L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1080 420 0 0 {name=MSN L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1060 420 0 0 {name=p65 lab=decide_p}
 C {devices/lab_pin.sym} 1100 450 0 1 {name=p66 lab=vss}
 C {devices/lab_pin.sym} 1100 420 0 1 {name=p67 lab=vss}
 T {isolation} 1130 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 280 0 0 {name=MRP L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 280 0 0 {name=MRP L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 1280 280 0 0 {name=p69 lab=decide_n}
 C {devices/lab_pin.sym} 1320 310 0 1 {name=p70 lab=reset_b}
 C {devices/lab_pin.sym} 1320 280 0 1 {name=p71 lab=vdd}
 T {isolation} 1350 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 420 0 0 {name=MRN L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1300 420 0 0 {name=MRN L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1280 420 0 0 {name=p73 lab=decide_n}
 C {devices/lab_pin.sym} 1320 450 0 1 {name=p74 lab=vss}
 C {devices/lab_pin.sym} 1320 420 0 1 {name=p75 lab=vss}
 T {isolation} 1350 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 0 0 0 {name=MHP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1520 0 0 0 {name=MHP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 1500 0 0 0 {name=p77 lab=set_b}
 C {devices/lab_pin.sym} 1540 30 0 1 {name=p78 lab=hold_p}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=p79 lab=vdd}
 T {nand pull-up} 1570 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 140 0 0 {name=MHP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1520 140 0 0 {name=MHP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 1500 420 0 0 {name=p89 lab=hold_n}
 C {devices/lab_pin.sym} 1540 450 0 1 {name=p90 lab=vss}
 C {devices/lab_pin.sym} 1540 420 0 1 {name=p91 lab=vss}
 T {nand pull-down} 1570 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 0 0 0 {name=MHN1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1740 0 0 0 {name=MHN1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 1720 0 0 0 {name=p93 lab=reset_b}
 C {devices/lab_pin.sym} 1760 30 0 1 {name=p94 lab=hold_n}
 C {devices/lab_pin.sym} 1760 0 0 1 {name=p95 lab=vdd}
 T {nand pull-up} 1790 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 140 0 0 {name=MHN2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1740 140 0 0 {name=MHN2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 1720 420 0 0 {name=p105 lab=hold_p}
 C {devices/lab_pin.sym} 1760 450 0 1 {name=p106 lab=vss}
 C {devices/lab_pin.sym} 1760 420 0 1 {name=p107 lab=vss}
 T {nand pull-down} 1790 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 0 0 0 {name=MOPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1960 0 0 0 {name=MOPP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 1940 140 0 0 {name=p113 lab=hold_n}
 C {devices/lab_pin.sym} 1980 170 0 1 {name=p114 lab=vss}
 C {devices/lab_pin.sym} 1980 140 0 1 {name=p115 lab=vss}
 T {output inverter} 2010 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 0 0 0 {name=MONP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2180 0 0 0 {name=MONP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

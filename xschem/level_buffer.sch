@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=l2 lab=tail}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l3 lab=pbias}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l4 lab=vdd}
-T {six tail units, 3 uA} 70 -610 0 0 0.3 0.3 {}
+T {four tail units, 2 uA} 70 -610 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=MT2 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -43,22 +43,6 @@ C {devices/lab_pin.sym} 920 -630 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 920 -570 0 1 {name=l14 lab=tail}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l15 lab=pbias}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -600 0 0 {name=MT5 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 -630 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1220 -570 0 1 {name=l18 lab=tail}
-C {devices/lab_pin.sym} 1180 -600 0 0 {name=l19 lab=pbias}
-C {devices/lab_pin.sym} 1220 -600 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -600 0 0 {name=MT6 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 -630 0 1 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 1520 -570 0 1 {name=l22 lab=tail}
-C {devices/lab_pin.sym} 1480 -600 0 0 {name=l23 lab=pbias}
-C {devices/lab_pin.sym} 1520 -600 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MP1 L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l13 lab=stack}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l14 lab=win_en}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MP3 L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MP3 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -53,8 +53,8 @@ C {devices/lab_pin.sym} 720 -330 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 720 -270 0 1 {name=l18 lab=drive}
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l19 lab=gate_n}
 C {devices/lab_pin.sym} 720 -300 0 1 {name=l20 lab=vdd}
-T {drives 100 fF of gates} 770 -310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN3 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {drives 45 fF of gates} 770 -310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l22 lab=gate_n}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l24 lab=vss}
 T {fast closing edge} 770 -10 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MP4 L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MP4 L=0.15 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1220 -270 0 1 {name=l26 lab=win}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l27 lab=drive}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l28 lab=vdd}
 T {win rise under 100 ps} 1270 -310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MN4 L=0.15 W=72 nf=18 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MN4 L=0.15 W=32 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -80,4 +80,4 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l29 lab=win}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 lab=drive}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vwl}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l32 lab=vss}
-T {LVT 13 Ohm, holds win} 1270 -10 0 0 0.3 0.3 {}
+T {LVT 30 Ohm, win rises 1.3 mV with eight counts} 1270 -10 0 0 0.3 0.3 {}

@@ -1,0 +1,45 @@
+# ingate
+
+ingate is a hard macro for a disposable fluorescence assay chip: one column of eight time-gated SPAD photon counters in SKY130. Each pixel turns an avalanche that falls inside a 1.5 ns window into a drop of 20 mV on an in-pixel storage node, so the count is held as charge. A 5-bit trim of the window's low level sets that step at every corner. The column runs from 1.7 to 1.9 V over 0 to 70 C, gates at 20 MHz and reads every pixel 10,000 times a second.
+
+```
+ SPAD x8 --anode--> pixel x8 (NMOS only, two pixel_quad) --col--> comparator --> controller
+                      ^ win            ^ rst, sel                  ^ ref_out      (SystemVerilog)
+ window --> window_driver <-- vwl <-- level_buffer <-- trim_string <-- code[4:0]
+ vref --> reference_follower (replica switch, store and column line) --ref_out
+ ibias --> bias --> column_sink (column and reference), level_buffer tail
+```
+
+| Block | Source | Contents |
+|---|---|---|
+| pixel | `xschem/pixel.sch` | quench M1, high-pass MC2 and M3 with the delayed drive of M9 and MC10, keeper M11, gate M5, counter MC6, native reset M4, LVT follower M7, select M8 |
+| pixel_quad | `spice/pixel_quad.spice` | four pixels on one column line |
+| column_sink | `xschem/column_sink.sch` | matched long-channel sinks for the column and the reference |
+| reference_follower | `xschem/reference_follower.sch` | replica native switch, store and follower, replica column line |
+| comparator | `xschem/comparator.sch` | PMOS-input StrongARM with an output latch |
+| bias | `xschem/bias.sch` | diode for ibias, mirror to the OTA tail |
+| trim_string | `xschem/trim_string.sch` | 32 res_high_po segments, 5-level switch tree |
+| level_buffer | `xschem/level_buffer.sch` | PMOS-input five-transistor OTA follower, 45 pF MIM capacitor on vwl |
+| window_driver | `xschem/window_driver.sch` | enable gate and the inverter from vdd to vwl |
+| ingate | `spice/ingate.spice` | the column, kit buffers on the controller's outputs, estimated wire loads |
+| controller | `rtl/controller.sv` | trim, load and readout sequencer, run in ngspice through d_cosim and Verilator |
+
+`doc/datasheet.md` describes the ports, the trim as a tester runs it, and the results. `doc/design_review.rst` lists the review cases and what covers each. `doc/notes/` holds the design failures met on the way.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+You need the tools of this machine's image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Yosys and OpenSTA, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11. The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means that the column is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+
+Run the column at the typical corner, which powers up, trims and reads eight pixels, and prints the trim code and the step:
+
+    make column
+
+Run the tests and the whole sign-off, as CI does:
+
+    make test
+
+Both build the netlists of the leaf cells and the controller's co-simulation library first. `make code-sweep` records the step for a range of codes at every corner, and `make flatness-running` repeats the flatness bench at ff_hot with the windows running through the holds.

@@ -1,0 +1,57 @@
+# ingate datasheet
+
+ingate is one column of eight time-gated SPAD photon counters. Each pixel lowers its storage node by one step of 20 mV for every avalanche that falls inside the 1.5 ns window. The step is set by the window's low level vwl, which a 5-bit trim string and a follower buffer produce, and the trim makes it 20 mV at every corner. The pixel is NMOS-only with one native device, the reset switch.
+
+## Pixel
+
+An avalanche lifts the anode by 1.5 V in about 100 ps. MC2 couples the edge onto node2, the gate of M5. M9 and MC10 delay the anode onto the gate of M3, which then pulls node2 back to ground, so node2 peaks near 0.9 V and stays above M5's threshold for about 0.3 ns. M5 has the window line on its source. While the window is open the line sits at vwl and M5 takes a nearly fixed charge from the store. While it is shut the line is at vdd and M5 is off. The keeper M11, whose gate is on the window line, holds node2 at ground whenever the window is shut. That restores node2 after every count and also rejects avalanches that start outside the window.
+
+The store (MC6 and M7's gate) is reset through the native M4 to vrst. M7 and M8 put it on the column line. M7's gate is most of the store, so the store moves by about 0.2 V when the pixel is selected. Reset and read are both done with the pixel selected, so the shift cancels.
+
+## Ports
+
+| Port | Direction | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V, 0 V | everything |
+| anode0 to anode7 | analog in | 0 to 1.5 V | SPAD anodes |
+| vq | analog in | 0.9 V | quench gate |
+| vrst | analog in | 1.35 V | reset level |
+| vref | analog in | vrst minus 160 mV | level sampled onto the reference follower |
+| vtrim_hi, vtrim_lo | analog in | 0.236 V, 0.156 V | ends of the trim string, 2.5 mV a code |
+| ibias | current in | 0.5 uA | column bias, into nbias |
+| window | digital in | vdd swing | window pulse, 1.5 ns, 20 MHz. It must open at clk's falling edge |
+| clk, rst_n, start | digital in | vdd swing | controller clock (20 MHz), reset, trim start |
+| load, code_in[4:0] | digital in | vdd swing | load a stored code after power-up, with no trim |
+| col | analog out | 0.3 to 1.0 V | selected pixel's follower |
+| ref_out | analog out | near vref minus a follower's Vgs | reference follower |
+| code[4:0], trim_done, sample | digital out | vdd swing | trim result, end of trim, read marks |
+| expose | digital out | vdd swing | trigger for the test laser |
+
+The controller changes its outputs on clk's rising edge, 25 ns from the window, so no output moves inside a window.
+
+## Readout
+
+The windows run continuously. Every 12.5 us the controller selects the next pixel, marks its signal sample 40 clocks later, resets it with select on, marks its reset sample 40 clocks after that and deselects it. Each pixel is read every 100 us. A count is the pixel's reset sample minus its next signal sample. In column units it is
+
+    count = 8 (col_reset - col_signal) / (col_reset - ref_out)
+
+because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A pixel is blind for photons while it is selected for its own read (84 clocks of every 2000).
+
+## Production trim
+
+You run the trim once, on a tester, with a laser that the `expose` output triggers.
+
+1. Power up with rst_n low, apply the bench levels and ibias, and run clk and the windows.
+2. Release rst_n and raise `start` for at least one clock.
+3. While `expose` is high, fire the laser once in every window, at mid-window, so that every pixel counts one photon a window.
+4. Wait for `trim_done` (1902 clocks after start, 95.1 us at 20 MHz) and read `code[4:0]`. Store the code.
+
+The controller tries each bit from the most significant one. A trial settles vwl for 200 clocks at the trial code, resets all pixels, counts eight windows, stops the windows for 40 clocks and compares pixel 0 with ref_out. A sixth trial counts four photons at k and four at k+1 and picks the nearer code. At every later power-up, apply the stored code on `code_in` and raise `load`. The controller settles 200 clocks, resets every pixel and starts the readout.
+
+## Results
+
+RESULTS
+
+## Area
+
+No cell is drawn yet. The pixel's gates add up to 19.6 um2. The level buffer's 45 pF MIM capacitor takes 22,500 um2, and the comparator's input pair 200 um2 of gate.
