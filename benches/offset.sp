@@ -4,7 +4,7 @@ ingate offset: slow ramp on the pixel side, repeated decisions, full loads
 .include parts/drive.spice
 
 .param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=21
-.option method=trap trtol=1 klu
+.option method=trap trtol=1 klu reltol=1e-4 vntol=1e-7
 
 * The pixel and the replica stay in reset, so their follower gates sit at
 * vrst and vref. vrst ramps through vref while the comparator decides every

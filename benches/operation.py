@@ -50,16 +50,17 @@ def schedule(seed=SEED):
 
 
 def trigger_source(pixel, windows):
-    """A PWL trigger for one SPAD, or a grounded node where it has no photon."""
-    if not windows:
-        return f"Vtrigger{pixel} trigger{pixel} 0 0"
+    """One SPAD's trigger: the test laser while exposed, and its own photons after the trim."""
     points = ["0 0"]
     for window in windows:
         start = window * CLOCK + PHOTON_DELAY
         points += [f"{start:.12g} 0", f"{start + 20e-12:.12g} 1", f"{start + 580e-12:.12g} 1", f"{start + 600e-12:.12g} 0"]
-    lines = [f"Vtrigger{pixel} trigger{pixel} 0 pwl("]
+    points.append(f"{end_time() + 1e-6:.9g} 0")
+    lines = [f"Vphoton{pixel} photon{pixel} 0 pwl("]
     lines += [f"+ {point}" for point in points]
-    return "\n".join(lines) + " )"
+    lines[-1] += " )"
+    lines.append(f"Btrigger{pixel} trigger{pixel} 0 V = max(v(photon{pixel}), v(laser) * v(expose) / {{vdd}})")
+    return "\n".join(lines)
 
 
 def controller_part(folder):
@@ -86,6 +87,7 @@ def deck(photons, header, netlist, controller):
         ".param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9",
         "Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)",
         "Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)",
+        f"Vlaser laser 0 pulse(0 1 {PHOTON_DELAY:.9g} 20p 20p 0.56n 50n)",
         *(trigger_source(pixel, photons[pixel]) for pixel in range(PIXELS)),
         ".control",
         "set num_threads=1",

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the column was read by reviewers who had no part in it. They were given only the specification and the plan, worked concrete cases by hand, and reported each fault with its failing case. A second reading of the plan added cases 12 to 15. The table gives each case, how severe it is, what was done, and the test or run that covers it. Cases that are still open also stand in ``signoff/pending``.
+The plan of the column was checked by working concrete cases through it by hand, from the specification and the plan alone, and each fault was kept only with a failing case. A second reading of the plan added cases 12 to 15. The table gives each case, how severe it is, what was done, and the test or run that covers it. Cases that are still open also stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan of the column was read by reviewers who had no part in it. They were gi
      - With every pixel lit, the pixels' pulses lift the window line by 12 to 36 mV in a 1 kOhm driver, in the trim but not in operation.
      - high
      - The driver's output NMOS is 32 um of LVT (about 30 Ohm), and vwl has 45 pF of MIM capacitance. A tighter 1 mV rule would need 72 um and about 4 uA more supply current.
-     - The step at code 21 with eight pixels lit in one window (mismatch bench) against one pixel lit (gate bench).
+     - The step at code 21 with eight pixels lit in one window (mismatch bench, 19.96 mV at tt, interpolated from the code sweep) against one pixel lit (gate bench, 20.07 mV at mid-window), 0.5% apart.
    * - 6
      - The first reads after the trim have no reset made in the run before them.
      - high
@@ -80,8 +80,8 @@ The plan of the column was read by reviewers who had no part in it. They were gi
    * - 14
      - The trim's errors can add up to more than 5%, and one landing point at each corner can pass by luck.
      - medium
-     - One LSB moves the step by 3.4% at tt and 4.2% at ss_cold, so rounding leaves at most 2.1%. The settle and the window-line rise are counted in the same runs.
-     - ``trim_step``, and the code sweep at every corner.
+     - One code moves the step by 2.3% (ff_hot) to 3.3% (ss_cold), so rounding leaves at most 1.7%. The settle leaves 0.2 LSB (0.6%), eight lit pixels against one 0.5%, the comparator's mean offset 0.2 mV (0.1%), and the replica's release drop, 2.5 mV above the pixel's, 1.6%. The sum is at most 4.5%. The trim gave 20.17, 20.61 and 20.37 mV at tt, ss_cold and ff_hot.
+     - ``trim_step``, and the code sweep at every corner (``make code-sweep``).
    * - 15
      - With clk and the window aligned, the controller's outputs can change inside a window, and a trial counts seven photons.
      - medium

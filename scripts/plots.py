@@ -18,6 +18,20 @@ from measure.trace import read_trace  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
+def new_axes(xlabel, ylabel):
+    figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=120)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3)
+    return figure, axes
+
+
+def save(figure, out):
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
 def step_against_code(log, out):
     """Column mean step for each code and corner, from a code-sweep log."""
     points = {}
@@ -25,48 +39,33 @@ def step_against_code(log, out):
         points.setdefault(corner, []).append((float(code), float(step)))
     if not points:
         raise SystemExit(f"{log}: no code-sweep lines")
-    figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=120)
+    figure, axes = new_axes("code", "step (mV)")
     for corner in CORNERS:
         if corner in points:
             code, step = np.array(sorted(points[corner])).T
             axes.plot(code, step, marker="o", label=corner)
     axes.axhline(20, color="grey", linewidth=0.8)
-    axes.set_xlabel("code")
-    axes.set_ylabel("step (mV)")
     axes.legend()
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"wrote {out}")
+    save(figure, out)
 
 
 def gate_profile(logs, out):
     """Share of a full step against photon delay, one line per corner."""
-    figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=120)
+    figure, axes = new_axes("photon delay after the window opens (ns)", "share of a full step (%)")
     for corner, log in logs:
         delay, step, full = read_log(log)
         axes.plot(delay * 1e9, step / full * 100, marker="o", label=corner)
     axes.axvspan(0, 1.5, color="grey", alpha=0.15)
-    axes.set_xlabel("photon delay after the window opens (ns)")
-    axes.set_ylabel("share of a full step (%)")
     axes.legend()
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"wrote {out}")
+    save(figure, out)
 
 
 def staircase(trace, out):
     """Storage node of the flatness bench."""
     time, value = read_trace(trace)
-    figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=120)
+    figure, axes = new_axes("time (ms)", "storage node (V)")
     axes.plot(time * 1e3, value, linewidth=0.8)
-    axes.set_xlabel("time (ms)")
-    axes.set_ylabel("storage node (V)")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
-    print(f"wrote {out}")
+    save(figure, out)
 
 
 def main():

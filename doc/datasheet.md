@@ -50,7 +50,29 @@ The controller tries each bit from the most significant one. A trial settles vwl
 
 ## Results
 
-RESULTS
+The results table in the README gives every row of the specification at each corner, from the `signoff sim` runs of 2026-12-19 on schematics. The trim lands on code 20 at tt, 21 at ss_cold and 18 at ff_hot, which leaves eight codes of margin at the low end and seven at the high end. The spread of the trimmed code over mismatch samples needs the real-number model's production trim, which is not built yet.
+
+| Quantity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Step after trim, mean of eight (mV) | 20.17 | 20.61 | 20.37 |
+| Trimmed code | 20 | 21 | 18 |
+| vwl at the trimmed code (mV) | 188 | 185 | 203 |
+| Step change for one code (%) | 2.9 | 3.3 | 2.3 |
+| Reset release drop, store / replica (mV) | 10.3 / 12.8 | 8.2 / 10.7 | 12.4 / 15.1 |
+| Window line fall / rise, 10 to 90% (ps) | 40 / 90 | 50 / 110 | 40 / 70 |
+| Anode 45 ns after an avalanche (mV) | 0.019 | 0.059 | 0.007 |
+
+The step per code comes from `make code-sweep` (mismatch bench at fixed codes, no mismatch). The step is about 1.6% high at every corner because the replica's release drop is 2.5 mV larger than the pixel's. The window line's rise at ss_cold is 10 ps over the 100 ps budget of the plan.
+
+![Step against code](plots/step_against_code.png)
+
+The plot is made by `scripts/plots.py` from the log of `make code-sweep` of 2026-12-19.
+
+![Share of a full step against photon delay](plots/gate_profile.png)
+
+The plot is made by `scripts/plots.py` from the gate bench's logs of the same day, at code 21.
+
+The pixel-to-pixel sigma of the step is 17.2% (mean of 30 samples at tt) against the 6% limit. `doc/notes/pixel-step-mismatch.md` gives the cause and the ways that remain.
 
 ## Area
 
