@@ -99,7 +99,7 @@ def deck(photons, header, netlist, controller):
         lines += [f"meas tran decision{trial} find v(decision) at={time:.9g}"]
     for name in ("vsupply", "vhi_source", "vrst_source", "vref_source", "vq_source"):
         lines += [f"meas tran current_{name} avg i({name}) from={frame_start:.9g} to={end_time():.9g}"]
-    for edge in range(1, 4 * PIXELS + 1):
+    for edge in range(1, 4 * PIXELS):
         lines += [f"meas tran sample{edge} when v(sample)=0.85 rise={edge} td={trim_done_time() - 100e-9:.9g}",
                   f"let at{edge} = sample{edge} + 40n",
                   f"meas tran col{edge} find v(col) at=$&at{edge}",

@@ -35,18 +35,18 @@ Figures from `signoff sim` runs of 2026-12-19 at the corners tt (1.8 V, 27 C), s
 | trim_step, mean of eight steps after trim | 19 to 21 mV | 20.17 | 20.61 | 20.37 |
 | trimmed code | 3 to 28 | 20 | 21 | 18 |
 | function, count errors over eight pixels | 0 | 0 | 0 | 0 |
-| step_flatness, 16 steps after 100 us holds | at most 10% | FLAT_TT | FLAT_SS | FLAT_FF |
+| step_flatness, 16 steps after 100 us holds | at most 10% | 2.58 | 3.93 | 2.94 |
 | gate_mid, mid-window photon | at least 90% | 99.8 | 99.5 | 99.8 |
 | gate_late, photon 1 ns after the window | at most 5% | 0.005 | 0.010 | 0.005 |
 | step_sigma, mean over 30 samples | at most 6% | 17.2 (unmet) | | |
 | offset_sigma, 30 samples | at most 4 mV | 2.59 | | |
 | noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.47 | 0.45 | 0.50 |
-| supply_current, with the controller | at most 12 uA | IDD_TT | | |
-| function_tt, reads after power-up and trim | 0 | FUNC_TT | | |
+| supply_current, with the controller | at most 12 uA | 11.67 (8.79 analog, 2.88 controller) | | |
+| function_tt, reads after power-up and trim | 0 | 0 (counts up to 16) | | |
 | buffer_phase_margin | at least 60 deg | 89.6 | 89.8 | 89.4 |
 | model_agreement, logic_bench, flow rows | | not built | | |
 | stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 98.8 | 106.4 | 99.7 |
-| stretch: step_flatness_24 | at most 10% | FLAT24_TT | FLAT24_SS | FLAT24_FF |
+| stretch: step_flatness_24 | at most 10% | 3.87 | 6.09 | 6.58 |
 
 The open rows and parts are listed in `signoff/pending`, each with its reason.
 

@@ -72,6 +72,10 @@ The plot is made by `scripts/plots.py` from the log of `make code-sweep` of 2026
 
 The plot is made by `scripts/plots.py` from the gate bench's logs of the same day, at code 21.
 
+![Storage node of the flatness bench](plots/staircase.png)
+
+The plot is made by `scripts/plots.py` from the flatness bench's trace at tt of the same day: 24 counts in pixel 7, each held 100 us with the window line parked. The first 16 steps lie within 2.6% of their mean at tt, 3.9% at ss_cold and 2.9% at ff_hot.
+
 The pixel-to-pixel sigma of the step is 17.2% (mean of 30 samples at tt) against the 6% limit. `doc/notes/pixel-step-mismatch.md` gives the cause and the ways that remain.
 
 ## Area
