@@ -28,7 +28,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from `signoff sim` runs of 2026-12-19 at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Every figure is from schematics with estimated wire loads, because no cell is drawn yet. Mismatch rows use 30 fixed-seed samples at tt. The CI run of `signoff run` recomputes all of them.
+Figures from the `signoff run` of commit 729eb3b on 2026-12-19, in a clean clone as CI runs it, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Every figure is from schematics with estimated wire loads, because no cell is drawn yet. Mismatch rows use 30 fixed-seed samples at tt. The trimmed code and the split of the supply current are printed by the column and operation benches of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ Figures from `signoff sim` runs of 2026-12-19 at the corners tt (1.8 V, 27 C), s
 | gate_mid, mid-window photon | at least 90% | 99.8 | 99.5 | 99.8 |
 | gate_late, photon 1 ns after the window | at most 5% | 0.005 | 0.010 | 0.005 |
 | step_sigma, mean over 30 samples | at most 6% | 17.2 (unmet) | | |
-| offset_sigma, 30 samples | at most 4 mV | 2.59 | | |
+| offset_sigma, 30 samples (mean 0.58 mV) | at most 4 mV | 2.68 | | |
 | noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.47 | 0.45 | 0.50 |
 | supply_current, with the controller | at most 12 uA | 11.67 (8.79 analog, 2.88 controller) | | |
 | function_tt, reads after power-up and trim | 0 | 0 (counts up to 16) | | |

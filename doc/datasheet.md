@@ -50,7 +50,7 @@ The controller tries each bit from the most significant one. A trial settles vwl
 
 ## Results
 
-The results table in the README gives every row of the specification at each corner, from the `signoff sim` runs of 2026-12-19 on schematics. The trim lands on code 20 at tt, 21 at ss_cold and 18 at ff_hot, which leaves eight codes of margin at the low end and seven at the high end. The spread of the trimmed code over mismatch samples needs the real-number model's production trim, which is not built yet.
+The results table in the README gives every row of the specification at each corner, from the `signoff run` of commit 729eb3b on 2026-12-19, on schematics. The trim lands on code 20 at tt, 21 at ss_cold and 18 at ff_hot, which leaves eight codes of margin at the low end and seven at the high end. The spread of the trimmed code over mismatch samples needs the real-number model's production trim, which is not built yet.
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
