@@ -24,6 +24,11 @@ def trim_done_time():
     return START_EDGE + TRIM_CLOCKS * CLOCK
 
 
+def second_frame_time():
+    """Start of the frame whose reads are scored, where the supply current is averaged."""
+    return trim_done_time() + PIXELS * SLOT_CLOCKS * CLOCK
+
+
 def end_time():
     """Just after pixel 7's signal sample in the second frame."""
     return trim_done_time() + (2 * PIXELS - 1) * SLOT_CLOCKS * CLOCK + 45 * CLOCK
@@ -74,7 +79,6 @@ def controller_part(folder):
 def deck(photons, header, netlist, controller):
     compares = [START_EDGE + (SLOT_CLOCKS * (trial + 1) - 1) * CLOCK for trial in range(5)]
     compares.append(START_EDGE + (5 * SLOT_CLOCKS + 450 - 1) * CLOCK)
-    frame_start = trim_done_time() + PIXELS * SLOT_CLOCKS * CLOCK
     parts = ROOT / "benches" / "parts"
     lines = [
         "ingate operation: power-up, trim and a frame at 1 Mcount/s",
@@ -98,7 +102,7 @@ def deck(photons, header, netlist, controller):
     for trial, time in enumerate(compares):
         lines += [f"meas tran decision{trial} find v(decision) at={time:.9g}"]
     for name in ("vsupply", "vhi_source", "vrst_source", "vref_source", "vq_source"):
-        lines += [f"meas tran current_{name} avg i({name}) from={frame_start:.9g} to={end_time():.9g}"]
+        lines += [f"meas tran current_{name} avg i({name}) from={second_frame_time():.9g} to={end_time():.9g}"]
     for edge in range(1, 4 * PIXELS):
         lines += [f"meas tran sample{edge} when v(sample)=0.85 rise={edge} td={trim_done_time() - 100e-9:.9g}",
                   f"let at{edge} = sample{edge} + 40n",
@@ -169,7 +173,7 @@ def main():
     # add the controller's own current
     power = subprocess.run([sys.executable, str(ROOT / "scripts" / "controller_power.py"), "--decisions", decisions,
                             "--microseconds", f"{end_time() * 1e6:.3f}",
-                            "--window-start", f"{(trim_done_time() + PIXELS * SLOT_CLOCKS * CLOCK) * 1e6:.3f}",
+                            "--window-start", f"{second_frame_time() * 1e6:.3f}",
                             "--build", str(folder / "power")], capture_output=True, text=True)
     print(power.stderr, file=sys.stderr)
     controller = values(power.stdout).get("controller_ua")
