@@ -2,12 +2,14 @@
 
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists lock column test code-sweep flatness-running clean
+.PHONY: all netlists layout lock column test code-sweep flatness-running clean
 
-all: netlists cosim
+all: netlists layout cosim
 
 include rtl/cosim.mk
 
@@ -22,6 +24,13 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(abspath build/netlist)' $<
+	@test -s $@
+
+layout: $(LAYOUTS)
+
+# draw one cell from its Magic script, writing .mag and .gds
+build/layout/%.gds: layout/%.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
 # main job: the column at typical, with its trim code and step

@@ -14,7 +14,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 |---|---|---|
 | pixel | `xschem/pixel.sch` | quench M1, high-pass MC2 and M3 with the delayed drive of M9 and MC10, keeper M11, gate M5, counter MC6, native reset M4, LVT follower M7, select M8 |
 | pixel_quad | `spice/pixel_quad.spice` | four pixels on one column line |
-| column_sink | `xschem/column_sink.sch` | matched long-channel sinks for the column and the reference |
+| column_sink | `xschem/column_sink.sch`, `layout/column_sink.tcl` | matched long-channel sinks for the column and the reference, drawn as A B B A fingers between dummies |
 | reference_follower | `xschem/reference_follower.sch` | replica native switch, store and follower, replica column line |
 | comparator | `xschem/comparator.sch` | PMOS-input StrongARM with an output latch |
 | bias | `xschem/bias.sch` | diode for ibias, mirror to the OTA tail |
@@ -52,7 +52,7 @@ The open rows and parts are listed in `signoff/pending`, each with its reason.
 
 ## Set-up and use
 
-You need the tools of this machine's image: ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Yosys and OpenSTA, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11. The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means that the column is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+You need the tools of this machine's image: ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog, Yosys and OpenSTA, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11. The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means that the column is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
 Run the column at the typical corner, which powers up, trims and reads eight pixels, and prints the trim code and the step:
 
@@ -62,4 +62,4 @@ Run the tests and the whole sign-off, as CI does:
 
     make test
 
-Both build the netlists of the leaf cells and the controller's co-simulation library first. `make code-sweep` records the step for a range of codes at every corner, and `make flatness-running` repeats the flatness bench at ff_hot with the windows running through the holds.
+Both build the netlists of the leaf cells, the drawn layouts (`make layout`, which runs the Magic scripts in `layout/`) and the controller's co-simulation library first. `make code-sweep` records the step for a range of codes at every corner, and `make flatness-running` repeats the flatness bench at ff_hot with the windows running through the holds.

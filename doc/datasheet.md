@@ -80,4 +80,15 @@ The pixel-to-pixel sigma of the step is 17.2% (mean of 30 samples at tt) against
 
 ## Area
 
-No cell is drawn yet. The pixel's gates add up to 19.6 um2. The level buffer's 45 pF MIM capacitor takes 22,500 um2, and the comparator's input pair 200 um2 of gate.
+The column sink pair is drawn and takes 10.3 by 8.3 um (85 um2, implants included). The other cells are not drawn yet. The pixel's gates add up to 19.6 um2. The level buffer's 45 pF MIM capacitor takes 22,500 um2, and the comparator's input pair 200 um2 of gate.
+
+![Layout of the column sink pair](plots/column_sink_layout.png)
+
+Each sink is two W=0.5 L=8 fingers, placed A B B A from bottom to top between two dummy fingers whose gate, source and drain are on vss. The sources and the substrate ties at top and bottom are joined on local interconnect. nbias leaves on metal1 to the left, ref_out on metal1 to the right, and col on a metal2 strap that joins the two outer fingers. `make layout` draws the cell from `layout/column_sink.tcl`, and `$PYTHON_EXE scripts/layout_png.py build/layout/column_sink.gds doc/plots/column_sink_layout.png` makes the picture with KLayout's Python module. `signoff/column_sink.toml` signs the pair off on its own.
+
+| Check | Result |
+|---|---|
+| DRC (KLayout deck and Magic) | no violation |
+| LVS (netgen) | 4 devices and 4 ports match, dummies dropped |
+| Wiring capacitance (Magic, C only) | col 0.71 fF, ref_out 0.40 fF, 4.6 fF in all |
+| sink_match, both drains at 0.8 V | below 1e-10 % at tt, ss_cold and ff_hot (limit 1%) |
