@@ -35,10 +35,14 @@ module controller #(
   output logic       trim_done
 );
   // set the phase lengths and slot clocks
-  localparam logic [7:0] SETTLE_LAST     = 8'd199;
+  localparam logic [7:0] SETTLE4_LAST    = 8'd151;
+  localparam logic [7:0] SETTLE3_LAST    = 8'd111;
+  localparam logic [7:0] SETTLE2_LAST    = 8'd87;
+  localparam logic [7:0] SETTLE1_LAST    = 8'd71;
+  localparam logic [7:0] SETTLE0_LAST    = 8'd63;
   localparam logic [7:0] COUNT_LAST      = 8'd7;
-  localparam logic [7:0] COMPARE_LAST    = 8'd39;
-  localparam logic [7:0] COMPARE_PULSE   = 8'd38;
+  localparam logic [7:0] COMPARE_LAST    = 8'd15;
+  localparam logic [7:0] COMPARE_PULSE   = 8'd14;
   localparam logic [7:0] SIGNAL_SAMPLE   = 8'd40;
   localparam logic [7:0] PIXEL_RESET_END = 8'd42;
   localparam logic [7:0] RESET_SAMPLE    = 8'd82;
@@ -97,6 +101,21 @@ module controller #(
     return count == clock;
   endfunction
 
+  // Size each settle to the code step before it. The first trial follows the
+  // start of the windows and a step of 16 codes, and each later bit halves the
+  // step. The rounding trial and the final settle move by one code at most.
+  // vwl settles with a time constant near 1.3 us and must come within a
+  // quarter of a code.
+  function automatic logic [7:0] settle_last(input logic [2:0] index);
+    case (index)
+      3'd4:    return SETTLE4_LAST;
+      3'd3:    return SETTLE3_LAST;
+      3'd2:    return SETTLE2_LAST;
+      3'd1:    return SETTLE1_LAST;
+      default: return SETTLE0_LAST;
+    endcase
+  endfunction
+
   // The clock after a restart holds the count at 0, so a phase of two clocks
   // ends on the first clock without the hold.
   logic second_clock;
@@ -106,7 +125,7 @@ module controller #(
   // find the last clock of each phase
   always_comb begin
     case (state)
-      SETTLE, SETTLE_UP, FINAL: phase_end = at(SETTLE_LAST);
+      SETTLE, SETTLE_UP, FINAL: phase_end = at(settle_last(bit_index));
       RESET, GLOBAL:            phase_end = second_clock;
       COUNT:                    phase_end = bit_index == ROUNDING ? second_clock && half
                                                                   : at(COUNT_LAST);
@@ -154,8 +173,9 @@ module controller #(
           code_next      = 5'b10000;
           bit_index_next = 3'd4;
         end else if (load) begin
-          state_next = FINAL;
-          code_next  = code_in;
+          state_next     = FINAL;
+          code_next      = code_in;
+          bit_index_next = 3'd4;
         end
 
       SETTLE:
@@ -249,8 +269,10 @@ module controller #(
       end
       COUNT, COUNT_UP:
         expose_next = 1'b1;
+      // Keep the windows running through the compare. A pause of even 40
+      // clocks moves vwl by tens of millivolts, and the next trial's counts
+      // would come out too large.
       COMPARE: begin
-        win_en_next = 1'b0;
         select_next = 1'b1;
         compare_next = !restart && at(COMPARE_PULSE - 8'd1);
       end

@@ -10,6 +10,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import timing  # noqa: E402
 RTL = ROOT / "rtl" / "controller.sv"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
@@ -26,8 +28,8 @@ TOP = "controller"
 BENCH = "controller_power_tb"
 
 # Clocks from the start edge to trim_done, with and without the rounding trial.
-TRIM_CLOCKS = 5 * 250 + 450 + 202
-TRIM_CLOCKS_NO_ROUNDING = 5 * 250 + 202
+TRIM_CLOCKS = timing.trim_clocks()
+TRIM_CLOCKS_NO_ROUNDING = timing.trim_clocks(rounding=False)
 
 CLOCK_GATE_STUB = """\
 module controller_clock_gate (input clk, input enable, output gated_clk);
@@ -58,8 +60,8 @@ module {bench};
     .sel, .win_en, .expose, .compare, .sample, .trim_done
   );
 
-  // hold each trial's decision through its compare phase
-  always @(negedge win_en)
+  // hold each trial's decision from its compare pulse
+  always @(posedge compare)
     if (rst_n) begin
       decision <= trial < 6 ? DECISIONS[5 - trial] : 1'b0;
       $display("trial %0d code %0d at %0d ns", trial, code, $time);

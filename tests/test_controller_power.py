@@ -90,9 +90,9 @@ def test_missing_tools_fail(tmp_path):
 
 
 def test_trim_plan():
-    assert power.trim_plan([1, 1, 0, 1, 0, 1]) == ([16, 24, 28, 26, 27, 27], 27, 1902)
-    assert power.trim_plan([0, 0, 0, 0, 0, 0]) == ([16, 8, 4, 2, 1, 1], 0, 1902)
-    assert power.trim_plan([1, 1, 1, 1, 1, 0]) == ([16, 24, 28, 30, 31], 31, 1452)
+    assert power.trim_plan([1, 1, 0, 1, 0, 1]) == ([16, 24, 28, 26, 27, 27], 27, 838)
+    assert power.trim_plan([0, 0, 0, 0, 0, 0]) == ([16, 8, 4, 2, 1, 1], 0, 838)
+    assert power.trim_plan([1, 1, 1, 1, 1, 0]) == ([16, 24, 28, 30, 31], 31, 684)
 
 
 def test_wrong_sequence_fails():
@@ -142,7 +142,7 @@ def test_operation_run(build):
     result = run_script("--decisions", "110101", "--microseconds", "290", "--build", str(build))
     assert result.returncode == 0
     values = figures(result.stdout)
-    assert "trim done code 27 at 95351 ns" in result.stderr
+    assert "trim done code 27 at 42151 ns" in result.stderr
     assert values["annotated_pct"] == 100.0
     assert values["controller_ua"] == pytest.approx(values["controller_uw"] / 1.8, rel=1e-3)
     assert 0.1 < values["controller_uw"] < 100

@@ -8,6 +8,14 @@ module controller_tb;
   localparam int TRIM_PIXEL = 0;
   localparam int CLOCK_LIMIT = 200000;
   localparam int SHOWN_FAILURES = 20;
+  localparam logic [39:0] SETTLE_CLOCKS = {8'd152, 8'd112, 8'd88, 8'd72, 8'd64};
+  localparam int FINE_CLOCKS = 64;
+  localparam int COMPARE_CLOCKS = 16;
+  localparam int COMPARE_PULSE = 14;
+  localparam int BUSY_CLOCKS = 2 + 8 + COMPARE_CLOCKS;
+  localparam int BITS_CLOCKS = 152 + 112 + 88 + 72 + 64 + 5 * BUSY_CLOCKS;
+  localparam int ROUNDING_CLOCKS = 2 * FINE_CLOCKS + BUSY_CLOCKS;
+  localparam int FINAL_CLOCKS = FINE_CLOCKS + 2;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -107,8 +115,8 @@ module controller_tb;
                      c, r, rr, s, we, ex, cmp, smp, done));
   endtask
 
-  task automatic expect_settle(input logic [4:0] c);
-    repeat (200) expect_clock("settle", c, 8'h00, 1'b0, 8'h00, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
+  task automatic expect_settle(input logic [4:0] c, input int clocks);
+    repeat (clocks) expect_clock("settle", c, 8'h00, 1'b0, 8'h00, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
   endtask
 
   task automatic expect_trim_reset(input logic [4:0] c);
@@ -121,8 +129,8 @@ module controller_tb;
   endtask
 
   task automatic expect_compare(input logic [4:0] c);
-    for (int t = 0; t < 40; t++)
-      expect_clock("compare", c, 8'h00, 1'b0, 8'(1 << TRIM_PIXEL), 1'b0, 1'b0, t == 38,
+    for (int t = 0; t < COMPARE_CLOCKS; t++)
+      expect_clock("compare", c, 8'h00, 1'b0, 8'(1 << TRIM_PIXEL), 1'b1, 1'b0, t == COMPARE_PULSE,
                    1'b0, 1'b0);
   endtask
 
@@ -168,7 +176,7 @@ module controller_tb;
     kept = '0;
     for (int b = 4; b >= 0; b--) begin
       trial = kept | 5'(1 << b);
-      expect_settle(trial);
+      expect_settle(trial, SETTLE_CLOCKS[8 * b +: 8]);
       expect_trim_reset(trial);
       expect_count(8, trial);
       expect_compare(trial);
@@ -177,23 +185,23 @@ module controller_tb;
 
     // follow the rounding trial
     if (kept != 5'd31) begin
-      expect_settle(kept);
+      expect_settle(kept, FINE_CLOCKS);
       expect_trim_reset(kept);
       expect_count(4, kept);
-      expect_settle(kept + 5'd1);
+      expect_settle(kept + 5'd1, FINE_CLOCKS);
       expect_count(4, kept + 5'd1);
       expect_compare(kept + 5'd1);
       result = 4 * step_uv(kept) + 4 * step_uv(kept + 1) <= LIMIT_UV ? kept + 5'd1 : kept;
     end else begin
       result = kept;
     end
-    expect_settle(result);
+    expect_settle(result, FINE_CLOCKS);
     expect_global_reset(result);
 
     // check the code and trim length
     @(posedge trim_done) done_time = $realtime;
     length = int'((done_time - start_time) / PERIOD);
-    expected_length = 5 * 250 + (kept == 5'd31 ? 0 : 450) + 202;
+    expected_length = BITS_CLOCKS + (kept == 5'd31 ? 0 : ROUNDING_CLOCKS) + FINAL_CLOCKS;
     $display("  SAR result %0d, final code %0d, trim took %0d clocks", kept, code, length);
     if (code !== 5'(expected)) fail($sformatf("final code %0d, expected %0d", code, expected));
     if (length != expected_length)
@@ -218,7 +226,7 @@ module controller_tb;
       code_in = ~value;
     end
 
-    expect_settle(value);
+    expect_settle(value, SETTLE_CLOCKS[32 +: 8]);
     expect_global_reset(value);
     expect_frame(value);
 
