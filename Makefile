@@ -44,7 +44,13 @@ code-sweep: all
 
 # flatness at ff_hot with the windows running through the holds
 flatness-running: all
-	signoff sim signoff/ingate.toml flatness --corner ff_hot --at park=0 \
+	@mkdir -p build/flatness_running
+	python3 scripts/flatness_sources.py --running --out build/flatness_running/flatness_sources.spice
+	sed -e 's#parts/flatness_sources.spice#flatness_sources.spice#' -e 's#parts/#../../benches/parts/#' \
+	  benches/flatness.sp > build/flatness_running/flatness.sp
+	printf 'include = "signoff/ingate.toml"\n[[bench]]\nname = "flatness_running"\ndeck = "build/flatness_running/flatness.sp"\nminutes = 60\npost = "%s"\n' \
+	  "$$(sed -n 's/^post = "\(python3 -m measure.steps.*\)"$$/\1/p' signoff/ingate.toml)" > build/flatness_running/config.toml
+	signoff sim build/flatness_running/config.toml flatness_running --corner ff_hot \
 	  --out build/signoff/flatness_running | tee build/flatness_running.log
 
 # tests and sign-off, as CI runs them

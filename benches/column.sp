@@ -4,38 +4,70 @@ ingate column: power-up, trim, counts 1 to 8 in pixels 0 to 7, readout
 Vrst_source vrst_source 0 {vrst}
 .include parts/controller.spice
 
-.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 burst=188u
+.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9
 .option method=trap trtol=1 klu
 
-* clock and window
-Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
-Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)
+* controller timing, in clocks of 50 ns after the start edge at 250 ns
+.param clock=50n start=250n compare=16 busy={2 + 8 + compare}
+.param settle4=152 settle3=112 settle2=88 settle1=72 settle0=64
+.param reset1={settle4 + busy + settle3} reset2={reset1 + busy + settle2}
+.param reset3={reset2 + busy + settle1} reset4={reset3 + busy + settle0}
+.param rounding={reset4 + busy + settle0}
+.param trim_clocks={rounding + 2 + 4 + settle0 + 4 + compare + settle0 + 2}
 
-* laser at mid-window while exposed, then a burst of k+1 photons into pixel k
-Vlaser laser 0 pulse(0 1 25.85n 20p 20p 0.56n 50n)
-Btrigger0 trigger0 0 V = v(laser) * min(1, v(expose)/{vdd} + (time > burst) * (time < burst + 40n))
-Btrigger1 trigger1 0 V = v(laser) * min(1, v(expose)/{vdd} + (time > burst) * (time < burst + 90n))
-Btrigger2 trigger2 0 V = v(laser) * min(1, v(expose)/{vdd} + (time > burst) * (time < burst + 140n))
-Btrigger3 trigger3 0 V = v(laser) * min(1, v(expose)/{vdd} + (time > burst) * (time < burst + 190n))
-Btrigger4 trigger4 0 V = v(laser) * min(1, v(expose)/{vdd} + (time > burst) * (time < burst + 240n))
-Btrigger5 trigger5 0 V = v(laser) * min(1, v(expose)/{vdd} + (time > burst) * (time < burst + 290n))
-Btrigger6 trigger6 0 V = v(laser) * min(1, v(expose)/{vdd} + (time > burst) * (time < burst + 340n))
-Btrigger7 trigger7 0 V = v(laser) * min(1, v(expose)/{vdd} + (time > burst) * (time < burst + 390n))
+* The windows run from power-up through the trim and stop in the readout,
+* where nothing counts. The burst comes after every pixel's first reset
+* sample and before pixel 0 is selected again, and the windows restart
+* 8.5 us before it so that vwl has settled. A pulse source sets breakpoints
+* only for its NP pulses.
+.param burst={start + trim_clocks * clock + 99u} warm=8.5u
+Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+Vwindow_trim window_trim 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n {trim_clocks + 10})
+Vwindow_burst window_burst 0 pulse(0 {vdd} {burst - warm + 25n} 100p 100p 1.4n 50n {warm / clock + 10})
+Bwindow window_source 0 V = v(window_trim) + v(window_burst)
+
+* The laser fires at mid-window in the exposed windows of the trim, from the
+* window before each count to the window after it, so that expose alone
+* decides.
+Vlaser0 laser0 0 pulse(0 1 {start + (settle4 + 1) * clock + 25.85n} 20p 20p 0.56n 50n 10)
+Vlaser1 laser1 0 pulse(0 1 {start + (reset1 + 1) * clock + 25.85n} 20p 20p 0.56n 50n 10)
+Vlaser2 laser2 0 pulse(0 1 {start + (reset2 + 1) * clock + 25.85n} 20p 20p 0.56n 50n 10)
+Vlaser3 laser3 0 pulse(0 1 {start + (reset3 + 1) * clock + 25.85n} 20p 20p 0.56n 50n 10)
+Vlaser4 laser4 0 pulse(0 1 {start + (reset4 + 1) * clock + 25.85n} 20p 20p 0.56n 50n 10)
+Vlaser5 laser5 0 pulse(0 1 {start + (rounding + 1) * clock + 25.85n} 20p 20p 0.56n 50n 6)
+Vlaser6 laser6 0 pulse(0 1 {start + (rounding + 5 + settle0) * clock + 25.85n} 20p 20p 0.56n 50n 6)
+Blaser laser 0 V = v(laser0) + v(laser1) + v(laser2) + v(laser3) + v(laser4) + v(laser5) + v(laser6)
+
+* burst of k+1 photons into pixel k, in consecutive windows
+Vburst burst_laser 0 pulse(0 1 {burst + 25.85n} 20p 20p 0.56n 50n 8)
+Btrigger0 trigger0 0 V = max(v(laser) * v(expose) / {vdd}, v(burst_laser) * (time < burst + 50n))
+Btrigger1 trigger1 0 V = max(v(laser) * v(expose) / {vdd}, v(burst_laser) * (time < burst + 100n))
+Btrigger2 trigger2 0 V = max(v(laser) * v(expose) / {vdd}, v(burst_laser) * (time < burst + 150n))
+Btrigger3 trigger3 0 V = max(v(laser) * v(expose) / {vdd}, v(burst_laser) * (time < burst + 200n))
+Btrigger4 trigger4 0 V = max(v(laser) * v(expose) / {vdd}, v(burst_laser) * (time < burst + 250n))
+Btrigger5 trigger5 0 V = max(v(laser) * v(expose) / {vdd}, v(burst_laser) * (time < burst + 300n))
+Btrigger6 trigger6 0 V = max(v(laser) * v(expose) / {vdd}, v(burst_laser) * (time < burst + 350n))
+Btrigger7 trigger7 0 V = max(v(laser) * v(expose) / {vdd}, v(burst_laser) * (time < burst + 400n))
 .control
 set num_threads=1
 save v(col) v(ref_out) v(sample) v(trim_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.vwl) v(vrst) v(vref)
 + v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
 + v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store) v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
 + v(xdut.xreference.store)
-tran 1n 286u 0 5n
+tran 1n 232u 0 5n
 
 * trim result
 meas tran trim_done_time when v(trim_done)=0.85 rise=1
 let trim_code = (v(code4) gt 0.85)*16 + (v(code3) gt 0.85)*8 + (v(code2) gt 0.85)*4 + (v(code1) gt 0.85)*2 + (v(code0) gt 0.85)
-meas tran code find trim_code at=185u
-meas tran vwl_level avg v(xdut.vwl) from=180u to=185u
+let burst_time = trim_done_time + 99u
+let vwl_from = burst_time - 1u
+let vwl_middle = burst_time - 0.5u
+meas tran code find trim_code at=$&vwl_middle
+meas tran vwl_level avg v(xdut.vwl) from=$&vwl_middle to=$&burst_time
+meas tran vwl_early avg v(xdut.vwl) from=$&vwl_from to=$&vwl_middle
 let vwl_mv = vwl_level * 1000
-print code vwl_mv
+let vwl_move_mv = abs(vwl_level - vwl_early) * 1000
+print code vwl_mv vwl_move_mv
 
 * reset release of pixel 0 and of the replica, at pixel 0's reset sample
 meas tran t_released when v(sample)=0.85 rise=2 td=$&trim_done_time
@@ -50,7 +82,7 @@ print store_release_mv replica_release_mv
 * steps of pixel 7 at its storage node while it counts
 let n = 0
 while n lt 8
-  let t_before = 188u + n * 50n + 20n
+  let t_before = burst_time + n * 50n + 20n
   let t_after = t_before + 25n
   meas tran before find v(xdut.xquad1.xpixel3.store) at=$&t_before
   meas tran after find v(xdut.xquad1.xpixel3.store) at=$&t_after

@@ -1,4 +1,4 @@
-ingate flatness: 24 photons into pixel 7, each read after a 100 us hold
+ingate flatness: 24 counts over eight pixels, each step read after a 100 us hold
 
 .include parts/rig.spice
 .include parts/drive.spice
@@ -7,32 +7,43 @@ Vrst_source vrst_source 0 {vrst}
 .option method=trap trtol=1 klu
 .param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=21
 
-* Windows park at vdd during each hold and run for 10 us before each photon,
-* which keeps the run within the bench time. A cycle is 110 us. With park=0
-* the windows run through the holds as in operation, and the run is long.
-.param cycle=110u park=1
-Vwindow_run window_run 0 pulse(0 {vdd} 25n 100p 100p 1.4n {50n + park})
-.include parts/flatness_windows.spice
-Bwindow window_source 0 V = (1 - park) * v(window_run) + park * {vdd} * v(window_train)
+* Pixel k first takes 3k photons in consecutive windows at 7.5 us, then one
+* photon in each of three cycles of 110 us, so its steps are counts 3k+1 to
+* 3k+3 and each is read after a hold of 100 us. The windows run for 7.5 us
+* before each photon and park at vdd through the holds.
+.include parts/flatness_sources.spice
 Vreset reset_source 0 pwl(0 {vdd} 2.005u {vdd} 2.0051u 0)
 Vselect0 select0_source 0 0
 Vcompare compare_source 0 0
 
-* photons at mid-window, 10 us after each restart, from the second cycle on
-* so that the first read follows the reset release
-Vphoton trigger7 0 pulse(0 1 120.02585u 20p 20p 0.56n {cycle})
-Vdark trigger0 0 0
-Rdark1 trigger1 trigger0 1
-Rdark2 trigger2 trigger0 1
-Rdark3 trigger3 trigger0 1
-Rdark4 trigger4 trigger0 1
-Rdark5 trigger5 trigger0 1
-Rdark6 trigger6 trigger0 1
-
 .control
 set num_threads=1
-save v(xdut.xquad1.xpixel3.store)
-tran 1n 2750u 0 1u
-wrdata store.txt v(xdut.xquad1.xpixel3.store)
+save v(xdut.vwl) v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store)
++ v(xdut.xquad0.xpixel3.store) v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store)
++ v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
+tran 1n 438u 0 1u
+
+* vwl across each cycle's photon, from the window before to the window after
+let vwl_move_mv = 0
+let j = 0
+while j lt 3
+  let photon = 117.52585u + j * 110u
+  let t_early = photon - 100n
+  let t_photon = photon - 50n
+  let t_late = photon + 50n
+  let t_end = photon + 100n
+  meas tran vwl_before avg v(xdut.vwl) from=$&t_early to=$&t_photon
+  meas tran vwl_after avg v(xdut.vwl) from=$&t_late to=$&t_end
+  let move = abs(vwl_after - vwl_before) * 1000
+  if move gt vwl_move_mv
+    let vwl_move_mv = move
+  end
+  let j = j + 1
+end
+print vwl_move_mv
+
+wrdata store.txt v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store)
++ v(xdut.xquad0.xpixel3.store) v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store)
++ v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
 .endc
 .end

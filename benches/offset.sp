@@ -7,9 +7,11 @@ ingate offset: slow ramp on the pixel side, repeated decisions, full loads
 .option method=trap trtol=1 klu reltol=1e-4 vntol=1e-7
 
 * The pixel and the replica stay in reset, so their follower gates sit at
-* vrst and vref. vrst ramps through vref while the comparator decides every
-* 250 ns, so an offset step is 0.125 mV.
-Vrst_source vrst_source 0 pwl(0 {vref - 15m} 2u {vref - 15m} 32u {vref + 15m})
+* vrst and vref. vrst ramps 24 mV through vref while the comparator decides
+* every 250 ns, so one decision covers 1 mV, which adds 0.29 mV rms to an
+* offset sigma near 2.7 mV. The offset is taken half a decision below the
+* first high decision.
+Vrst_source vrst_source 0 pwl(0 {vref - 12m} 2u {vref - 12m} 8u {vref + 12m})
 Vwindow window_source 0 0
 Vreset reset_source 0 {vdd}
 Vselect0 select0_source 0 {vdd}
@@ -26,11 +28,11 @@ Rdark7 trigger7 trigger0 1
 .control
 set num_threads=1
 save v(decision) v(vrst) v(vref) v(col) v(ref_out)
-tran 1n 32u 0 5n
+tran 1n 8u 0 5n
 meas tran t_flip when v(decision)=0.85 rise=1 td=2.2u
 meas tran vrst_flip find v(vrst) at=$&t_flip
 meas tran vref_level find v(vref) at=$&t_flip
-let offset_mv = (vrst_flip - vref_level) * 1000
+let offset_mv = (vrst_flip - 0.5m - vref_level) * 1000
 print offset_mv
 .endc
 .end

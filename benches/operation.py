@@ -9,14 +9,21 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-CLOCK = 50e-9
+sys.path.insert(0, str(ROOT))
+from measure import timing  # noqa: E402
+
+CLOCK = timing.CLOCK
+PHASES = timing.phase_lengths()
 START_EDGE = 250e-9
-TRIM_CLOCKS = 1902
-SLOT_CLOCKS = 250
-SELECT_CLOCKS = 84
+TRIM_CLOCKS = timing.trim_clocks()
+SLOT_CLOCKS = PHASES["slot"]
+SIGNAL_SAMPLE = PHASES["signal_sample"]
+SELECT_CLOCKS = PHASES["reset_sample"] + 1
 PIXELS = 8
 RATE = 1e6
 PHOTON_DELAY = 25.85e-9
+READ_DELAY = 20e-9
+WARM = 8e-6
 SEED = 20261219
 
 
@@ -30,28 +37,37 @@ def second_frame_time():
 
 
 def end_time():
-    """Just after pixel 7's signal sample in the second frame."""
-    return trim_done_time() + (2 * PIXELS - 1) * SLOT_CLOCKS * CLOCK + 45 * CLOCK
+    """Just after pixel 7's signal read in the second frame."""
+    return trim_done_time() + (2 * PIXELS - 1) * SLOT_CLOCKS * CLOCK + (SIGNAL_SAMPLE + 5) * CLOCK
+
+
+def restart_time():
+    """Windows stop after the trim and run again from here, before the scored frame."""
+    return second_frame_time() - WARM - CLOCK
 
 
 def selected(pixel, window):
-    """Whether the pixel is selected for its own read in this clock period."""
+    """Whether the pixel is selected, and so blind, in this clock period."""
     clock = window - round(trim_done_time() / CLOCK)
     return clock >= 0 and clock // SLOT_CLOCKS % PIXELS == pixel and clock % SLOT_CLOCKS < SELECT_CLOCKS
 
 
 def schedule(seed=SEED):
-    """Windows with a photon for each pixel, at RATE over the column after the trim."""
+    """Windows with a photon for each pixel: at RATE over the column once vwl has settled again,
+    in every window whether its pixel is selected or not, and in the last window before each
+    pixel is selected for its signal read and the last one before that read."""
     rng = np.random.default_rng(seed)
-    first = round(trim_done_time() / CLOCK) + 1
+    first = round((restart_time() + WARM) / CLOCK)
     last = int(end_time() / CLOCK) - 1
-    photons = {pixel: [] for pixel in range(PIXELS)}
+    photons = {pixel: set() for pixel in range(PIXELS)}
     for window in range(first, last):
-        if rng.random() >= RATE * CLOCK:
-            continue
-        free = [pixel for pixel in range(PIXELS) if not selected(pixel, window)]
-        photons[int(rng.choice(free))].append(window)
-    return photons
+        if rng.random() < RATE * CLOCK:
+            photons[int(rng.integers(PIXELS))].add(window)
+    slot_zero = round(second_frame_time() / CLOCK)
+    for pixel in range(PIXELS):
+        slot = slot_zero + pixel * SLOT_CLOCKS
+        photons[pixel] |= {slot - 1, slot + SIGNAL_SAMPLE - 1}
+    return {pixel: sorted(windows) for pixel, windows in photons.items()}
 
 
 def trigger_source(pixel, windows):
@@ -68,6 +84,31 @@ def trigger_source(pixel, windows):
     return "\n".join(lines)
 
 
+def laser_sources():
+    """Laser pulses in the exposed windows of the trim, one window wider on each side."""
+    lines, names = [], []
+    for index, (clock, count) in enumerate(timing.exposures()):
+        first = START_EDGE + (clock - 1) * CLOCK + PHOTON_DELAY
+        lines.append(f"Vlaser{index} laser{index} 0 pulse(0 1 {first:.9g} 20p 20p 0.56n 50n {count + 2})")
+        names.append(f"v(laser{index})")
+    lines.append(f"Blaser laser 0 V = {' + '.join(names)}")
+    return "\n".join(lines)
+
+
+def window_sources():
+    """Windows through the trim, shut in the first readout frame, and running again 8 us
+    before the scored frame until the end. A pulse source sets breakpoints only for its
+    NP pulses."""
+    trim_windows = round(trim_done_time() / CLOCK) + 4
+    restart = restart_time()
+    frame_windows = round((end_time() - restart) / CLOCK) + 2
+    return "\n".join([
+        f"Vwindow_trim window_trim 0 pulse(0 {{vdd}} 25n 100p 100p 1.4n 50n {trim_windows})",
+        f"Vwindow_frame window_frame 0 pulse(0 {{vdd}} {restart + 25e-9:.9g} 100p 100p 1.4n 50n {frame_windows})",
+        "Bwindow window_source 0 V = v(window_trim) + v(window_frame)",
+    ])
+
+
 def controller_part(folder):
     """The controller fragment with the project's root written in, as signoff does for decks."""
     text = (ROOT / "benches" / "parts" / "controller.spice").read_text().replace("$ROOT", str(ROOT))
@@ -77,8 +118,7 @@ def controller_part(folder):
 
 
 def deck(photons, header, netlist, controller):
-    compares = [START_EDGE + (SLOT_CLOCKS * (trial + 1) - 1) * CLOCK for trial in range(5)]
-    compares.append(START_EDGE + (5 * SLOT_CLOCKS + 450 - 1) * CLOCK)
+    compares = [START_EDGE + clock * CLOCK for clock in timing.compares()]
     parts = ROOT / "benches" / "parts"
     lines = [
         "ingate operation: power-up, trim and a frame at 1 Mcount/s",
@@ -90,8 +130,8 @@ def deck(photons, header, netlist, controller):
         ".option method=trap trtol=1 klu",
         ".param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9",
         "Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)",
-        "Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)",
-        f"Vlaser laser 0 pulse(0 1 {PHOTON_DELAY:.9g} 20p 20p 0.56n 50n)",
+        window_sources(),
+        laser_sources(),
         *(trigger_source(pixel, photons[pixel]) for pixel in range(PIXELS)),
         ".control",
         "set num_threads=1",
@@ -105,7 +145,7 @@ def deck(photons, header, netlist, controller):
         lines += [f"meas tran current_{name} avg i({name}) from={second_frame_time():.9g} to={end_time():.9g}"]
     for edge in range(1, 4 * PIXELS):
         lines += [f"meas tran sample{edge} when v(sample)=0.85 rise={edge} td={trim_done_time() - 100e-9:.9g}",
-                  f"let at{edge} = sample{edge} + 40n",
+                  f"let at{edge} = sample{edge} + {READ_DELAY:.3g}",
                   f"meas tran col{edge} find v(col) at=$&at{edge}",
                   f"meas tran ref{edge} find v(ref_out) at=$&at{edge}"]
     lines += ["let code = (v(code4) gt 0.85)*16 + (v(code3) gt 0.85)*8 + (v(code2) gt 0.85)*4 + (v(code1) gt 0.85)*2 + (v(code0) gt 0.85)",
@@ -131,7 +171,8 @@ def reads(found, photons):
             reference = found[f"ref{signal_edge}"]
         except KeyError as missing:
             raise RuntimeError(f"the run printed no {missing.args[0]}") from None
-        sent = sum(reset_time < window * CLOCK < signal_time for window in photons[pixel])
+        sent = sum(reset_time < window * CLOCK + PHOTON_DELAY < signal_time and not selected(pixel, window)
+                   for window in photons[pixel])
         read = 8 * (column_reset - column_signal) / (column_reset - reference)
         wrong = abs(read - sent) >= 0.5
         errors += wrong

@@ -40,7 +40,9 @@ def read_events(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Steps of a count staircase")
-    parser.add_argument("trace", help="wrdata file: time, node voltage")
+    parser.add_argument("trace", help="wrdata file: time and voltage of each node")
+    parser.add_argument("--nodes", type=int, default=1,
+                        help="nodes in the file, whose steps follow each other in file order")
     parser.add_argument("--events", help="file of event times in seconds, one a line")
     parser.add_argument("--first", type=float, help="first event (s), in place of --events")
     parser.add_argument("--period", type=float, help="time between events (s)")
@@ -52,15 +54,18 @@ def main(argv=None):
     parser.add_argument("--prefix", default="step")
     arguments = parser.parse_args(argv)
     try:
-        time, value = read_trace(arguments.trace)
+        if arguments.nodes < 1:
+            raise MeasureError("--nodes must be at least 1")
         events = read_events(arguments)
+        traces = [read_trace(arguments.trace, column=2 * node + 1) for node in range(arguments.nodes)]
         figures = [(f"{arguments.prefix}_spread{count}_pct", count) for count in arguments.spread]
         for text in arguments.figure:
             name, _, count = text.partition("=")
             if not name or not count.isdigit():
                 raise MeasureError(f"--figure {text}: give NAME=N")
             figures.append((name, int(count)))
-        steps = steps_at(time, value, events, arguments.before, arguments.after)
+        steps = np.concatenate([steps_at(time, value, events, arguments.before, arguments.after)
+                                for time, value in traces])
         for name, count in figures:
             if steps.size < count:
                 raise MeasureError(f"{steps.size} steps, fewer than {count}")

@@ -61,6 +61,28 @@ def test_missing_file_fails(capsys):
     assert "no such file" in output.err
 
 
+def run_nodes(capsys, nodes, *extra):
+    code = steps.main([str(CASES / "staircase_nodes.txt"), "--nodes", str(nodes), "--first", "100e-9",
+                       "--period", "50e-9", "--count", "4", *extra])
+    return code, capsys.readouterr()
+
+
+def test_nodes_follow_file_order(capsys):
+    code, output = run_nodes(capsys, 3, "--figure", "first=8", "--figure", "all=12")
+    assert code == 0
+    found = figures(output.out)
+    assert found["step8_mv"] == pytest.approx(20.0, abs=0.01)
+    assert found["step9_mv"] == pytest.approx(24.0, abs=0.01)
+    assert found["first"] == pytest.approx(0.0, abs=0.01)
+    assert found["all"] == pytest.approx(2.6667 / 21.3333 * 100, rel=1e-3)
+
+
+def test_more_nodes_than_file_fails(capsys):
+    code, output = run_nodes(capsys, 4)
+    assert code == 1
+    assert "too few" in output.err
+
+
 def test_spread_in_both_orders():
     values = [20.0, 21.0, 19.5, 18.0]
     assert steps.spread_pct(values) == pytest.approx(1.625 / 19.625 * 100)

@@ -75,15 +75,38 @@ def test_missing_sample_fails():
         operation.reads(found, photons_for(counts))
 
 
-def test_schedule_rate_and_blind_reads():
+def test_photon_while_selected_is_not_counted():
+    counts = [4] * 8
+    photons = photons_for(counts)
+    slot = round(operation.second_frame_time() / CLOCK) + 3 * operation.SLOT_CLOCKS
+    photons[3] += [slot, slot + 20, slot + operation.SIGNAL_SAMPLE - 1]
+    assert all(operation.selected(3, window) for window in photons[3][-3:])
+    errors, lines = operation.reads(fake_run(counts), photons)
+    assert errors == 0, lines
+
+
+def test_photon_before_select_is_counted():
+    counts = [4] * 8
+    photons = photons_for(counts)
+    slot = round(operation.second_frame_time() / CLOCK) + 5 * operation.SLOT_CLOCKS
+    photons[5].append(slot - 1)
+    assert not operation.selected(5, slot - 1)
+    errors, _ = operation.reads(fake_run(counts), photons)
+    assert errors == 1
+
+
+def test_schedule_rate_and_read_photons():
     photons = operation.schedule()
     windows = [window for pixel in photons for window in photons[pixel]]
-    span = (operation.end_time() - operation.trim_done_time()) / 1e-6
+    span = (operation.end_time() - operation.restart_time() - operation.WARM) / 1e-6
     print(f"{len(windows)} photons in {span:.1f} us")
-    assert 0.7 * span < len(windows) < 1.3 * span
-    assert len(windows) == len(set(windows))
+    assert 0.7 * span < len(windows) < 1.3 * span + 2 * operation.PIXELS
+    slot_zero = round(operation.second_frame_time() / CLOCK)
     for pixel, chosen in photons.items():
-        assert not any(operation.selected(pixel, window) for window in chosen)
+        slot = slot_zero + pixel * operation.SLOT_CLOCKS
+        assert slot - 1 in chosen and slot + operation.SIGNAL_SAMPLE - 1 in chosen
+        assert min(chosen) * CLOCK + operation.PHOTON_DELAY > operation.restart_time() + operation.WARM
+    assert any(operation.selected(pixel, window) for pixel in photons for window in photons[pixel])
 
 
 def test_schedule_is_seeded():

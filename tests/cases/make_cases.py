@@ -49,6 +49,8 @@ def main():
     with open(HERE / "staircase_truncated.txt", "a") as file:
         file.write(f"{table[len(table) // 2, 0]:.9g}")
     print("wrote staircase_truncated.txt")
+    nodes = [staircase(step, count=4)[1] for step in (0.020, 0.020, 0.024)]
+    write("staircase_nodes.txt", np.hstack(nodes))
     write("gate_profile.txt", gate_profile(0.1e-9, 1.6e-9))
     swapped = gate_profile(0.1e-9, 1.6e-9)
     swapped[:, 1] = 0.020 - swapped[:, 1]
