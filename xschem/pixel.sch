@@ -112,3 +112,12 @@ C {devices/lab_pin.sym} 980 300 0 0 {name=l51 lab=sel}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l52 lab=col}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l53 lab=vss}
 T {row select} 940 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 300 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1270 270 0 1 {name=l54 lab=node2}
+C {devices/lab_pin.sym} 1230 300 0 0 {name=l55 lab=sel}
+C {devices/lab_pin.sym} 1270 330 0 1 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 1270 300 0 1 {name=l57 lab=vss}
+T {select keeper, no count while the pixel is read} 1190 345 0 0 0.2 0.2 {}
