@@ -4,7 +4,7 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/pixel_quad.spice
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .PHONY: all netlists layout lock column test code-sweep flatness-running clean
@@ -25,6 +25,10 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory; set netlist_dir $(abspath build/netlist)' $<
 	@test -s $@
+
+# the quad's schematic for LVS carries the pixel it instantiates
+build/netlist/pixel_quad.spice: build/netlist/pixel.spice spice/pixel_quad.spice
+	cat $^ > $@
 
 layout: $(LAYOUTS)
 
