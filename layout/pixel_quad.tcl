@@ -33,33 +33,36 @@ set terminals {
     M8    {follower sel col}
 }
 
-# rows, left to right: the upper row has its gates on top, the lower row below
-set upper_row {M1 M9 MC10 MC2 M3 M11 M12}
-set lower_row {M5 MC6 M7 M8 M4}
-set matched {M5 MC6 M7}
+# rows, left to right: the upper row has its gates on top and the lower row
+# below, except for the gates that face the middle channel
+set upper_row {M1 M9 MC10 M3 MC2 M11 M12 M5 dummy}
+set lower_row {dummy MC6 M7 dummy M8 M4}
+set inward {MC10 M3 MC2 M5 MC6 M7}
+set mirrored {M9}
 
-# routing channels, tracks listed from the top
-set top_tracks {vq vdd node3 anode win sel}
-set middle_tracks {node3 anode vss vdd follower col vrst win node2 store}
-set bottom_tracks {node2 store sel rst}
+# Node2 and node3 stay in the middle channel, node2 with an empty track
+# beside it and node3 between vss and vdd, because the node2 pulse loses
+# about 25 mV of height for each femtofarad on it and node3 must not follow
+# the anode's edge. A track named - is left empty.
+set top_tracks {vq vdd win sel}
+set middle_tracks {node2 - vss node3 vdd anode win vrst col follower store}
+set bottom_tracks {sel rst}
 
-# nets carried between channels on metal2 at the left edge
-set links {node3 0.45 anode 0.95 node2 1.45 store 1.95}
-
-# column lines on metal2, left to right
-set bus {vss vdd vq win vrst col rst0 rst1 rst2 rst3 sel0 sel1 sel2 sel3}
+# column lines on metal2, left to right, with a vss shield at the far edge
+set bus {vss vdd vq win vrst col rst0 rst1 rst2 rst3 sel0 sel1 sel2 sel3 shield}
 set pitch 25.0
-set bus_pitch 0.5
+set bus_pitch 0.46
 set bus_width 0.32
 set track_pitch 0.42
 set device_gap 0.45
 set native_gap 0.9
-set row_left 2.5
+set row_left 1.2
+set anode_x 0.45
 set dummy_length 0.5
 
-# source and drain length, and contact inset from the diffusion edge
+# source and drain length beside a gate, and a wider one where a short
+# gate's own contact leaves between its source and drain stubs
 set end 0.30
-set inset 0.065
 
 proc fmt {value} {
     return [format %.3f $value]
@@ -87,27 +90,37 @@ proc size {name field} {
 }
 
 proc net {name terminal} {
-    global terminals
-    set nets [dict get $terminals $name]
-    return [lindex $nets [lsearch -exact {drain gate source} $terminal]]
+    global terminals mirrored
+    set order {drain gate source}
+    if {$name in $mirrored} {set order {source gate drain}}
+    return [lindex [dict get $terminals $name] [lsearch -exact $order $terminal]]
+}
+
+proc outer_end {name} {
+    global end inward
+    set l [size $name l]
+    if {$name in $inward} {return [expr {max($end, 0.51 - $l / 2)}]}
+    return $end
 }
 
 proc device_length {name} {
-    global end
+    global end dummy_length
+    if {$name eq "dummy"} {return $dummy_length}
     set l [size $name l]
     set nf [size $name nf]
-    return [expr {2 * $end + $nf * $l + ($nf - 1) * $end}]
+    return [expr {2 * [outer_end $name] + $nf * $l + ($nf - 1) * $end}]
 }
 
-# paint one device with its lower left corner at x y, gates contacted above
-# (up 1) or below (up 0), and return its contacts as {net x y0 y1} and its
+# paint one device with its lower left corner at x y and its gate contact
+# above (up 1) or below (up 0); return its contacts as {net x y0 y1} and its
 # gate contact as {net x y}
 proc transistor {name x y up} {
-    global end inset
+    global end
     set kind [size $name kind]
     set w [size $name w]
     set l [size $name l]
     set nf [size $name nf]
+    set outer [outer_end $name]
     set diffusion ndiff
     set contact ndc
     set channel nfet
@@ -118,31 +131,33 @@ proc transistor {name x y up} {
         set channel nnfet
     }
 
-    # diffusion and source/drain contacts
+    # diffusion
     set length [device_length $name]
     rect $diffusion $x $y [expr {$x + $length}] [expr {$y + $w}]
+
+    # source and drain contacts, source first
+    set centres [list [expr {$x + 0.15}]]
+    for {set i 1} {$i < $nf} {incr i} {
+        lappend centres [expr {$x + $outer + $i * ($l + $end) - $end / 2}]
+    }
+    lappend centres [expr {$x + $length - 0.15}]
     set pads {}
-    for {set j 0} {$j <= $nf} {incr j} {
-        set xc [expr {$x + $end / 2 + $j * ($l + $end)}]
+    set j 0
+    foreach xc $centres {
         rect $contact [expr {$xc - 0.085}] [expr {$y + 0.06}] [expr {$xc + 0.085}] [expr {$y + $w - 0.06}]
         rect li [expr {$xc - 0.085}] [expr {$y - 0.02}] [expr {$xc + 0.085}] [expr {$y + $w + 0.02}]
         set terminal [expr {$j % 2 ? "drain" : "source"}]
         lappend pads [list [net $name $terminal] $xc [expr {$y + 0.06}] [expr {$y + $w - 0.06}]]
+        incr j
     }
 
-    # gate contact row
-    if {$up} {
-        set yc [expr {$y + $w + 0.40}]
-    } else {
-        set yc [expr {$y - 0.40}]
-    }
-    set first [expr {$x + $end}]
-    set last [expr {$x + $end + ($nf - 1) * ($l + $end) + $l}]
+    # gates, joined by a poly bar at the contact
+    set yc [expr {$up ? $y + $w + 0.40 : $y - 0.40}]
+    set first [expr {$x + $outer}]
+    set last [expr {$x + $outer + ($nf - 1) * ($l + $end) + $l}]
     set xg [expr {($first + $last) / 2}]
-
-    # gates, with a poly bar joining the fingers at the contact
     for {set i 0} {$i < $nf} {incr i} {
-        set g0 [expr {$x + $end + $i * ($l + $end)}]
+        set g0 [expr {$x + $outer + $i * ($l + $end)}]
         set g1 [expr {$g0 + $l}]
         if {$up} {
             rect poly $g0 [expr {$y - 0.13}] $g1 $yc
@@ -156,7 +171,17 @@ proc transistor {name x y up} {
     return [list $pads [list [net $name gate] $xg $yc]]
 }
 
-# li stub from y0 to y1 ending on a metal1 track at y1
+# dummy gate over field, its contact tied by li to the substrate tie at y_tie
+proc dummy {x y0 y1 up y_tie} {
+    global dummy_length
+    set xc [expr {$x + $dummy_length / 2}]
+    set yc [expr {$up ? $y1 + 0.40 : $y0 - 0.40}]
+    rect poly $x [expr {min($y0 - 0.13, $yc - 0.135)}] [expr {$x + $dummy_length}] [expr {max($y1 + 0.13, $yc + 0.135)}]
+    rect pc [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+    rect li [expr {$xc - 0.085}] [expr {min($yc - 0.165, $y_tie)}] [expr {$xc + 0.085}] [expr {max($yc + 0.165, $y_tie)}]
+}
+
+# li stub from y0 to a metal1 track at y1
 proc li_to_track {x y0 y1} {
     rect li [expr {$x - 0.085}] [expr {min($y0, $y1 - 0.085)}] [expr {$x + 0.085}] [expr {max($y0, $y1 + 0.085)}]
     rect mcon [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y1 + 0.085}]
@@ -190,14 +215,17 @@ proc tie {x0 x1 y} {
     rect m1 $x0 [expr {$y + 0.05}] $x1 [expr {$y1 - 0.05}]
 }
 
-proc max_width {row} {
+proc widest {names} {
     set most 0
-    foreach name $row {set most [expr {max($most, [size $name w])}]}
+    foreach name $names {
+        if {$name ne "dummy"} {set most [expr {max($most, [size $name w])}]}
+    }
     return $most
 }
 
-proc track_index {tracks net} {
-    return [lsearch -exact $tracks $net]
+proc track_y {tracks first net} {
+    global track_pitch
+    return [expr {$first + ([llength $tracks] - 1 - [lsearch -exact $tracks $net]) * $track_pitch}]
 }
 
 file mkdir build/layout
@@ -206,32 +234,20 @@ load pixel_quad -silent
 select top cell
 erase *
 
-# horizontal placement of both rows
-set x $row_left
-set upper_x {}
-foreach name $upper_row {
-    lappend upper_x $x
-    set x [expr {$x + [device_length $name] + $device_gap}]
-}
-set upper_right [expr {$x - $device_gap}]
-
-set x $row_left
-set lower_x {}
-set dummy_x {}
-foreach name $lower_row {
-    if {$name eq [lindex $matched 0]} {
-        lappend dummy_x $x
-        set x [expr {$x + $dummy_length + $device_gap}]
+# horizontal placement
+foreach row {upper lower} {
+    set x $row_left
+    set ${row}_x {}
+    set gap 0
+    foreach name [set ${row}_row] {
+        set kind [expr {$name eq "dummy" ? "dummy" : [size $name kind]}]
+        set x [expr {$x + ($kind eq "native" ? $native_gap : $gap)}]
+        lappend ${row}_x $x
+        set x [expr {$x + [device_length $name]}]
+        set gap $device_gap
     }
-    if {$name eq "M4"} {set x [expr {$x + $native_gap - $device_gap}]}
-    lappend lower_x $x
-    set x [expr {$x + [device_length $name] + $device_gap}]
-    if {$name eq [lindex $matched end]} {
-        lappend dummy_x $x
-        set x [expr {$x + $dummy_length + $device_gap}]
-    }
+    set ${row}_right $x
 }
-set lower_right [expr {$x - $device_gap}]
 set band_right [expr {max($upper_right, $lower_right) + 0.6}]
 set bus_left [expr {$band_right + 0.3}]
 set quad_right [expr {$bus_left + [llength $bus] * $bus_pitch}]
@@ -241,98 +257,96 @@ proc bus_x {line} {
 }
 
 # vertical placement, bottom up
+set outward_lower {}
+foreach name $lower_row {
+    if {$name ne "dummy" && $name ni $inward} {lappend outward_lower $name}
+}
+set outward_upper {}
+foreach name $upper_row {
+    if {$name ne "dummy" && $name ni $inward} {lappend outward_upper $name}
+}
 set bottom_tie 0.20
 set bottom_first [expr {$bottom_tie + 0.85}]
 set bottom_top [expr {$bottom_first + ([llength $bottom_tracks] - 1) * $track_pitch}]
-set lower_top [expr {$bottom_top + 0.95 + [max_width $lower_row]}]
-set middle_first [expr {$lower_top + 0.45}]
+set lower_top [expr {max($bottom_top + 0.65 + [widest $outward_lower], $bottom_tie + 1.40 + [widest $lower_row])}]
+set middle_first [expr {$lower_top + 0.65}]
 set middle_top [expr {$middle_first + ([llength $middle_tracks] - 1) * $track_pitch}]
-set upper_bottom [expr {$middle_top + 0.45}]
-set top_first [expr {$upper_bottom + [max_width $upper_row] + 0.85}]
+set upper_bottom [expr {$middle_top + 0.65}]
+set top_first [expr {$upper_bottom + [widest $upper_row] + 0.65}]
 set top_top [expr {$top_first + ([llength $top_tracks] - 1) * $track_pitch}]
 set top_tie [expr {$top_top + 0.45}]
 set band_top [expr {$top_tie + 0.61}]
 
-proc track_y {tracks first net} {
-    global track_pitch
-    return [expr {$first + ([llength $tracks] - 1 - [lsearch -exact $tracks $net]) * $track_pitch}]
-}
-
 # one pixel with its band at y0
 proc draw_pixel {k y0} {
-    global upper_row lower_row upper_x lower_x dummy_x dummy_length
-    global top_tracks middle_tracks bottom_tracks links bus
+    global upper_row lower_row upper_x lower_x inward bus anode_x
+    global top_tracks middle_tracks bottom_tracks
     global bottom_tie bottom_first middle_first top_first top_tie
     global upper_bottom lower_top band_right band_top
     set ports [dict create rst rst$k sel sel$k vss vss vdd vdd vq vq win win vrst vrst col col]
-    foreach channel {top middle bottom} {set reach($channel) {}}
+    set channels [list top $top_tracks $top_first middle $middle_tracks $middle_first bottom $bottom_tracks $bottom_first]
+    foreach {channel tracks first} $channels {set reach($channel) {}}
 
-    # upper row
+    # upper row, aligned at its bottom
+    set yb [expr {$y0 + $upper_bottom}]
+    set ytop [expr {$yb + [widest $upper_row]}]
     foreach name $upper_row x $upper_x {
-        lassign [transistor $name $x [expr {$y0 + $upper_bottom}] 1] pads gate
+        if {$name eq "dummy"} {
+            dummy $x $yb $ytop 1 [expr {$y0 + $top_tie + 0.2}]
+            continue
+        }
+        set up [expr {$name ni $inward}]
+        lassign [transistor $name $x $yb $up] pads gate
         foreach pad $pads {
             lassign $pad n xc py0 py1
-            set yt [expr {$y0 + [track_y $middle_tracks $middle_first $n]}]
-            li_to_track $xc [expr {$py1 + 0.08}] $yt
+            li_to_track $xc [expr {$py1 + 0.08}] [expr {$y0 + [track_y $middle_tracks $middle_first $n]}]
             dict lappend reach(middle) $n $xc
         }
         lassign $gate n xc yc
-        set yt [expr {$y0 + [track_y $top_tracks $top_first $n]}]
-        li_to_track $xc [expr {$yc - 0.165}] $yt
-        dict lappend reach(top) $n $xc
+        if {$up} {
+            li_to_track $xc [expr {$yc - 0.165}] [expr {$y0 + [track_y $top_tracks $top_first $n]}]
+            dict lappend reach(top) $n $xc
+        } else {
+            li_to_track $xc [expr {$yc + 0.165}] [expr {$y0 + [track_y $middle_tracks $middle_first $n]}]
+            dict lappend reach(middle) $n $xc
+        }
     }
 
     # lower row, aligned at its top
+    set ytop [expr {$y0 + $lower_top}]
     foreach name $lower_row x $lower_x {
-        set yb [expr {$y0 + $lower_top - [size $name w]}]
-        lassign [transistor $name $x $yb 0] pads gate
+        if {$name eq "dummy"} {
+            dummy $x [expr {$ytop - [widest $lower_row]}] $ytop 0 [expr {$y0 + $bottom_tie + 0.2}]
+            continue
+        }
+        set up [expr {$name in $inward}]
+        lassign [transistor $name $x [expr {$ytop - [size $name w]}] $up] pads gate
         foreach pad $pads {
             lassign $pad n xc py0 py1
-            set yt [expr {$y0 + [track_y $middle_tracks $middle_first $n]}]
-            m2_to_track $xc [expr {($py0 + $py1) / 2}] $yt
+            m2_to_track $xc [expr {($py0 + $py1) / 2}] [expr {$y0 + [track_y $middle_tracks $middle_first $n]}]
             dict lappend reach(middle) $n $xc
         }
         lassign $gate n xc yc
-        set yt [expr {$y0 + [track_y $bottom_tracks $bottom_first $n]}]
-        li_to_track $xc [expr {$yc + 0.165}] $yt
-        dict lappend reach(bottom) $n $xc
-    }
-
-    # dummy gates beside the matched devices, tied to the bottom tie
-    set lower_bottom [expr {$y0 + $lower_top - [max_width $lower_row]}]
-    foreach x $dummy_x {
-        set xc [expr {$x + $dummy_length / 2}]
-        set yc [expr {$lower_bottom - 0.40}]
-        rect poly $x [expr {$yc - 0.135}] [expr {$x + $dummy_length}] [expr {$y0 + $lower_top + 0.13}]
-        rect pc [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
-        rect li [expr {$xc - 0.085}] [expr {$y0 + $bottom_tie + 0.12}] [expr {$xc + 0.085}] [expr {$yc + 0.165}]
-    }
-
-    # nets carried between channels at the left edge
-    foreach {n xl} $links {
-        set found {}
-        foreach {channel tracks first} [list top $top_tracks $top_first middle $middle_tracks $middle_first bottom $bottom_tracks $bottom_first] {
-            if {[dict exists $reach($channel) $n]} {
-                set yt [expr {$y0 + [track_y $tracks $first $n]}]
-                via $xl $yt
-                dict lappend reach($channel) $n $xl
-                lappend found $yt
-            }
-        }
-        set ylow [tcl::mathfunc::min {*}$found]
-        set yhigh [tcl::mathfunc::max {*}$found]
-        if {$n eq "anode"} {
-            set yhigh [expr {$y0 + $band_top + 1.0}]
-            rect m2 [expr {$xl - 0.13}] [expr {$ylow - 0.16}] [expr {$xl + 0.13}] $yhigh
-            rect m2 [expr {$xl - 0.5}] $yhigh [expr {$xl + 0.5}] [expr {$yhigh + 1.0}]
-            pin anode$k metal2 [expr {$xl - 0.5}] $yhigh [expr {$xl + 0.5}] [expr {$yhigh + 1.0}]
+        if {$up} {
+            li_to_track $xc [expr {$yc - 0.165}] [expr {$y0 + [track_y $middle_tracks $middle_first $n]}]
+            dict lappend reach(middle) $n $xc
         } else {
-            rect m2 [expr {$xl - 0.13}] [expr {$ylow - 0.16}] [expr {$xl + 0.13}] [expr {$yhigh + 0.16}]
+            li_to_track $xc [expr {$yc + 0.165}] [expr {$y0 + [track_y $bottom_tracks $bottom_first $n]}]
+            dict lappend reach(bottom) $n $xc
         }
     }
+
+    # anode port for the SPAD, above the band
+    set ya [expr {$y0 + [track_y $middle_tracks $middle_first anode]}]
+    set yp [expr {$y0 + $band_top + 1.0}]
+    via $anode_x $ya
+    dict lappend reach(middle) anode $anode_x
+    rect m2 [expr {$anode_x - 0.13}] [expr {$ya - 0.16}] [expr {$anode_x + 0.13}] $yp
+    rect m2 [expr {$anode_x - 0.5}] $yp [expr {$anode_x + 0.5}] [expr {$yp + 1.0}]
+    pin anode$k metal2 [expr {$anode_x - 0.5}] $yp [expr {$anode_x + 0.5}] [expr {$yp + 1.0}]
 
     # tracks, run out to their column lines
-    foreach {channel tracks first} [list top $top_tracks $top_first middle $middle_tracks $middle_first bottom $bottom_tracks $bottom_first] {
+    foreach {channel tracks first} $channels {
         dict for {n xs} $reach($channel) {
             set yt [expr {$y0 + [track_y $tracks $first $n]}]
             set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
@@ -341,20 +355,21 @@ proc draw_pixel {k y0} {
                 set line [dict get $ports $n]
                 via [bus_x $line] $yt
                 set x1 [expr {[bus_x $line] + 0.16}]
-                # per-pixel lines all run under the whole group, so every
-                # pixel sees the same coupling to its neighbours' lines
+                # run every pixel's rst and sel under all four lines of the
+                # group, so each pixel sees the same coupling
                 if {$n in {rst sel}} {set x1 [expr {[bus_x ${n}3] + 0.16}]}
             }
             rect m1 $x0 [expr {$yt - 0.13}] $x1 [expr {$yt + 0.13}]
         }
     }
 
-    # substrate ties to vss
+    # substrate ties to vss and to the shield line
     foreach yt [list [expr {$y0 + $bottom_tie}] [expr {$y0 + $top_tie}]] {
         tie 0.3 $band_right $yt
         set yc [expr {$yt + 0.205}]
-        rect m1 $band_right [expr {$yc - 0.155}] [expr {[bus_x vss] + 0.16}] [expr {$yc + 0.155}]
+        rect m1 $band_right [expr {$yc - 0.155}] [expr {[bus_x shield] + 0.16}] [expr {$yc + 0.155}]
         via [bus_x vss] $yc
+        via [bus_x shield] $yc
     }
 }
 
@@ -362,14 +377,14 @@ for {set k 0} {$k < 4} {incr k} {
     draw_pixel $k [expr {$k * $pitch}]
 }
 
-# column lines and ports
+# column lines and their ports
 set quad_top [expr {4 * $pitch}]
 foreach line $bus {
     set xc [bus_x $line]
     set x0 [expr {$xc - $bus_width / 2}]
     set x1 [expr {$xc + $bus_width / 2}]
     rect m2 $x0 0 $x1 $quad_top
-    pin $line metal2 $x0 0 $x1 0.5
+    if {$line ne "shield"} {pin $line metal2 $x0 0 $x1 0.5}
 }
 
 # check and write
@@ -382,7 +397,8 @@ puts "pixel_quad: [expr {[llength $errors] / 2}] kinds of Magic DRC error, box [
 foreach {why boxes} $errors {
     puts "  $why: [llength $boxes], first at [lindex $boxes 0]"
 }
-puts "pixel_quad: band [fmt $band_right] x [fmt $band_top] um, quad [fmt $quad_right] x [fmt $quad_top] um"
+set band_area [expr {$band_right * $band_top}]
+puts "pixel_quad: band [fmt $band_right] x [fmt $band_top] um ([fmt $band_area] um2), quad [fmt $quad_right] x [fmt $quad_top] um"
 cd build/layout
 save pixel_quad
 gds write pixel_quad
