@@ -60,8 +60,7 @@ set row_left 1.2
 set anode_x 0.45
 set dummy_length 0.5
 
-# source and drain length beside a gate, and a wider one where a short
-# gate's own contact leaves between its source and drain stubs
+# source and drain length beside a gate
 set end 0.30
 
 proc fmt {value} {
@@ -96,10 +95,13 @@ proc net {name terminal} {
     return [lindex [dict get $terminals $name] [lsearch -exact $order $terminal]]
 }
 
-proc outer_end {name} {
+# A short gate contacted on the side of its source and drain stubs leaves
+# room for its own stub by lengthening the first contact's side only, which
+# for M3 is vss, so that node2 keeps its small drain.
+proc first_end {name} {
     global end inward
     set l [size $name l]
-    if {$name in $inward} {return [expr {max($end, 0.51 - $l / 2)}]}
+    if {$name in $inward} {return [expr {max($end, 0.72 - $l)}]}
     return $end
 }
 
@@ -108,7 +110,7 @@ proc device_length {name} {
     if {$name eq "dummy"} {return $dummy_length}
     set l [size $name l]
     set nf [size $name nf]
-    return [expr {2 * [outer_end $name] + $nf * $l + ($nf - 1) * $end}]
+    return [expr {[first_end $name] + $nf * $l + $nf * $end}]
 }
 
 # paint one device with its lower left corner at x y and its gate contact
@@ -120,7 +122,7 @@ proc transistor {name x y up} {
     set w [size $name w]
     set l [size $name l]
     set nf [size $name nf]
-    set outer [outer_end $name]
+    set outer [first_end $name]
     set diffusion ndiff
     set contact ndc
     set channel nfet
@@ -155,7 +157,7 @@ proc transistor {name x y up} {
     set yc [expr {$up ? $y + $w + 0.40 : $y - 0.40}]
     set first [expr {$x + $outer}]
     set last [expr {$x + $outer + ($nf - 1) * ($l + $end) + $l}]
-    set xg [expr {($first + $last) / 2}]
+    set xg [expr {$nf == 1 ? $x + $length / 2 : ($first + $last) / 2}]
     for {set i 0} {$i < $nf} {incr i} {
         set g0 [expr {$x + $outer + $i * ($l + $end)}]
         set g1 [expr {$g0 + $l}]
