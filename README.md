@@ -13,7 +13,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 | Block | Source | Contents |
 |---|---|---|
 | pixel | `xschem/pixel.sch` | quench M1, high-pass MC2 and M3 with the delayed drive of M9 and MC10, keeper M11, gate M5, counter MC6, native reset M4, LVT follower M7, select M8 |
-| pixel_quad | `spice/pixel_quad.spice` | four pixels on one column line |
+| pixel_quad | `spice/pixel_quad.spice`, `layout/pixel_quad.tcl` | four pixels on one column line, drawn at a 25 um pitch beside the column lines |
 | column_sink | `xschem/column_sink.sch`, `layout/column_sink.tcl` | matched long-channel sinks for the column and the reference, drawn as A B B A fingers between dummies |
 | reference_follower | `xschem/reference_follower.sch` | replica native switch, store and follower, replica column line |
 | comparator | `xschem/comparator.sch` | PMOS-input StrongARM with an output latch |
