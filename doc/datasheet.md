@@ -97,7 +97,7 @@ The pixel quad takes 25.1 by 100 um, four pixels at a 25 um pitch. Each pixel's 
 
 ![Layout of the pixel quad](plots/pixel_quad_layout.png)
 
-The four pixels are one drawing, repeated without a flip. In each band the pulse path (M1, M9, MC10, M3, MC2, M11, M12, M5) forms the upper row and the store side (MC6, M7 in two fingers, M8, M4) the lower row, with a routing channel on metal1 above, between and below them. Node2, node3 and store each stay on one track of the middle channel, because every femtofarad on node2 costs about 25 mV of its peak (doc/notes/quad-node2-load.md). Dummy gates on vss stand beside M5 and on both sides of MC6 and M7. Every band ends in a substrate tie at its top and bottom, and the bands are 12 um apart with the SPAD area between them, so the quad has no dummy pixel at its ends. The column must keep 12 um clear below pixel 0 and above pixel 3 for the end pixels to see what the inner ones see. The 14 column lines are metal2, 0.32 um wide at a 0.46 um pitch, with a vss shield beyond sel3. Each pixel's rst and sel tracks run under all four rst or sel lines, so that every pixel couples to its neighbours' lines alike.
+The four pixels are one drawing, repeated without a flip. In each band the pulse path (M1, M9, MC10, M3, MC2, M11, M12, M5) forms the upper row and the store side (MC6, M7 in two fingers, M8, M4) the lower row, with a routing channel on metal1 above, between and below them. Node2, node3 and store each stay on one track of the middle channel, because every femtofarad on node2 costs about 25 mV of its peak (doc/notes/quad-node2-load.md). Dummy gates on vss stand beside M5 and on both sides of MC6 and M7. Every band ends in a substrate tie at its top and bottom, and the bands are 12 um apart with the SPAD area between them, so the quad has no dummy pixel at its ends. Pixel 3 has its own SPAD area above it inside the quad, and pixel 0 needs about 12 um clear below the quad, which a second quad's SPAD area gives when two quads are stacked. The 14 column lines are metal2, 0.32 um wide at a 0.46 um pitch, with a vss shield beyond sel3. Each pixel's rst and sel tracks run under all four rst or sel lines, so that every pixel couples to its neighbours' lines alike.
 
 `make layout` draws the quad from `layout/pixel_quad.tcl`, and `make netlists` builds its LVS schematic, `build/netlist/pixel_quad.spice`, from the pixel's netlist and `spice/pixel_quad.spice`. Every device's W, L and finger count is in the table at the top of the script, and the placement and routing follow from it. When the pixel's sizes change, that table is edited to match `xschem/pixel.sch`, and the row and track lists below it are changed only if a device moves to the other row or a net gains a terminal. `signoff/pixel_quad.toml` signs the quad off on its own. The column benches still simulate the schematic pixel, because the extracted step is a quarter of the schematic's (below).
 
