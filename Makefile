@@ -34,6 +34,7 @@ layout: $(LAYOUTS)
 
 # draw one cell from its Magic script, writing .mag and .gds
 build/layout/%.gds: layout/%.tcl
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 

@@ -153,11 +153,12 @@ proc transistor {name x y up} {
         incr j
     }
 
-    # gates, joined by a poly bar at the contact
+    # gates, joined by a poly bar and contacted halfway between the first two
+    # source and drain contacts, clear of their stubs
     set yc [expr {$up ? $y + $w + 0.40 : $y - 0.40}]
     set first [expr {$x + $outer}]
     set last [expr {$x + $outer + ($nf - 1) * ($l + $end) + $l}]
-    set xg [expr {$nf == 1 ? $x + $length / 2 : ($first + $last) / 2}]
+    set xg [expr {([lindex $centres 0] + [lindex $centres 1]) / 2}]
     for {set i 0} {$i < $nf} {incr i} {
         set g0 [expr {$x + $outer + $i * ($l + $end)}]
         set g1 [expr {$g0 + $l}]
@@ -227,7 +228,9 @@ proc widest {names} {
 
 proc track_y {tracks first net} {
     global track_pitch
-    return [expr {$first + ([llength $tracks] - 1 - [lsearch -exact $tracks $net]) * $track_pitch}]
+    set index [lsearch -exact $tracks $net]
+    if {$index < 0} {error "$net has no track in {$tracks}"}
+    return [expr {$first + ([llength $tracks] - 1 - $index) * $track_pitch}]
 }
 
 file mkdir build/layout
