@@ -106,7 +106,7 @@ The four pixels are one drawing, repeated without a flip. In each band the pulse
 | DRC (KLayout deck and Magic) | no violation |
 | LVS (netgen) | 48 devices and 18 ports match |
 | Wiring capacitance (Magic, C only) | 295 fF in all |
-| quad_step_match, one photon a pixel, vwl 0.19 V | 0.011% at tt, below 1e-10 % at ss_cold and ff_hot (limit 2%) |
+| quad_step_match, one photon a pixel, vwl 0.19 V | 0% at tt and ff_hot, 0.029% at ss_cold (limit 2%), where the four pixels extract alike and only the solver's steps differ |
 | Step in the same bench, extracted | 4.57 mV at tt, 2.62 mV at ss_cold, 7.91 mV at ff_hot |
 | Step in the same bench, schematic | 17.19 mV at tt, 15.58 mV at ss_cold, 21.22 mV at ff_hot |
 
