@@ -266,10 +266,6 @@ set outward_lower {}
 foreach name $lower_row {
     if {$name ne "dummy" && $name ni $inward} {lappend outward_lower $name}
 }
-set outward_upper {}
-foreach name $upper_row {
-    if {$name ne "dummy" && $name ni $inward} {lappend outward_upper $name}
-}
 set bottom_tie 0.20
 set bottom_first [expr {$bottom_tie + 0.85}]
 set bottom_top [expr {$bottom_first + ([llength $bottom_tracks] - 1) * $track_pitch}]
