@@ -43,9 +43,10 @@ set mirrored {M9}
 # Node2 and node3 stay in the middle channel, node2 with an empty track
 # beside it and node3 between vss and vdd, because the node2 pulse loses
 # about 25 mV of height for each femtofarad on it and node3 must not follow
-# the anode's edge. A track named - is left empty.
+# the anode's edge. A track named - is left empty, and nets grouped in
+# braces share a track end to end.
 set top_tracks {vq vdd win sel}
-set middle_tracks {node2 - vss node3 vdd anode win vrst col follower store}
+set middle_tracks {node2 - {anode col} vss {node3 win} vdd {follower vrst} store}
 set bottom_tracks {sel rst}
 
 # column lines on metal2, left to right, with a vss shield at the far edge
@@ -228,7 +229,10 @@ proc widest {names} {
 
 proc track_y {tracks first net} {
     global track_pitch
-    set index [lsearch -exact $tracks $net]
+    set index -1
+    for {set i 0} {$i < [llength $tracks]} {incr i} {
+        if {$net in [lindex $tracks $i]} {set index $i}
+    }
     if {$index < 0} {error "$net has no track in {$tracks}"}
     return [expr {$first + ([llength $tracks] - 1 - $index) * $track_pitch}]
 }
@@ -348,6 +352,7 @@ proc draw_pixel {k y0} {
 
     # tracks, run out to their column lines
     foreach {channel tracks first} $channels {
+        set spans {}
         dict for {n xs} $reach($channel) {
             set yt [expr {$y0 + [track_y $tracks $first $n]}]
             set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
@@ -360,6 +365,10 @@ proc draw_pixel {k y0} {
                 # group, so each pixel sees the same coupling
                 if {$n in {rst sel}} {set x1 [expr {[bus_x ${n}3] + 0.16}]}
             }
+            foreach {other y a b} $spans {
+                if {$y == $yt && $x0 < $b + 0.5 && $a < $x1 + 0.5} {error "$n overlaps $other on its shared track"}
+            }
+            lappend spans $n $yt $x0 $x1
             rect m1 $x0 [expr {$yt - 0.13}] $x1 [expr {$yt + 0.13}]
         }
     }

@@ -12,6 +12,8 @@ A second part of the load comes from the extraction. For MC2, whose source and d
 
 ## Fix
 
-The gates of MC10, M3, MC2 and M5 now face the middle channel, so node2 and node3 each stay on one metal1 track there. Node2 is the track nearest to its drains, with an empty track below it, and node3 lies between vss and vdd. M3 has its longer diffusion on its vss side only. Node2 then carries 2.0 fF of wiring and node3 1.9 fF, and the extracted step at tt is 4.6 mV.
+The gates of MC10, M3, MC2 and M5 now face the middle channel, so node2 and node3 each stay on one metal1 track there. Node2 is the track nearest to its drains, with an empty track below it, and node3 lies between vss and vdd. M3 has its longer diffusion on its vss side only. Node2 then carries 2.0 fF of wiring and node3 2.1 fF.
 
-The rest of the loss is split about evenly between the two causes. With node2's wiring removed from the extracted netlist, the node2 peak rises from 0.783 V to 0.839 V. With MC2's junction set to its own 0.3 um2, it rises to 0.820 V. With both, it is 0.887 V, as in the schematic. A drawing cannot remove much more than this, so the reworked pixel must keep its step with about 3 fF more on node2 than the schematic shows. Making up the present factor of four at 6 to 8% a code would take 19 to 24 codes of the 32 (an estimate, not run through the column), so signoff/ingate.toml takes the quad's layout only with the reworked pixel.
+The anode track must also stay clear of the follower and store tracks. When three pairs of nets were first put end to end on shared tracks, the anode ran beside the follower for 6 um and coupled 0.72 fF to it and 0.12 fF to the store, and the step at ss_cold fell by 10%. With the anode between the empty track and vss, those couplings are 0.02 fF or less. The extracted step in the quad bench is then 5.5 mV at tt, 3.2 mV at ss_cold and 9.3 mV at ff_hot, against 17.2, 15.6 and 21.2 mV for the schematic.
+
+The rest of the loss is split about evenly between node2's wiring and its doubled junction. In the drawing before the shared tracks, removing node2's wiring from the extracted netlist raised the node2 peak at tt from 0.783 V to 0.839 V, setting MC2's junction to its own 0.3 um2 raised it to 0.820 V, and both together gave 0.887 V, as in the schematic. A drawing cannot remove much more than this, so the reworked pixel must keep its step with about 3 fF more on node2 than the schematic shows. Making up the present factor of three at 6 to 8% a code would take 16 to 19 codes of the 32 (an estimate, not run through the column), so signoff/ingate.toml takes the quad's layout only with the reworked pixel.
