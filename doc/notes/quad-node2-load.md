@@ -16,4 +16,4 @@ The gates of MC10, M3, MC2 and M5 now face the middle channel, so node2 and node
 
 The anode track must also stay clear of the follower and store tracks. When three pairs of nets were first put end to end on shared tracks, the anode ran beside the follower for 6 um and coupled 0.72 fF to it and 0.12 fF to the store, and the step at ss_cold fell by 10%. With the anode between the empty track and vss, those couplings are 0.02 fF or less. The extracted step in the quad bench is then 5.5 mV at tt, 3.2 mV at ss_cold and 9.3 mV at ff_hot, against 17.2, 15.6 and 21.2 mV for the schematic.
 
-The rest of the loss is split about evenly between node2's wiring and its doubled junction. In the drawing before the shared tracks, removing node2's wiring from the extracted netlist raised the node2 peak at tt from 0.783 V to 0.839 V, setting MC2's junction to its own 0.3 um2 raised it to 0.820 V, and both together gave 0.887 V, as in the schematic. A drawing cannot remove much more than this, so the reworked pixel must keep its step with about 3 fF more on node2 than the schematic shows. Making up the present factor of three at 6 to 8% a code would take 16 to 19 codes of the 32 (an estimate, not run through the column), so signoff/ingate.toml takes the quad's layout only with the reworked pixel.
+The rest of the loss is split about evenly between node2's wiring and its doubled junction. In the drawing before the shared tracks, removing node2's wiring from the extracted netlist raised the node2 peak at tt from 0.783 V to 0.839 V, setting MC2's junction to its own 0.3 um2 raised it to 0.820 V, and both together gave 0.887 V, as in the schematic. A drawing cannot remove much more than this, so the reworked pixel must keep its step with about 3 fF more on node2 than the schematic shows. In the mismatch bench at code 21 (vwl 0.26 V, tt), a column with both quads extracted gave a step of 1.04 mV a pixel, so signoff/ingate.toml takes the quad's layout only with the reworked pixel. That run also showed that the column benches must probe an extracted store as xdut.xquad0.xpixel0_store, because the dotted schematic name is not found one level down.
