@@ -4,7 +4,7 @@ ingate column: power-up, trim, counts 1 to 8 in pixels 0 to 7, readout
 Vrst_source vrst_source 0 {vrst}
 .include parts/controller.spice
 
-.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9
+.param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9
 .option method=trap trtol=1 klu
 
 * controller timing, in clocks of 50 ns after the start edge at 250 ns

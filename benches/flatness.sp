@@ -5,11 +5,11 @@ ingate flatness: 24 counts over eight pixels, each step read after a 100 us hold
 Vrst_source vrst_source 0 {vrst}
 
 .option method=trap trtol=1 klu
-.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=21
+.param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9 code=18
 
-* Pixel k first takes 3k photons in consecutive windows at 7.5 us, then one
+* Pixel k first takes 3k photons in consecutive windows at 8.5 us, then one
 * photon in each of three cycles of 110 us, so its steps are counts 3k+1 to
-* 3k+3 and each is read after a hold of 100 us. The windows run for 7.5 us
+* 3k+3 and each is read after a hold of 100 us. The windows run for 8.5 us
 * before each photon and park at vdd through the holds.
 .include parts/flatness_sources.spice
 Vreset reset_source 0 pwl(0 {vdd} 2.005u {vdd} 2.0051u 0)
@@ -21,13 +21,13 @@ set num_threads=1
 save v(xdut.vwl) v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store)
 + v(xdut.xquad0.xpixel3.store) v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store)
 + v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
-tran 1n 438u 0 1u
+tran 1n 439u 0 1u
 
 * vwl across each cycle's photon, from the window before to the window after
 let vwl_move_mv = 0
 let j = 0
 while j lt 3
-  let photon = 117.52585u + j * 110u
+  let photon = 118.52585u + j * 110u
   let t_early = photon - 100n
   let t_photon = photon - 50n
   let t_late = photon + 50n

@@ -5,14 +5,14 @@ ingate gate: full step, mid-window and late photons, 1.5 and 1.0 ns windows
 Vrst_source vrst_source 0 {vrst}
 
 .option method=trap trtol=1 klu
-.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=21
+.param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9 code=18
 
 * Windows open at 25 ns in every 50 ns period and run from the start, so
-* that vwl has settled by period 150. Period 151 has a 10 ns window for the
+* that vwl has settled by period 170. Period 171 has a 10 ns window for the
 * full step of the mid-window photon, period 153 a 1.0 ns window, and period
-* 158 a 10 ns window for the full step of the 1.0 ns case. A full step differs
+* 178 a 10 ns window for the full step of the 1.0 ns case. A full step differs
 * from its case only in the window's length.
-.param first=150 edge=100p
+.param first=170 edge=100p
 Vwindow_normal window_normal 0 pulse(0 {vdd} 25n {edge} {edge} 1.4n 50n {first + 12})
 Vwindow_long window_long 0 pulse(0 {vdd} {(first+1)*50n+25n} {edge} {edge} 9.9n {7*50n} 2)
 Vwindow_short window_short 0 pulse(0 {vdd} {(first+3)*50n+25n} {edge} {edge} 0.9n 1)
@@ -27,7 +27,7 @@ Vselect0 select0_source 0 0
 Vcompare compare_source 0 0
 
 * One photon a pixel, each at its own delay after the window line opens.
-* Pixel 0 takes a second photon in period 158, since the late photon leaves
+* Pixel 0 takes a second photon in period 178, since the late photon leaves
 * its store in place.
 .param open=25.1n
 Vphoton0 photon0 0 pulse(0 1 {(first+0)*50n+open+2.5n} 20p 20p 0.56n 1)
@@ -46,58 +46,58 @@ set num_threads=1
 save v(window) v(xdut.win) v(anode2) v(xdut.vwl)
 + v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
 + v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store) v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
-tran 1n 8u 0 5n
+tran 1n 9u 0 5n
 
-* delay of the window line behind the bench window, in period 152
-meas tran window_open when v(window)=0.9 rise=1 td=7.6u
-meas tran line_open when v(xdut.win)=1 fall=1 td=7.6u
+* delay of the window line behind the bench window, in period 172
+meas tran window_open when v(window)=0.9 rise=1 td=8.6u
+meas tran line_open when v(xdut.win)=1 fall=1 td=8.6u
 let line_delay_ps = (line_open - window_open) * 1e12
 print line_delay_ps
 
 * edges of the window line, 10 to 90% of its swing from vdd to vwl
-meas tran line_high find v(xdut.win) at=7.62u
-meas tran line_low find v(xdut.win) at=7.626u
+meas tran line_high find v(xdut.win) at=8.62u
+meas tran line_low find v(xdut.win) at=8.626u
 let upper = line_low + 0.9 * (line_high - line_low)
 let lower = line_low + 0.1 * (line_high - line_low)
-meas tran fall_start when v(xdut.win)=$&upper fall=1 td=7.6u
-meas tran fall_end when v(xdut.win)=$&lower fall=1 td=7.6u
-meas tran rise_start when v(xdut.win)=$&lower rise=1 td=7.6u
-meas tran rise_end when v(xdut.win)=$&upper rise=1 td=7.6u
+meas tran fall_start when v(xdut.win)=$&upper fall=1 td=8.6u
+meas tran fall_end when v(xdut.win)=$&lower fall=1 td=8.6u
+meas tran rise_start when v(xdut.win)=$&lower rise=1 td=8.6u
+meas tran rise_end when v(xdut.win)=$&upper rise=1 td=8.6u
 let line_fall_ps = (fall_end - fall_start) * 1e12
 let line_rise_ps = (rise_end - rise_start) * 1e12
 print line_fall_ps line_rise_ps
 
 * anode of pixel 2, 45 ns after its avalanche
-let t_residual = 152 * 50n + 25.1n + 0.75n + 45n
+let t_residual = 172 * 50n + 25.1n + 0.75n + 45n
 meas tran anode_residual find v(anode2) at=$&t_residual
 let anode_residual_mv = anode_residual * 1000
 print anode_residual_mv
 
 * vwl before the first photon and after the last
-meas tran vwl_before avg v(xdut.vwl) from=7.45u to=7.5u
-meas tran vwl_after avg v(xdut.vwl) from=7.95u to=8u
+meas tran vwl_before avg v(xdut.vwl) from=8.45u to=8.5u
+meas tran vwl_after avg v(xdut.vwl) from=8.95u to=9u
 let vwl_move_mv = abs(vwl_after - vwl_before) * 1000
 print vwl_move_mv
 
 * step of each pixel across its own period
-meas tran before0 find v(xdut.xquad0.xpixel0.store) at=7520n
-meas tran after0 find v(xdut.xquad0.xpixel0.store) at=7545n
-meas tran before1 find v(xdut.xquad0.xpixel1.store) at=7570n
-meas tran after1 find v(xdut.xquad0.xpixel1.store) at=7595n
-meas tran before2 find v(xdut.xquad0.xpixel2.store) at=7620n
-meas tran after2 find v(xdut.xquad0.xpixel2.store) at=7645n
-meas tran before3 find v(xdut.xquad0.xpixel3.store) at=7670n
-meas tran after3 find v(xdut.xquad0.xpixel3.store) at=7695n
-meas tran before4 find v(xdut.xquad1.xpixel0.store) at=7720n
-meas tran after4 find v(xdut.xquad1.xpixel0.store) at=7745n
-meas tran before5 find v(xdut.xquad1.xpixel1.store) at=7770n
-meas tran after5 find v(xdut.xquad1.xpixel1.store) at=7795n
-meas tran before6 find v(xdut.xquad1.xpixel2.store) at=7820n
-meas tran after6 find v(xdut.xquad1.xpixel2.store) at=7845n
-meas tran before7 find v(xdut.xquad1.xpixel3.store) at=7870n
-meas tran after7 find v(xdut.xquad1.xpixel3.store) at=7895n
-meas tran before_full find v(xdut.xquad0.xpixel0.store) at=7920n
-meas tran after_full find v(xdut.xquad0.xpixel0.store) at=7945n
+meas tran before0 find v(xdut.xquad0.xpixel0.store) at=8520n
+meas tran after0 find v(xdut.xquad0.xpixel0.store) at=8545n
+meas tran before1 find v(xdut.xquad0.xpixel1.store) at=8570n
+meas tran after1 find v(xdut.xquad0.xpixel1.store) at=8595n
+meas tran before2 find v(xdut.xquad0.xpixel2.store) at=8620n
+meas tran after2 find v(xdut.xquad0.xpixel2.store) at=8645n
+meas tran before3 find v(xdut.xquad0.xpixel3.store) at=8670n
+meas tran after3 find v(xdut.xquad0.xpixel3.store) at=8695n
+meas tran before4 find v(xdut.xquad1.xpixel0.store) at=8720n
+meas tran after4 find v(xdut.xquad1.xpixel0.store) at=8745n
+meas tran before5 find v(xdut.xquad1.xpixel1.store) at=8770n
+meas tran after5 find v(xdut.xquad1.xpixel1.store) at=8795n
+meas tran before6 find v(xdut.xquad1.xpixel2.store) at=8820n
+meas tran after6 find v(xdut.xquad1.xpixel2.store) at=8845n
+meas tran before7 find v(xdut.xquad1.xpixel3.store) at=8870n
+meas tran after7 find v(xdut.xquad1.xpixel3.store) at=8895n
+meas tran before_full find v(xdut.xquad0.xpixel0.store) at=8920n
+meas tran after_full find v(xdut.xquad0.xpixel0.store) at=8945n
 let full1ns = before_full - after_full
 let steps = vector(8)
 let steps[0] = before0 - after0

@@ -4,17 +4,17 @@ ingate mismatch: eight pixels, one photon each, at one code
 Vrst_source vrst_source 0 {vrst}
 .include parts/drive.spice
 
-.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=21
+.param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9 code=18
 .option method=trap trtol=1 klu
 
-* windows run from the start, so vwl settles before the photons at 7.5 us
+* windows run from the start, so vwl settles before the photons at 8.5 us
 Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)
 Vreset reset_source 0 pwl(0 {vdd} 2.005u {vdd} 2.0051u 0)
 Vselect0 select0_source 0 0
 Vcompare compare_source 0 0
 
 * all eight pixels count in one window
-Vlaser trigger0 0 pulse(0 1 {150*50n + 25.85n} 20p 20p 0.56n 1)
+Vlaser trigger0 0 pulse(0 1 {170*50n + 25.85n} 20p 20p 0.56n 1)
 Rlaser1 trigger1 trigger0 1
 Rlaser2 trigger2 trigger0 1
 Rlaser3 trigger3 trigger0 1
@@ -27,36 +27,36 @@ Rlaser7 trigger7 trigger0 1
 set num_threads=1
 save i(vsupply) v(xdut.vwl) v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
 + v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store) v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
-tran 1n 7.6u 0 5n
+tran 1n 8.6u 0 5n
 
 * supply current with windows running, before the photons
-meas tran supply_avg avg i(vsupply) from=6.5u to=7.5u
+meas tran supply_avg avg i(vsupply) from=7.5u to=8.5u
 let windows_idd_ua = -supply_avg * 1e6
 print windows_idd_ua
 
 * vwl before and after the window with the photons
-meas tran vwl_before avg v(xdut.vwl) from=7.45u to=7.5u
-meas tran vwl_after avg v(xdut.vwl) from=7.55u to=7.6u
+meas tran vwl_before avg v(xdut.vwl) from=8.45u to=8.5u
+meas tran vwl_after avg v(xdut.vwl) from=8.55u to=8.6u
 let vwl_move_mv = abs(vwl_after - vwl_before) * 1000
 print vwl_move_mv
 
 * step of each pixel across the window
-meas tran before0 find v(xdut.xquad0.xpixel0.store) at=7.52u
-meas tran after0 find v(xdut.xquad0.xpixel0.store) at=7.545u
-meas tran before1 find v(xdut.xquad0.xpixel1.store) at=7.52u
-meas tran after1 find v(xdut.xquad0.xpixel1.store) at=7.545u
-meas tran before2 find v(xdut.xquad0.xpixel2.store) at=7.52u
-meas tran after2 find v(xdut.xquad0.xpixel2.store) at=7.545u
-meas tran before3 find v(xdut.xquad0.xpixel3.store) at=7.52u
-meas tran after3 find v(xdut.xquad0.xpixel3.store) at=7.545u
-meas tran before4 find v(xdut.xquad1.xpixel0.store) at=7.52u
-meas tran after4 find v(xdut.xquad1.xpixel0.store) at=7.545u
-meas tran before5 find v(xdut.xquad1.xpixel1.store) at=7.52u
-meas tran after5 find v(xdut.xquad1.xpixel1.store) at=7.545u
-meas tran before6 find v(xdut.xquad1.xpixel2.store) at=7.52u
-meas tran after6 find v(xdut.xquad1.xpixel2.store) at=7.545u
-meas tran before7 find v(xdut.xquad1.xpixel3.store) at=7.52u
-meas tran after7 find v(xdut.xquad1.xpixel3.store) at=7.545u
+meas tran before0 find v(xdut.xquad0.xpixel0.store) at=8.52u
+meas tran after0 find v(xdut.xquad0.xpixel0.store) at=8.545u
+meas tran before1 find v(xdut.xquad0.xpixel1.store) at=8.52u
+meas tran after1 find v(xdut.xquad0.xpixel1.store) at=8.545u
+meas tran before2 find v(xdut.xquad0.xpixel2.store) at=8.52u
+meas tran after2 find v(xdut.xquad0.xpixel2.store) at=8.545u
+meas tran before3 find v(xdut.xquad0.xpixel3.store) at=8.52u
+meas tran after3 find v(xdut.xquad0.xpixel3.store) at=8.545u
+meas tran before4 find v(xdut.xquad1.xpixel0.store) at=8.52u
+meas tran after4 find v(xdut.xquad1.xpixel0.store) at=8.545u
+meas tran before5 find v(xdut.xquad1.xpixel1.store) at=8.52u
+meas tran after5 find v(xdut.xquad1.xpixel1.store) at=8.545u
+meas tran before6 find v(xdut.xquad1.xpixel2.store) at=8.52u
+meas tran after6 find v(xdut.xquad1.xpixel2.store) at=8.545u
+meas tran before7 find v(xdut.xquad1.xpixel3.store) at=8.52u
+meas tran after7 find v(xdut.xquad1.xpixel3.store) at=8.545u
 let steps = vector(8)
 let steps[0] = (before0 - after0) * 1000
 let steps[1] = (before1 - after1) * 1000

@@ -4,7 +4,7 @@ ingate noise: column output noise from .noise plus reset kT/C, an estimate
 .include parts/drive.spice
 Vrst_source vrst_source 0 {vrst} ac 1
 
-.param vtrim_hi=0.236 vtrim_lo=0.156 vq=0.9 code=21
+.param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9 code=18
 
 * Pixel 0 is selected with its reset on, so the native switch's own noise
 * at the store is the reset kT/C. The estimate adds it in quadrature to the

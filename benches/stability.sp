@@ -6,11 +6,11 @@ ibias 0 nbias 0.5u
 xbias nbias pbias vdd 0 bias
 
 * trim levels through the board network, both carrying the test signal
-.param vmid=0.26 open=0
-vhi hi_source 0 {vmid+0.128} ac 1
+.param vmid=0.15 open=0
+vhi hi_source 0 {vmid+0.05} ac 1
 rhi hi_source vtrim_hi 1k
 chi vtrim_hi 0 10p
-vlo lo_source 0 {vmid-0.128} ac 1
+vlo lo_source 0 {vmid-0.05} ac 1
 rlo lo_source vtrim_lo 1k
 clo vtrim_lo 0 10p
 

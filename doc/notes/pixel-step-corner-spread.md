@@ -10,4 +10,6 @@ M3 turns on when node3 crosses its threshold, and node3 rises toward vdd minus M
 
 ## Fix
 
-M3 (0.84/0.15) and M9 (0.42/1) are LVT devices and MC10 is 1 x 1 um. Node3 now swings higher and M3 turns on at a lower level, so the width changes only about threefold and node2 peaks at 0.90 V at every corner. With the keeper of the node2 note, 20 mV needs vwl of 0.151 V (ss_cold), 0.152 V (tt) and 0.168 V (ff_hot), and the step moves about 1.3% per mV of vwl at tt. The trim string now spans 80 mV in 2.5 mV steps.
+M3 (0.84/0.15) and M9 (0.42/1) are LVT devices and MC10 is 1 x 1 um. Node3 now swings higher and M3 turns on at a lower level, so the width changes only about threefold and node2 peaks at 0.90 V at every corner. With the keeper of the node2 note, 20 mV needs vwl of 0.151 V (ss_cold), 0.152 V (tt) and 0.168 V (ff_hot), and the step moves about 1.3% per mV of vwl at tt. The trim string then spanned 80 mV in 2.5 mV steps.
+
+The reworked pixel of the step mismatch note keeps the LVT delay chain, with M9 at 0.84/2 and MC10 as an LVT 1 x 1.5 um capacitor. It lands on codes 18 to 19 (tt), 23 (ss_cold) and 12 (ff_hot) with the string from 0.1 V to 0.2 V in 3.125 mV steps, and one code moves the step by 2.4 to 3.4%.
