@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/pixel_quad.spice
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists layout lock column test code-sweep flatness-running clean
+.PHONY: all netlists layout lock column test code-sweep swing flatness-running clean
 
 all: netlists layout cosim
 
@@ -46,6 +46,11 @@ column: all
 code-sweep: all
 	signoff sim signoff/ingate.toml mismatch --samples 0 --corner tt,ss_cold,ff_hot \
 	  --at code=4,8,12,14,16,18,20,22,24,28 -j 3 --out build/signoff/code_sweep | tee build/code_sweep.log
+
+# step at code 18 for an anode swing 50 mV below and above 1.5 V, every corner
+swing: all
+	signoff sim signoff/ingate.toml mismatch --samples 0 --corner tt,ss_cold,ff_hot \
+	  --at swing=1.45,1.5,1.55 -j 3 --out build/signoff/swing | tee build/swing.log
 
 # flatness at ff_hot with the windows running through the holds
 flatness-running: all

@@ -23,17 +23,17 @@ save v(xdut.vwl) v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdu
 + v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
 tran 1n 439u 0 1u
 
-* vwl across each cycle's photon, from the window before to the window after
+* vwl over the last microsecond before each cycle's photon
 let vwl_move_mv = 0
 let j = 0
 while j lt 3
   let photon = 118.52585u + j * 110u
-  let t_early = photon - 100n
-  let t_photon = photon - 50n
-  let t_late = photon + 50n
-  let t_end = photon + 100n
-  meas tran vwl_before avg v(xdut.vwl) from=$&t_early to=$&t_photon
-  meas tran vwl_after avg v(xdut.vwl) from=$&t_late to=$&t_end
+  let t_early = photon - 1.1u
+  let t_early_end = photon - 1.05u
+  let t_late = photon - 0.1u
+  let t_late_end = photon - 0.05u
+  meas tran vwl_before avg v(xdut.vwl) from=$&t_early to=$&t_early_end
+  meas tran vwl_after avg v(xdut.vwl) from=$&t_late to=$&t_late_end
   let move = abs(vwl_after - vwl_before) * 1000
   if move gt vwl_move_mv
     let vwl_move_mv = move

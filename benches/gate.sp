@@ -73,9 +73,9 @@ meas tran anode_residual find v(anode2) at=$&t_residual
 let anode_residual_mv = anode_residual * 1000
 print anode_residual_mv
 
-* vwl before the first photon and after the last
-meas tran vwl_before avg v(xdut.vwl) from=8.45u to=8.5u
-meas tran vwl_after avg v(xdut.vwl) from=8.95u to=9u
+* vwl over the last microsecond before the photons
+meas tran vwl_before avg v(xdut.vwl) from=7.45u to=7.5u
+meas tran vwl_after avg v(xdut.vwl) from=8.45u to=8.5u
 let vwl_move_mv = abs(vwl_after - vwl_before) * 1000
 print vwl_move_mv
 

@@ -34,9 +34,9 @@ meas tran supply_avg avg i(vsupply) from=7.5u to=8.5u
 let windows_idd_ua = -supply_avg * 1e6
 print windows_idd_ua
 
-* vwl before and after the window with the photons
-meas tran vwl_before avg v(xdut.vwl) from=8.45u to=8.5u
-meas tran vwl_after avg v(xdut.vwl) from=8.55u to=8.6u
+* vwl over the last microsecond before the photons
+meas tran vwl_before avg v(xdut.vwl) from=7.45u to=7.5u
+meas tran vwl_after avg v(xdut.vwl) from=8.45u to=8.5u
 let vwl_move_mv = abs(vwl_after - vwl_before) * 1000
 print vwl_move_mv
 

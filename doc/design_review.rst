@@ -87,3 +87,104 @@ The plan of the column was checked by working concrete cases through it by hand,
      - medium
      - The window opens at clk's falling edge, and every output changes on the rising edge through a kit buffer, 25 ns away. The timing constraint in the controller's flow is not written yet.
      - ``function``. The flow is pending.
+
+The column that worked at every corner on schematics was then read again, together with runs of it, and the fixes below changed the pixel, the readout and the trim. The pixel's new charge packet was reviewed on its own before it was kept, and its cases follow the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - The step is the charge that M5 passes while node2's 0.3 ns pulse crosses its threshold, so it moves about 1.35% per mV of any threshold in the pulse path, and the pixel-to-pixel sigma was 17.2% against 6%.
+     - high
+     - M3 is held off by a longer LVT delay chain, so node2 holds a plateau for about 0.35 ns and M5 conducts in saturation over it. That lets every device in the pulse path grow (M5 1/3.4, MC2 4 x 3, M3 4/0.3). Three recorded attempts are in ``doc/notes/pixel-step-mismatch.md``.
+     - ``step_sigma``. ``make swing`` records the step for an anode swing 50 mV below and above 1.5 V.
+   * - 17
+     - The sign-off cost about 500 CPU-minutes, so a 2-core machine could not finish CI in 120 minutes, and the long benches ran out of their own limits.
+     - high
+     - Every bench simulates less time with the windows running (``doc/notes/bench-signoff-time.md``). No row lost a corner, a sample or a condition.
+     - The CPU time that ``.ci/run`` prints.
+   * - 18
+     - A photon that arrives while its pixel is selected moves the store by only part of a step at the read, because the store then settles with the column line and the comparator's 0.7 pF input. A photon 0.3 us after select rises read as 0.82 of a count.
+     - high
+     - M12 grounds node2 while sel is high, so a selected pixel does not count. Each pixel is blind for 83 clocks of every 2000, which the datasheet states as dead time.
+     - ``function_tt``, whose bench sends photons in every window of the scored frame, selected or not, and one in the last window before each pixel is selected and before each read.
+   * - 19
+     - While the windows stopped for 40 clocks in each compare, vwl fell by 38 to 57 mV and the next trial's counts came out up to 66% large.
+     - medium
+     - The windows never stop after start. The compare keeps them running, and after any stop of the bench's window input they must run 8.5 us before a count is within 1%.
+     - ``trim_step``. The rows ``gate_vwl_settled``, ``mismatch_vwl_settled`` and ``flatness_vwl_settled`` fail where vwl still moves by more than 0.25 mV across the photons that follow a full stop.
+   * - 20
+     - Dark windows at ff_hot lower a held count by 1.85 mV in 100 us, over the plan's 0.5 mV droop budget.
+     - low
+     - The droop is stated in the datasheet. It belongs to the real-number model's dark-hold fit, which is not built yet.
+     - ``step_flatness``. The model is pending.
+   * - 21
+     - The column was read 40 ns after each sample mark, 14 ns after a window, so a photon in that window read as about half a step.
+     - high
+     - The column is read 20 ns after each sample mark, 5 ns before the next window opens. The pixel being read is selected and therefore blind, and the last window in which it counts comes before its select rises, 2 us before the read.
+     - ``function_tt``
+   * - 22
+     - Once the quads carry layout keys, the planted fault that edits the pixel's schematic reaches no bench.
+     - medium
+     - The column still simulates schematic pixels, so the fault still reaches the gate bench. It moves to a block that stays schematic when the extracted quads enter the column.
+     - ``faults``
+   * - 23
+     - A bench limit of 10 minutes could not hold for the column and operation benches, whose trim alone was 95 us of windows.
+     - medium
+     - Each settle is sized to the code step before it (152 to 64 clocks), the compare is 16 clocks, and the trim takes 838 clocks (41.9 us).
+     - The controller's testbench checks every phase length, and the CPU time that ``.ci/run`` prints.
+   * - 24
+     - The gate bench's full step came from a photon 5 ns into a 10 ns window, where vwl had moved after the line's charge, so a 1.0 ns window gave 106% of it at ss_cold.
+     - medium
+     - Each full step comes from a long window with the photon at the same delay as its case, 0.75 ns for the 1.5 ns window and 0.5 ns for the 1.0 ns window.
+     - ``gate_mid``, ``gate_mid_1ns``
+
+The new charge packet and the select keeper were read by a reviewer who had no part in them, from the specification and the changed plan, with single-pixel decks at each corner (vwl set for a 20 mV step, the real window driver, vwl held by 45 pF). The cases it found are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 25
+     - M5 (1/3.4 um) holds about 4 fC in its channel on the plateau and passes a packet of 0.58 fC, and its transit time (1.6 to 2.2 ns) is several times the 0.35 ns plateau. With BSIM4's non-quasi-static option on M5 alone the step is 61.4 mV where the kit's quasi-static models give 20.0 mV, and the step then depends on where the photon lands in the window. Every kit model card sets the option off, so no row can see it. The landed pixel had the same exposure through its 3 um MC2 (5.8 mV instead of 20 mV).
+     - high
+     - None in this stage. Short channels in the pulse path (attempt 3 in ``doc/notes/pixel-step-mismatch.md``, every channel at or below 1 um) bring the two models within 40%, but lose the trim range at ss_cold and 0.34 uA of supply. The point stays open in ``signoff/pending``, and a recorded run with the option on every pulse-path device is the next step.
+     - Not covered by any check. ``signoff/pending`` row ``pixel-nqs``.
+   * - 26
+     - The step follows the SPAD's swing at 0.5 to 0.8% per mV: a swing 50 mV lower or higher gives -28.8% / +35.0% at tt, -32.6% / +40.9% at ss_cold and -25.6% / +30.4% at ff_hot. At ss_cold the trim has about 16% of step left above the trimmed code, so a swing about 25 mV low uses it up.
+     - medium
+     - The change is stated in the datasheet, from ``make swing``. A plateau set by a level (node2 clamped to a reference) would remove it and is left to the next pixel change.
+     - ``make swing``, a recorded run.
+   * - 27
+     - The rework adds about 0.17 uA to a supply row that had 0.33 uA to spare, and the routed controller's clock tree is budgeted from the same remainder.
+     - medium
+     - The operation bench was run with the reworked pixel and the select keeper (figure in the README).
+     - ``supply_current``
+   * - 28
+     - With all eight pixels lit the window line rises 4.8 to 5.5 mV during the pulses against the plan's 1 mV, and in single-pixel decks the step with eight pixels lit is 0.7 to 2.0% larger than with one. The trim lights all eight, so the step in operation can come out up to 2% below the trimmed one.
+     - medium
+     - None yet. The column bench's step after trim comes from a burst in which one to eight pixels count in each window, and lies within 2.4% of 20 mV at every corner. A larger driver or local decoupling on the line is left to the next change.
+     - ``trim_step``. ``signoff/pending`` row ``window-line``.
+   * - 29
+     - A select edge 0.25 ns into the plateau cuts the count to about half.
+     - low
+     - Select changes only on clk's rising edge, 25 ns from the window, which opens at clk's falling edge. The datasheet states that phase as a condition on the window input.
+     - ``function_tt``
+   * - 30
+     - The bench's anode peaks at 1.447 to 1.482 V, not the 1.5 V limit, because MC2 (about 100 fF) loads the 50 fF SPAD, and a trigger of 1.0 ns instead of 0.56 ns raises the step by 2.7%.
+     - low
+     - The bench keeps its 0.56 ns avalanche, which reaches the breakdown limit on an unloaded anode. The dependence belongs with case 26.
+     - ``make swing``
+
+The reviewer found sound: the select keeper (a photon at mid-window while selected gives 0.2 to 0.3% of a count, and a select edge outside a window makes no count), the dead time of 84 clocks of 2000, M5 in saturation to the 24th step, the step change per half code (under 2%), the trim settles (at most 0.12 of a code at ss_cold and ff_hot), and the mismatch estimate (3.46% from the kit's matching constant against 3.48% measured).

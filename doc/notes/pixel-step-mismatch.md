@@ -39,10 +39,11 @@ Attempt 1 shows the plateau alone. It loses the trim because its small M5 needs 
 | Gate, 1 ns after close | 0.34% | 0.35% | 0.25% |
 | Gate, mid-window in 1.0 ns (stretch) | 99.8% | 95.6% | 99.4% |
 | Anode 45 ns after an avalanche | -0.011 mV | 0.002 mV | -0.001 mV |
-| First 16 steps, spread about their mean | 1.6% | not run | 2.3% |
-| First 24 steps (stretch) | 2.3% | not run | 19.2% |
+| Column output noise | 0.46 mV | 0.45 mV | 0.50 mV |
+| First 16 steps, spread about their mean | 1.6% | 1.6% | 2.3% |
+| First 24 steps (stretch) | 2.3% | 2.5% | 19.2% |
 
-The flatness bench runs at code 18, which gives 25 mV steps at ff_hot, so 24 steps take the store 0.6 V down and the last few shrink. At the trimmed code the store falls 0.48 V (scratch staircase at the trimmed level, no holds: 2.3% over 24 steps at every corner).
+The flatness bench runs at code 18, which gives 25 mV steps at ff_hot, so 24 steps take the store 0.6 V down and the last few shrink. At the trimmed code the store falls 0.48 V, and a scratch staircase at the trimmed level without holds stays within 2.2 to 2.6% over 24 steps at every corner.
 
 The bench levels vtrim_hi and vtrim_lo are now 0.2 V and 0.1 V (3.125 mV a code), and the decks that take a fixed code use code 18. The supply rises by 0.17 uA, 0.09 uA of it because the window level at tt falls from 0.19 V to 0.145 V and the rest from M5's wider source on the window line.
 
@@ -50,7 +51,7 @@ One row is broken. With all eight pixels counting in one window, the window line
 
 ## Quasi-static limit
 
-The kit's models are quasi-static, so they take a channel's charge as settled at every instant. That does not hold for a 3.4 um M5 at 0.3 V of overdrive, whose transit time is above 1 ns against a 0.4 ns pulse, nor for the 3 um MC2 that the landed pixel already had against a 100 ps anode edge. Running the same scratch deck with BSIM4's transient non-quasi-static option (trnqsmod=1) on the named devices gives these steps at a fixed window level.
+The kit's models are quasi-static, so they take a channel's charge as settled at every instant. That does not hold for a 3.4 um M5 at 0.3 V of overdrive, whose transit time is above 1 ns against a 0.4 ns pulse, nor for the 3 um MC2 that the landed pixel already had against a 100 ps anode edge. Running the same scratch deck with BSIM4's transient non-quasi-static (NQS) option, trnqsmod=1, on the named devices gives these steps at a fixed window level.
 
 | Pixel | Quasi-static | NQS on M5 | NQS on MC2 | NQS on M5, MC2, M3, M9, MC10 |
 |---|---|---|---|---|
@@ -59,6 +60,12 @@ The kit's models are quasi-static, so they take a channel's charge as settled at
 
 With NQS on M5, the kept pixel's step also depends on where the photon lands in the window (151% to 187% of the full step between 0.1 and 1.0 ns into a 1.5 ns window), because charge left in M5's channel reaches the store when the window shuts. With M5 at 1 um and MC2 at 1 um the two models agree within 40% and the profile stays within 8%, which is why attempt 3 was tried. Note that the kept figures hold for the models that sign-off uses, and that a silicon-faithful answer needs either short channels in the pulse path or a check against a non-quasi-static model.
 
+## Select keeper and anode swing
+
+The select keeper M12 (0.42/0.15 from node2 to vss, gate on sel) adds about 0.3 fF to node2. With it the 30-sample run at tt gives 3.48% (mean of 30 samples, `signoff sim signoff/ingate.toml mismatch --corner tt`), and the column bench at tt trims to code 19 (vwl 0.149 V) with 20.44 mV after trim and no count errors.
+
+The step still follows the SPAD's own swing, because node2's plateau is the anode's swing less MC2's threshold. At code 18 and tt without mismatch (`make swing`), the step is 13.7 mV for a 1.45 V swing, 19.2 mV for 1.5 V and 25.8 mV for 1.55 V, which is -28% and +35%.
+
 ## Status
 
-The kept pixel meets the specification's 6% on the three seeds (2.8%) and on the full 30-sample run at tt (3.4% mean, 1.4% to 5.7% per sample), so step_sigma leaves the pending list. The column and operation benches and flatness at ss_cold were not run with the reworked pixel. The rework needs its own design review before it lands, and the quasi-static limit above is the first point for that review.
+The kept pixel meets the specification's 6% at tt over the 30 fixed-seed samples. The quasi-static limit above stays an open point of the design review, and the drawn quad adds load to node2 that the schematic does not carry.
