@@ -4,13 +4,13 @@
 #          kind     W     L     fingers
 set sizes {
     M1    lvt      0.42  1     1
-    MC2   lvt      1     3     1
-    M3    lvt      0.84  0.15  1
-    M9    lvt      0.42  1     1
-    MC10  nominal  1     1     1
+    MC2   lvt      2     3     2
+    M3    lvt      2     0.3   2
+    M9    lvt      0.84  2     1
+    MC10  lvt      1     1.5   1
     M11   nominal  0.42  0.15  1
     M12   nominal  0.42  0.15  1
-    M5    lvt      0.42  0.5   1
+    M5    lvt      1     3.4   1
     MC6   nominal  2     1     1
     M4    native   0.42  0.5   1
     M7    lvt      2     3     2
@@ -46,7 +46,7 @@ set mirrored {M9}
 # the anode's edge. A track named - is left empty, and nets grouped in
 # braces share a track end to end.
 set top_tracks {vq vdd win sel}
-set middle_tracks {node2 - {anode col} vss {node3 win} vdd {follower vrst} store}
+set middle_tracks {node2 - {anode win} vss {node3 col} vdd {follower vrst} store}
 set bottom_tracks {sel rst}
 
 # column lines on metal2, left to right, with a vss shield at the far edge
@@ -155,11 +155,12 @@ proc transistor {name x y up} {
     }
 
     # gates, joined by a poly bar and contacted halfway between the first two
-    # source and drain contacts, clear of their stubs
+    # source and drain contacts, clear of their stubs, or 0.6 um from the first
+    # on a long gate, which keeps the node2 track short at M5
     set yc [expr {$up ? $y + $w + 0.40 : $y - 0.40}]
     set first [expr {$x + $outer}]
     set last [expr {$x + $outer + ($nf - 1) * ($l + $end) + $l}]
-    set xg [expr {([lindex $centres 0] + [lindex $centres 1]) / 2}]
+    set xg [expr {min(([lindex $centres 0] + [lindex $centres 1]) / 2, [lindex $centres 0] + 0.6)}]
     for {set i 0} {$i < $nf} {incr i} {
         set g0 [expr {$x + $outer + $i * ($l + $end)}]
         set g1 [expr {$g0 + $l}]
@@ -257,6 +258,11 @@ foreach row {upper lower} {
     }
     set ${row}_right $x
 }
+
+# The lower row is set flush right, under M5, to keep the store track short.
+set shift [expr {max(0, $upper_right - $lower_right)}]
+set lower_x [lmap x $lower_x {expr {$x + $shift}}]
+set lower_right [expr {$lower_right + $shift}]
 set band_right [expr {max($upper_right, $lower_right) + 0.6}]
 set bus_left [expr {$band_right + 0.3}]
 set quad_right [expr {$bus_left + [llength $bus] * $bus_pitch}]
