@@ -33,24 +33,29 @@ set terminals {
     M8    {follower sel col}
 }
 
-# rows, left to right: the upper row has its gates on top and the lower row
-# below, except for the gates that face the middle channel
+# Rows, left to right. The upper row has its gates on top and the lower row
+# below, except for the gates that face the middle channel. M11 faces it so
+# that win needs no track in the top channel.
 set upper_row {M1 M9 MC10 M3 MC2 M11 M12 M5 dummy}
-set lower_row {dummy MC6 M7 dummy M8 M4}
-set inward {MC10 M3 MC2 M5 MC6 M7}
-set mirrored {M9}
+set lower_row {dummy M7 MC6 dummy M8 M4}
+set inward {MC10 M3 MC2 M11 M5 MC6 M7}
+set mirrored {M9 M5}
+set contacted_right {M7}
 
 # Node2 and node3 stay in the middle channel, node2 with an empty track
 # beside it and node3 between vss and vdd, because the node2 pulse loses
 # about 25 mV of height for each femtofarad on it and node3 must not follow
 # the anode's edge. A track named - is left empty, and nets grouped in
 # braces share a track end to end.
-set top_tracks {vq vdd win sel}
+set top_tracks {vq vdd sel}
 set middle_tracks {node2 - {anode win} vss {node3 col} vdd {follower vrst} store}
 set bottom_tracks {sel rst}
 
-# column lines on metal2, left to right, with a vss shield at the far edge
-set bus {vss vdd vq win vrst col rst0 rst1 rst2 rst3 sel0 sel1 sel2 sel3 shield}
+# Column lines on metal2, left to right, with a vss shield at the far edge.
+# A slot named - is left empty. Win is drawn at the minimum width with two
+# empty slots each side, because each femtofarad on it raises the window's
+# low level vwl by about 1 mV. Col has one each side.
+set bus {vss vdd vq - - win - - vrst - col - rst0 rst1 rst2 rst3 sel0 sel1 sel2 sel3 shield}
 set pitch 25.0
 set bus_pitch 0.46
 set bus_width 0.32
@@ -118,7 +123,7 @@ proc device_length {name} {
 # above (up 1) or below (up 0); return its contacts as {net x y0 y1} and its
 # gate contact as {net x y}
 proc transistor {name x y up} {
-    global end
+    global end contacted_right
     set kind [size $name kind]
     set w [size $name w]
     set l [size $name l]
@@ -155,12 +160,16 @@ proc transistor {name x y up} {
     }
 
     # gates, joined by a poly bar and contacted halfway between the first two
-    # source and drain contacts, clear of their stubs, or 0.6 um from the first
-    # on a long gate, which keeps the node2 track short at M5
+    # source and drain contacts, clear of their stubs, or 0.6 um from the end
+    # contact on a long gate, which keeps the node2 and store tracks short
     set yc [expr {$up ? $y + $w + 0.40 : $y - 0.40}]
     set first [expr {$x + $outer}]
     set last [expr {$x + $outer + ($nf - 1) * ($l + $end) + $l}]
-    set xg [expr {min(([lindex $centres 0] + [lindex $centres 1]) / 2, [lindex $centres 0] + 0.6)}]
+    if {$name in $contacted_right} {
+        set xg [expr {max(([lindex $centres end-1] + [lindex $centres end]) / 2, [lindex $centres end] - 0.6)}]
+    } else {
+        set xg [expr {min(([lindex $centres 0] + [lindex $centres 1]) / 2, [lindex $centres 0] + 0.6)}]
+    }
     for {set i 0} {$i < $nf} {incr i} {
         set g0 [expr {$x + $outer + $i * ($l + $end)}]
         set g1 [expr {$g0 + $l}]
@@ -259,8 +268,10 @@ foreach row {upper lower} {
     set ${row}_right $x
 }
 
-# The lower row is set flush right, under M5, to keep the store track short.
-set shift [expr {max(0, $upper_right - $lower_right)}]
+# The lower row is set under M5 to keep the store track short, and ends
+# 0.3 um short of the upper row so that MC6's gate stub clears M5's store
+# stub on the store track.
+set shift [expr {max(0, $upper_right - $lower_right - 0.3)}]
 set lower_x [lmap x $lower_x {expr {$x + $shift}}]
 set lower_right [expr {$lower_right + $shift}]
 set band_right [expr {max($upper_right, $lower_right) + 0.6}]
@@ -396,9 +407,11 @@ for {set k 0} {$k < 4} {incr k} {
 # column lines and their ports
 set quad_top [expr {4 * $pitch}]
 foreach line $bus {
+    if {$line eq "-"} continue
     set xc [bus_x $line]
-    set x0 [expr {$xc - $bus_width / 2}]
-    set x1 [expr {$xc + $bus_width / 2}]
+    set width [expr {$line eq "win" ? 0.14 : $bus_width}]
+    set x0 [expr {$xc - $width / 2}]
+    set x1 [expr {$xc + $width / 2}]
     rect m2 $x0 0 $x1 $quad_top
     if {$line ne "shield"} {pin $line metal2 $x0 0 $x1 0.5}
 }
