@@ -43,9 +43,9 @@ set mirrored {M9 M5}
 set contacted_right {M7}
 
 # Node2 and node3 stay in the middle channel, node2 with an empty track
-# beside it and node3 between vss and vdd, because the node2 pulse loses
-# about 25 mV of height for each femtofarad on it and node3 must not follow
-# the anode's edge. A track named - is left empty, and nets grouped in
+# beside it and node3 between vss and vdd, because each femtofarad on node2
+# costs about 6 mV of its pulse height and 5% of the step, and node3 must
+# not follow the anode's edge. A track named - is left empty, and nets grouped in
 # braces share a track end to end.
 set top_tracks {vq vdd sel}
 set middle_tracks {node2 - {anode win} vss {node3 col} vdd {follower vrst} store}

@@ -93,32 +93,33 @@ Each sink is two W=0.5 L=8 fingers, placed A B B A from bottom to top between tw
 | Wiring capacitance (Magic, C only) | col 0.71 fF, ref_out 0.40 fF, 4.6 fF in all |
 | sink_match, both drains at 0.8 V | below 1e-10 % at tt, ss_cold and ff_hot (limit 1%) |
 
-The pixel quad takes 25.1 by 100 um, four pixels at a 25 um pitch. Each pixel's transistors and their wiring fill a band of 17.9 by 11.8 um (212 um2, over the 150 um2 budget) at the bottom of its pitch, and the column lines run in a 6.9 um strip beside the bands. The rest of each pitch, 17.9 by 13.2 um (236 um2), is left for the SPAD, whose anode lands on a 1 by 1 um metal2 pad (anode0 to anode3) at the lower left corner of that area.
+The pixel quad takes 36.5 by 100 um, four pixels at a 25 um pitch. Each pixel's transistors and their wiring fill a band of 26.5 by 12.4 um (328 um2, well over the 150 um2 budget) at the bottom of its pitch, and the column lines run in a 10.0 um strip beside the bands. The rest of each pitch, 26.5 by 12.6 um (334 um2), is left for the SPAD, whose anode lands on a 1 by 1 um metal2 pad (anode0 to anode3) at the lower left corner of that area.
 
 ![Layout of the pixel quad](plots/pixel_quad_layout.png)
 
-The four pixels are one drawing, repeated without a flip. In each band the pulse path (M1, M9, MC10, M3, MC2, M11, M12, M5) forms the upper row and the store side (MC6, M7 in two fingers, M8, M4) the lower row, with a routing channel on metal1 above, between and below them. Node2, node3 and store each stay on one track of the middle channel, because every femtofarad on node2 costs about 25 mV of its peak, and the anode runs between an empty track and vss, away from the follower and store (doc/notes/quad-node2-load.md). Three pairs of nets share tracks end to end. Dummy gates on vss stand beside M5 and on both sides of MC6 and M7. Every band ends in a substrate tie at its top and bottom, and the bands are 13 um apart with the SPAD area between them, so the quad has no dummy pixel at its ends. Pixel 3 has its own SPAD area above it inside the quad, and pixel 0 needs about 13 um clear below the quad, which a second quad's SPAD area gives when two quads are stacked. The 14 column lines are metal2, 0.32 um wide at a 0.46 um pitch, with a vss shield beyond sel3. Each pixel's rst and sel tracks run under all four rst or sel lines, so that every pixel couples to its neighbours' lines alike.
+The four pixels are one drawing, repeated without a flip. In each band the pulse path (M1, M9, MC10, M3, MC2, M11, M12, M5) forms the upper row and the store side (M7, MC6, M8, M4) the lower row, with a routing channel on metal1 above, between and below them. MC2, M3 and M7 are drawn as two fingers of 2 um. The lower row sits under M5 at the right of the band, so that the store track stays short. Node2, node3 and store each stay on one track of the middle channel, because every femtofarad on node2 costs about 6 mV of its peak and 5% of the step, and the anode runs between an empty track and vss, away from the follower and store (doc/notes/quad-node2-load.md). Three pairs of nets share tracks end to end (anode and win, node3 and col, follower and vrst). M11's gate faces the middle channel, so that win has no track in the top channel. Dummy gates on vss stand beside M5 and on both sides of M7 and MC6. Every band ends in a substrate tie at its top and bottom, and the bands are 12.6 um apart with the SPAD area between them, so the quad has no dummy pixel at its ends. Pixel 3 has its own SPAD area above it inside the quad, and pixel 0 needs about 12.6 um clear below the quad, which a second quad's SPAD area gives when two quads are stacked. The 14 column lines are metal2 at a 0.46 um pitch, with a vss shield beyond sel3. They are 0.32 um wide, except win at 0.14 um. Win has two empty slots each side and col one, because each femtofarad on win raises vwl by about 1 mV. Each pixel's rst and sel tracks run under all four rst or sel lines, so that every pixel couples to its neighbours' lines alike.
 
-`make layout` draws the quad from `layout/pixel_quad.tcl`, and `make netlists` builds its LVS schematic, `build/netlist/pixel_quad.spice`, from the pixel's netlist and `spice/pixel_quad.spice`. Every device's W, L and finger count is in the table at the top of the script, and the placement and routing follow from it. When the pixel's sizes change, that table is edited to match `xschem/pixel.sch`, and the row and track lists below it are changed only if a device moves to the other row or a net gains a terminal. `signoff/pixel_quad.toml` signs the quad off on its own. The column benches still simulate the schematic pixel, because the extracted step is about a third of the schematic's (below).
+`make layout` draws the quad from `layout/pixel_quad.tcl`, and `make netlists` builds its LVS schematic, `build/netlist/pixel_quad.spice`, from the pixel's netlist and `spice/pixel_quad.spice`. Every device's W, L and finger count is in the table at the top of the script, and the placement and routing follow from it. When the pixel's sizes change, that table is edited to match `xschem/pixel.sch`. The row and track lists below it change when a device moves to the other row, a net gains a terminal, or a longer device runs two nets on a shared track into each other, which the script reports by name. `signoff/pixel_quad.toml` signs the quad off on its own. The column benches still simulate the schematic pixel, because the column's step with both quads extracted is 10.6 mV at code 18 against 19.2 mV for the schematic, and 16.1 mV at code 31 (doc/notes/quad-node2-load.md).
 
 | Check | Result |
 |---|---|
 | DRC (KLayout deck and Magic) | no violation |
 | LVS (netgen) | 48 devices and 18 ports match |
-| Wiring capacitance (Magic, C only) | 298 fF in all |
-| quad_step_match, one photon a pixel, vwl 0.19 V | 0.014% at tt, below 1e-10 % at ss_cold, 0.008% at ff_hot (limit 2%), where the four pixels extract alike and only the solver's steps differ |
-| Step in the same bench, extracted | 5.51 mV at tt, 3.24 mV at ss_cold, 9.27 mV at ff_hot |
-| Step in the same bench, schematic | 17.19 mV at tt, 15.58 mV at ss_cold, 21.22 mV at ff_hot |
+| Wiring capacitance (Magic, C only) | 299 fF in all |
+| quad_step_match, one photon a pixel, vwl 0.145 V | 0.005% at tt, 0.008% at ss_cold, 0.003% at ff_hot (limit 2%), where the four pixels extract alike and only the solver's steps differ |
+| Step in the same bench, extracted | 14.41 mV at tt, 9.04 mV at ss_cold, 19.76 mV at ff_hot |
+| Step in the same bench, schematic | 21.62 mV at tt, 15.87 mV at ss_cold, 27.67 mV at ff_hot |
 
 | Net | Wiring capacitance, to the substrate and all other nets |
 |---|---|
-| col | 33.9 fF |
-| win | 38.1 fF |
-| vq | 40.8 fF |
-| vrst | 30.3 fF |
-| vdd | 50.3 fF |
-| sel0 to sel3 | 28.8 fF each |
-| rst0 to rst3 | 26.7 fF each |
-| node2 | 2.0 fF a pixel |
-| node3 | 2.1 fF a pixel |
-| store | 5.5 fF a pixel |
+| col | 23.6 fF |
+| win | 20.2 fF |
+| vq | 40.9 fF |
+| vrst | 17.1 fF |
+| vdd | 57.6 fF |
+| sel0 to sel3 | 29.8 to 29.9 fF each |
+| rst0 | 21.6 fF |
+| rst1 to rst3 | 26.9 fF each |
+| node2 | 3.9 fF a pixel |
+| node3 | 2.5 fF a pixel |
+| store | 4.7 fF a pixel |

@@ -1,19 +1,63 @@
 # Node2 load in the drawn quad
 
-## Failure
+## Drawing
 
-The first drawing of the pixel quad passed DRC and LVS, but its extracted pixels counted almost nothing. In the quad_match bench at tt (vwl 0.19 V, one photon a pixel), the step was 0.08 mV against 17.1 mV for the schematic, and the node2 peak was 0.772 V against 0.888 V.
+In each pixel of the drawn quad, node2 runs on one metal1 track at the top of the middle channel. The track starts at the middle contact of M3 (two fingers of 2 um), passes the three contacts of MC2 (two fingers of 2 by 3 um) and the drains of M11 and M12, and ends at the gate contact of M5, which is placed 0.6 um from M5's store contact. An empty track lies below it. Node3 stays between vss and vdd, and the store track is short because the store side of the lower row sits under M5 and M7 is contacted at its right end.
 
-## Cause
+| Net | Wiring capacitance a pixel | Largest parts |
+|---|---|---|
+| node2 | 3.90 fF | vss 2.12 fF, anode 0.85 fF, win 0.37 fF, store 0.17 fF |
+| node3 | 2.52 fF | vss 2.15 fF, anode 0.15 fF, node2 0.15 fF |
+| store | 4.68 fF | vss 2.62 fF, follower 1.19 fF, vdd 0.40 fF, win 0.37 fF |
 
-The step is the charge that M5 passes while node2 is above its threshold, so it falls steeply with the node2 peak, and the peak falls by about 25 mV for each femtofarad on node2. The first drawing took node2 from its drains in the upper row to M5's gate through two routing channels and a metal2 link, beside the store and win tracks. Node3 did the same beside the anode, with 2.2 fF of coupling to it, so M3 followed the anode's edge instead of its delayed copy.
+Each femtofarad on node2 costs about 6 mV of its pulse height and 5% of the step, against 25 mV for the pixel before its rework. The larger MC2 (about 100 fF) makes node2 less sensitive, but the step still depends steeply on the height of the node2 plateau over which M5 conducts.
 
-A second part of the load comes from the extraction. For MC2, whose source and drain are both node2, Magic writes the diffusion area and perimeter of the whole node2 net on MC2's source (as=1.10 um2, ps=10.4 um), while every other device on node2 keeps its own area too. Node2 thus carries its junction capacitance about twice.
+## Junction of MC2
 
-## Fix
+Magic writes the diffusion of the whole node2 net (2.65 um2 and 21.3 um) on the source of one MC2 finger, while every other device on node2 keeps its own area as well. The extracted node2 thus carries 4.40 um2 of junction, against 2.65 um2 drawn and 3.72 um2 in the schematic, whose MC2 is one finger of 4 um. Drawing MC2 as two separate devices does not avoid it (3.25 um2 on one source), so the extracted netlist is taken as it is.
 
-The gates of MC10, M3, MC2 and M5 now face the middle channel, so node2 and node3 each stay on one metal1 track there. Node2 is the track nearest to its drains, with an empty track below it, and node3 lies between vss and vdd. M3 has its longer diffusion on its vss side only. Node2 then carries 2.0 fF of wiring and node3 2.1 fF.
+## Step in the quad bench
 
-The anode track must also stay clear of the follower and store tracks. When three pairs of nets were first put end to end on shared tracks, the anode ran beside the follower for 6 um and coupled 0.72 fF to it and 0.12 fF to the store, and the step at ss_cold fell by 10%. With the anode between the empty track and vss, those couplings are 0.02 fF or less. The extracted step in the quad bench is then 5.5 mV at tt, 3.2 mV at ss_cold and 9.3 mV at ff_hot, against 17.2, 15.6 and 21.2 mV for the schematic.
+The quad bench runs at tt with the window's low level at 0.145 V and one photon a pixel. Each line below changes one thing in a copy of the extracted netlist.
 
-The rest of the loss is split about evenly between node2's wiring and its doubled junction. In the drawing before the shared tracks, removing node2's wiring from the extracted netlist raised the node2 peak at tt from 0.783 V to 0.839 V, setting MC2's junction to its own 0.3 um2 raised it to 0.820 V, and both together gave 0.887 V, as in the schematic. A drawing cannot remove much more than this, so the reworked pixel must keep its step with about 3 fF more on node2 than the schematic shows. In the mismatch bench at code 21 (vwl 0.26 V, tt), a column with both quads extracted gave a step of 1.04 mV a pixel, so signoff/ingate.toml takes the quad's layout only with the reworked pixel. That run also showed that the column benches must probe an extracted store as xdut.xquad0.xpixel0_store, because the dotted schematic name is not found one level down.
+| Netlist | Step (mV) | Node2 peak (V) |
+|---|---|---|
+| Schematic | 21.62 | 0.851 |
+| Extracted | 14.41 | 0.818 |
+| Node2 wiring removed | 18.03 | 0.841 |
+| MC2's source junction set to its own 0.6 um2 | 17.55 | 0.838 |
+| Both of these | 21.94 | 0.863 |
+| Store wiring removed | 16.45 | 0.819 |
+| Every capacitor on win removed | 15.60 | 0.826 |
+| All wiring removed, MC2's own junction | 23.54 | 0.862 |
+
+Node2's wiring and MC2's junction account for the whole loss in this bench. The node3 wiring lengthens the delay to M3 and raises the step slightly, which is why removing all wiring gives more than the schematic.
+
+At ss_cold the extracted step is 9.04 mV against 15.87 mV, and at ff_hot 19.76 mV against 27.67 mV. The four pixels extract alike, so quad_step_match stays below 0.01% at every corner.
+
+## Step in the column
+
+The column was simulated with both quads extracted, in the mismatch bench at code 18 at tt, no mismatch. The window line's extracted load is 20.2 fF a quad, 40.5 fF for the column, against the 25 fF that `spice/ingate.spice` estimates, and vwl rises with it by about 1 mV for each femtofarad. vwl is 0.129 V with no wiring on win, 0.153 V with the 25 fF estimate and 0.167 V with the extracted line.
+
+| Netlist | vwl (V) | Mean step (mV) |
+|---|---|---|
+| Schematic, estimated wire loads | 0.152 | 19.17 |
+| Extracted quads | 0.167 | 10.57 |
+| Extracted, win's capacitors replaced by the 25 fF estimate | 0.153 | 13.74 |
+| Extracted, every capacitor on win removed | 0.129 | 17.82 |
+| Extracted, node2 wiring removed | 0.164 | 14.03 |
+| Extracted, MC2's own junction | 0.167 | 13.16 |
+| Extracted, both node2 changes | 0.164 | 17.45 |
+| Extracted, store wiring removed | 0.167 | 12.08 |
+
+The extracted step is 55% of the schematic's. About a quarter of the loss comes from the window line's load through vwl, and the rest from node2 (its wiring, MC2's junction and its 0.37 fF to win) and from the store wiring. A higher code lowers vwl and recovers only part of the step. At code 23 the extracted column is back at the schematic's vwl (0.153 V) with a step of 12.54 mV, and at code 31, the top of the trim string, vwl is 0.130 V and the step 16.11 mV. With the extracted quads, the column thus cannot reach a 20 mV step at tt.
+
+In the gate bench at tt, the full step is 10.66 mV extracted against 19.35 mV for the schematic. The mid-window share is 99.9% against 100.0%, the late share 2.0% against 0.4%, and the 1.0 ns mid-window share 99.6% against 100.4%. The window line rises in 90 ps against 72 ps.
+
+## Simulating the column with extracted quads
+
+The column's configuration lists the quad as a cell of its own, and the estimated wire loads of the lines that the quad now carries are dropped:
+
+1. `signoff/ingate.toml` gains a `[[cell]]` with `name = "pixel_quad"`, `schematic = "build/netlist/pixel_quad.spice"` and `layout = "build/layout/pixel_quad.gds"`.
+2. `spice/ingate.spice` loses Ccol_wire, Cwin_wire and Crst0_wire to Csel7_wire. Cref_wire stays, at 47.2 fF, twice the extracted col (23.6 fF a quad), so that the reference line still matches the column line. Crst_ref_wire stays at 5 fF.
+3. The store probes in `benches/mismatch.sp` and `benches/gate.sp` take the extracted form, xdut.xquad0.xpixel0_store and so on, because signoff converts a dotted name one level down only.
