@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/pixel_quad.spice
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists layout lock column test code-sweep swing flatness-running clean
+.PHONY: all netlists layout lock column test code-sweep swing crossed-corners flatness-running clean
 
 all: netlists layout cosim
 
@@ -51,6 +51,18 @@ code-sweep: all
 swing: all
 	signoff sim signoff/ingate.toml mismatch --samples 0 --corner tt,ss_cold,ff_hot \
 	  --at swing=1.45,1.5,1.55 -j 3 --out build/signoff/swing | tee build/swing.log
+
+# crossings of process, supply, temperature and passives, outside CI
+CROSSED := ss_1v7_0c_typ,ss_1v7_0c_low_rc,ff_1v7_70c_typ,ff_1v9_70c_high_rc,sf_1v7_0c,sf_1v9_70c,fs_1v7_0c,fs_1v9_70c
+crossed-corners: all
+	signoff sim benches/crossed_corners.toml gate stability noise --corner $(CROSSED) -j 3 \
+	  --out build/signoff/crossed | tee build/crossed.log
+	signoff sim benches/crossed_corners.toml offset --samples 0 --corner $(CROSSED) -j 3 \
+	  --out build/signoff/crossed_offset | tee -a build/crossed.log
+	signoff sim benches/crossed_corners.toml mismatch --samples 0 --corner fs_1v7_0c,fs_1v9_70c \
+	  --at code=24,28,31 -j 3 --out build/signoff/crossed_high_codes | tee -a build/crossed.log
+	signoff sim benches/crossed_corners.toml mismatch --samples 0 --corner ff_1v7_70c_typ \
+	  --at code=0,3,6 -j 3 --out build/signoff/crossed_low_codes | tee -a build/crossed.log
 
 # flatness at ff_hot with the windows running through the holds
 flatness-running: all

@@ -169,7 +169,7 @@ The new charge packet and the select keeper were read by a reviewer who had no p
    * - 27
      - The rework adds about 0.17 uA to a supply row that had 0.33 uA to spare, and the routed controller's clock tree is budgeted from the same remainder.
      - medium
-     - The operation bench was run with the reworked pixel and the select keeper (figure in the README).
+     - With the reworked pixel and the select keeper the operation bench drew 12.02 uA at tt. The window driver's output NMOS went from 32 to 24 um, and the bench then drew 11.43 uA (``doc/notes/supply-after-pixel-rework.md``).
      - ``supply_current``
    * - 28
      - With all eight pixels lit the window line rises 4.8 to 5.5 mV during the pulses against the plan's 1 mV, and in single-pixel decks the step with eight pixels lit is 0.7 to 2.0% larger than with one. The trim lights all eight, so the step in operation can come out up to 2% below the trimmed one.

@@ -12,7 +12,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 | Block | Source | Contents |
 |---|---|---|
-| pixel | `xschem/pixel.sch` | quench M1, high-pass MC2 and M3 with the delayed drive of M9 and MC10, keeper M11, gate M5, counter MC6, native reset M4, LVT follower M7, select M8 |
+| pixel | `xschem/pixel.sch` | quench M1, high-pass MC2 and M3 with the delayed drive of M9 and MC10 that holds node2 on a plateau, keeper M11, select keeper M12, gate M5, counter MC6, native reset M4, LVT follower M7, select M8 |
 | pixel_quad | `spice/pixel_quad.spice`, `layout/pixel_quad.tcl` | four pixels on one column line, drawn at a 25 um pitch beside the column lines |
 | column_sink | `xschem/column_sink.sch`, `layout/column_sink.tcl` | matched long-channel sinks for the column and the reference, drawn as A B B A fingers between dummies |
 | reference_follower | `xschem/reference_follower.sch` | replica native switch, store and follower, replica column line |
@@ -21,7 +21,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 | trim_string | `xschem/trim_string.sch` | 32 res_high_po segments, 5-level switch tree |
 | level_buffer | `xschem/level_buffer.sch` | PMOS-input five-transistor OTA follower, 45 pF MIM capacitor on vwl |
 | window_driver | `xschem/window_driver.sch` | enable gate and the inverter from vdd to vwl |
-| ingate | `spice/ingate.spice` | the column, kit buffers on the controller's outputs, estimated wire loads |
+| ingate | `spice/ingate.spice` | the column, kit buffers on the controller's outputs, estimated wire loads (the column still simulates schematic pixels) |
 | controller | `rtl/controller.sv` | trim, load and readout sequencer, run in ngspice through d_cosim and Verilator |
 
 `doc/datasheet.md` describes the ports, the trim as a tester runs it, and the results. `doc/design_review.rst` lists the review cases and what covers each. `doc/notes/` holds the design failures met on the way.

@@ -4,9 +4,11 @@ ingate is one column of eight time-gated SPAD photon counters. Each pixel lowers
 
 ## Pixel
 
-An avalanche lifts the anode by 1.5 V in about 100 ps. MC2 couples the edge onto node2, the gate of M5. M9 and MC10 delay the anode onto the gate of M3, which then pulls node2 back to ground, so node2 peaks near 0.9 V and stays above M5's threshold for about 0.3 ns. M5 has the window line on its source. While the window is open the line sits at vwl and M5 takes a nearly fixed charge from the store. While it is shut the line is at vdd and M5 is off. The keeper M11, whose gate is on the window line, holds node2 at ground whenever the window is shut. That restores node2 after every count and also rejects avalanches that start outside the window.
+An avalanche lifts the anode by about 1.5 V in about 100 ps. MC2 (4 x 3 um) couples the edge onto node2, the gate of M5. M9 and MC10 delay the anode onto the gate of M3, and the delay is long enough that node2 holds a plateau near 0.85 V for about 0.35 ns before the wide M3 pulls it back to ground. M5 (1/3.4 um) has the window line on its source. While the window is open the line sits at vwl and M5 conducts in saturation over the plateau, so it takes a nearly fixed charge from the store. While it is shut the line is at vdd and M5 is off. The keeper M11, whose gate is on the window line, holds node2 at ground whenever the window is shut, and the select keeper M12 holds it at ground while the pixel is selected, so a selected pixel does not count.
 
 The store (MC6 and M7's gate) is reset through the native M4 to vrst. M7 and M8 put it on the column line. M7's gate is most of the store, so the store moves by about 0.2 V when the pixel is selected. Reset and read are both done with the pixel selected, so the shift cancels.
+
+The step follows the SPAD's own swing, because node2's plateau is the swing less MC2's threshold. At code 18 and tt (`make swing`, mismatch bench without mismatch) the step is 13.7 mV for a 1.45 V swing, 19.2 mV for 1.5 V and 25.8 mV for 1.55 V. The pixel's figures come from the kit's quasi-static models, which a 3.4 um M5 does not obey over a 0.35 ns plateau (`doc/design_review.rst`, case 25).
 
 ## Ports
 
@@ -17,7 +19,7 @@ The store (MC6 and M7's gate) is reset through the native M4 to vrst. M7 and M8 
 | vq | analog in | 0.9 V | quench gate |
 | vrst | analog in | 1.35 V | reset level |
 | vref | analog in | vrst minus 160 mV | level sampled onto the reference follower |
-| vtrim_hi, vtrim_lo | analog in | 0.236 V, 0.156 V | ends of the trim string, 2.5 mV a code |
+| vtrim_hi, vtrim_lo | analog in | 0.2 V, 0.1 V | ends of the trim string, 3.125 mV a code |
 | ibias | current in | 0.5 uA | column bias, into nbias |
 | window | digital in | vdd swing | window pulse, 1.5 ns, 20 MHz. It must open at clk's falling edge |
 | clk, rst_n, start | digital in | vdd swing | controller clock (20 MHz), reset, trim start |
@@ -27,15 +29,22 @@ The store (MC6 and M7's gate) is reset through the native M4 to vrst. M7 and M8 
 | code[4:0], trim_done, sample | digital out | vdd swing | trim result, end of trim, read marks |
 | expose | digital out | vdd swing | trigger for the test laser |
 
-The controller changes its outputs on clk's rising edge, 25 ns from the window, so no output moves inside a window.
+The controller changes its outputs on clk's rising edge, 25 ns from the window, so no select or reset edge falls inside a window. The window line at the pixels follows the window input by the delay below, so you place the window input that much early.
+
+| Corner | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Window line delay behind the window input (ps) | 144 | 181 | 120 |
+| Window line fall / rise, 10 to 90% (ps) | 35 / 66 | 42 / 82 | 32 / 57 |
+
+The delays come from the gate bench (`signoff sim signoff/ingate.toml gate --corner tt,ss_cold,ff_hot`) of this change, on schematics.
 
 ## Readout
 
-The windows run continuously. Every 12.5 us the controller selects the next pixel, marks its signal sample 40 clocks later, resets it with select on, marks its reset sample 40 clocks after that and deselects it. Each pixel is read every 100 us. A count is the pixel's reset sample minus its next signal sample. In column units it is
+The windows run continuously, and vwl depends on it. After any stop of the window input the windows must run for 8.5 us (170 windows) before a count is right within 1%, and the controller never stops them once started. Every 12.5 us the controller selects the next pixel, marks its signal sample 40 clocks later, resets it with select on, marks its reset sample 40 clocks after that and deselects it. Each pixel is read every 100 us. You read the column 20 ns after each sample mark, 5 ns before the next window opens. A count is the pixel's reset sample minus its next signal sample. In column units it is
 
     count = 8 (col_reset - col_signal) / (col_reset - ref_out)
 
-because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A pixel is blind for photons while it is selected for its own read (84 clocks of every 2000).
+because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A selected pixel does not count, so each pixel is blind from the clock before its slot to its reset sample, 84 clocks of every 2000 (4.2% dead time per frame). A photon in the last window before the pixel is selected is counted and has settled 2 us later at the read.
 
 ## Production trim
 
@@ -44,39 +53,52 @@ You run the trim once, on a tester, with a laser that the `expose` output trigge
 1. Power up with rst_n low, apply the bench levels and ibias, and run clk and the windows.
 2. Release rst_n and raise `start` for at least one clock.
 3. While `expose` is high, fire the laser once in every window, at mid-window, so that every pixel counts one photon a window.
-4. Wait for `trim_done` (1902 clocks after start, 95.1 us at 20 MHz) and read `code[4:0]`. Store the code.
+4. Wait for `trim_done` (838 clocks after start, 41.9 us at 20 MHz, or 684 clocks when the search keeps code 31) and read `code[4:0]`. Store the code.
 
-The controller tries each bit from the most significant one. A trial settles vwl for 200 clocks at the trial code, resets all pixels, counts eight windows, stops the windows for 40 clocks and compares pixel 0 with ref_out. A sixth trial counts four photons at k and four at k+1 and picks the nearer code. At every later power-up, apply the stored code on `code_in` and raise `load`. The controller settles 200 clocks, resets every pixel and starts the readout.
+The controller tries each bit from the most significant one. A trial settles vwl at the trial code, resets all pixels, counts eight windows and compares pixel 0 with ref_out in a 16-clock compare, with the windows running throughout. The settles are 152, 112, 88, 72 and 64 clocks for bits 4 to 0, because each bit moves the code by half as much as the one before and vwl settles with a time constant near 1.3 us. A sixth trial counts four photons at k and four at k+1 and picks the nearer code, with 64-clock settles. At every later power-up, apply the stored code on `code_in` and raise `load`. The controller settles 152 clocks, resets every pixel and starts the readout.
 
 ## Results
 
-The results table in the README gives every row of the specification at each corner, from the `signoff run` of commit 729eb3b on 2026-12-19, on schematics. The trim lands on code 20 at tt, 21 at ss_cold and 18 at ff_hot, which leaves eight codes of margin at the low end and seven at the high end. The spread of the trimmed code over mismatch samples needs the real-number model's production trim, which is not built yet.
+The results table in the README gives every row of the specification at each corner, on schematics. The trim lands on code 17 at tt, 23 at ss_cold and 9 at ff_hot, which leaves five codes of margin at the high end and six at the low end.
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Step after trim, mean of eight (mV) | 20.17 | 20.61 | 20.37 |
-| Trimmed code | 20 | 21 | 18 |
-| vwl at the trimmed code (mV) | 188 | 185 | 203 |
-| Step change for one code (%) | 2.9 | 3.3 | 2.3 |
-| Reset release drop, store / replica (mV) | 10.3 / 12.8 | 8.2 / 10.7 | 12.4 / 15.1 |
-| Window line fall / rise, 10 to 90% (ps) | 40 / 90 | 50 / 110 | 40 / 70 |
-| Anode 45 ns after an avalanche (mV) | 0.019 | 0.059 | 0.007 |
+| Step after trim, mean of eight (mV) | 20.24 | 20.49 | 20.42 |
+| Trimmed code | 17 | 23 | 9 |
+| vwl at the trimmed code (mV) | 150 | 131 | 181 |
+| Reset release drop, store / replica (mV) | 10.2 / 12.8 | 8.1 / 10.7 | 12.3 / 15.1 |
+| Anode 45 ns after an avalanche (mV) | -0.011 | 0.006 | -0.0005 |
+| First 16 steps after 100 us holds, spread about their mean (%) | 1.35 | 1.48 | 2.23 |
+| First 24 steps, the stretch row (%) | 2.13 | 2.32 | 7.35 |
 
-The step per code comes from `make code-sweep` (mismatch bench at fixed codes, no mismatch). The step is about 1.6% high at every corner because the replica's release drop is 2.5 mV larger than the pixel's. The window line's rise at ss_cold is 10 ps over the 100 ps budget of the plan.
+The figures come from `signoff sim signoff/ingate.toml column --corner tt,ss_cold,ff_hot` and the gate and flatness benches likewise, run on this change with schematics and estimated wire loads. The anode and flatness figures were taken before the window driver's output NMOS went from 32 to 24 um.
 
 ![Step against code](plots/step_against_code.png)
 
-The plot is made by `scripts/plots.py` from the log of `make code-sweep` of 2026-12-19.
-
 ![Share of a full step against photon delay](plots/gate_profile.png)
-
-The plot is made by `scripts/plots.py` from the gate bench's logs of the same day, at code 21.
 
 ![Storage node of the flatness bench](plots/staircase.png)
 
-The plot is made by `scripts/plots.py` from the flatness bench's trace at tt of the same day: 24 counts in pixel 7, each held 100 us with the window line parked. The first 16 steps lie within 2.6% of their mean at tt, 3.9% at ss_cold and 2.9% at ff_hot.
+The three plots are made by `scripts/plots.py` from runs of 2026-12-19 with the landed pixel (step against code from `make code-sweep`, the gate profile at code 21, and 24 counts in one pixel each held 100 us). They have not been remade for the reworked pixel.
 
-The pixel-to-pixel sigma of the step is 17.2% (mean of 30 samples at tt) against the 6% limit. `doc/notes/pixel-step-mismatch.md` gives the cause and the ways that remain.
+The hold droop of a count, from 100 us of dark windows at ff_hot, was 1.85 mV with the landed pixel (0.09 of a count a read). It has not been measured on the reworked pixel, and it belongs to the real-number model's dark-hold fit, which is not built yet.
+
+## Crossed corners
+
+Sign-off runs tt, ss_cold and ff_hot. The crossings that the specification's ranges allow were run once, outside CI, with `make crossed-corners` (with the window driver's 32 um output NMOS, before it went to 24 um), which runs the gate, stability, noise and offset benches (no mismatch) at the corners of `benches/crossed_corners.toml`. The step at the fixed code 18 shows where the trim must land, and a code sweep of the mismatch bench (no mismatch) checks the ends of the trim range where the step at code 18 lies far from 20 mV.
+
+| Corner | Step at code 18 (mV) | Gate mid / late / 1.0 ns (%) | Window line delay (ps) | Phase margin (deg) | Noise (mV) | Comparator mean offset (mV) | Trim |
+|---|---|---|---|---|---|---|---|
+| ss, 1.7 V, 0 C, typical R and C | 15.93 | 101.4 / 0.37 / 97.0 | 197 | 89.7 | 0.45 | -0.1 | lands near code 24, as ss_cold |
+| ss, 1.7 V, 0 C, low R and C | 15.87 | 101.4 / 0.37 / 97.1 | 197 | 89.5 | 0.45 | -0.1 | lands near code 24 |
+| ff, 1.7 V, 70 C, typical R and C | 37.01 | 99.9 / 0.11 / 92.0 | 143 | 89.6 | 0.50 | 0.9 | fails: 24.5 mV at code 0 |
+| ff, 1.9 V, 70 C, high R and C | 22.64 | 100.0 / 0.25 / 99.7 | 128 | 89.7 | 0.50 | 0.9 | lands near code 14 |
+| sf, 1.7 V, 0 C | 27.97 | 100.0 / 0.11 / 103.1 | 173 | 89.7 | 0.44 | -0.1 | lands near code 8 |
+| sf, 1.9 V, 70 C | 25.76 | 100.0 / 0.25 / 100.7 | 146 | 89.5 | 0.50 | 0.9 | lands near code 10 |
+| fs, 1.7 V, 0 C | 13.47 | 100.8 / 0.45 / 89.4 | 167 | 89.7 | 0.45 | 0.9 | needs code 30 (20.6 mV at code 31), outside codes 3 to 28 |
+| fs, 1.9 V, 70 C | 13.16 | 100.0 / 0.43 / 96.5 | 147 | 89.6 | 0.50 | 0.9 | fails: 17.3 mV at code 31 |
+
+The trim cannot reach 20 mV at ff with 1.7 V and 70 C, where the step is too large at every code, nor at fs with 1.9 V and 70 C, where it is too small. The pixel's delay chain takes its drive from vdd (M9's gate), so the plateau, and with it the step, grows as the supply falls, and the fs corner's slow NMOS devices give a smaller packet at the same window level. Both stand in `signoff/pending`. The 1.0 ns stretch row also misses at fs with 1.7 V and 0 C (89.4% against 95%). Every other figure holds at every crossing. The comparator's mean offset comes in 1 mV decisions, so each figure is within 0.5 mV of the true one.
 
 ## Area
 

@@ -12,13 +12,13 @@ Every 50 ns window period costs about 80 time points of the whole column, and th
 
 | Bench | Change | Simulated time, old / new | CPU at tt, old / new |
 |---|---|---|---|
-| column | settles sized to the code step, windows only in the trim and 8.5 us before the burst, laser pulses only in exposed windows | 286 us, all with windows / 232 us, 51 us with windows | 31 min / 7.5 min |
-| operation | same trim, windows shut in the first readout frame | 295 us, all with windows / 214 us, 140 us with windows | 29 min / FILL |
-| flatness | 24 counts spread over eight pixels, three holds | 2750 us, 240 us with windows / 438 us, 30 us with windows | 40 min / 3.7 min |
-| gate | photons after 7.5 us of windows | 12.45 us / 8 us | FILL |
-| mismatch, a sample | photons after 7.5 us of windows | 12.1 us / 7.6 us | FILL / 0.67 min |
-| offset, a sample | 24 mV ramp at 1 mV a decision | 32 us / 8 us | FILL |
+| column | settles sized to the code step, windows only in the trim and 8.5 us before the burst, laser pulses only in exposed windows | 286 us, all with windows / 232 us, 51 us with windows | 31 min / 7.5 to 14 min |
+| operation | same trim, windows shut in the first readout frame | 295 us, all with windows / 214 us, 140 us with windows | 29 min / 13 to 20 min |
+| flatness | 24 counts spread over eight pixels, three holds | 2750 us, 240 us with windows / 439 us, 34 us with windows | 40 min / 3.7 to 4.1 min |
+| gate | photons after 8.5 us of windows | 12.45 us / 9 us | not recorded / 0.9 to 1.3 min |
+| mismatch, a sample | photons after 8.5 us of windows | 12.1 us / 8.6 us | not recorded / 0.7 to 1.05 min |
+| offset, a sample | 24 mV ramp at 1 mV a decision | 32 us / 8 us | not recorded / 0.5 min |
 
-The old CPU times are those recorded for the landed benches. The new ones are from `signoff sim signoff/ingate.toml BENCH --corner tt` on this machine, with other runs beside them. The trim now takes 838 clocks (41.9 us): the settles are 152, 112, 88, 72 and 64 clocks for bits 4 to 0, because vwl settles with a time constant near 1.3 us and each later bit moves the code by half as much, and the compare keeps the windows running. The short benches check that vwl has settled (a row each, at most a tenth of a code across the photons).
+The old CPU times are those recorded for the landed benches. The new ones are from `signoff sim signoff/ingate.toml BENCH --corner tt` on this machine, the lower figure with few runs beside it and the higher one with the machine full. The CI run's own figures are in the README. The trim now takes 838 clocks (41.9 us): the settles are 152, 112, 88, 72 and 64 clocks for bits 4 to 0, because vwl settles with a time constant near 1.3 us and each later bit moves the code by half as much, and the compare keeps the windows running. The short benches check that vwl has settled (a row each, at most 0.25 mV over the microsecond before the photons).
 
-The trim still lands on code 20 at tt with a step of 20.32 mV after trim (20.35 mV with the old settles and 20.17 mV in the landed run).
+With the landed pixel the trim still landed on code 20 at tt with a step of 20.32 mV after trim (20.35 mV with uniform 144-clock settles and 20.17 mV in the landed run).
