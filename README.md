@@ -28,27 +28,42 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from the `signoff run` of commit 729eb3b on 2026-12-19, in a clean clone as CI runs it, at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Every figure is from schematics with estimated wire loads, because no cell is drawn yet. Mismatch rows use 30 fixed-seed samples at tt. The trimmed code and the split of the supply current are printed by the column and operation benches of the same run.
+Figures from the clean-clone CI run of commit c8c40d8 on 2026-12-20 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Every figure comes from schematic pixels with estimated wire loads. The sink pair is simulated from its extracted layout. The quads are drawn but not yet used by the column (see `signoff/pending`). Mismatch rows use 30 fixed-seed samples at tt. The trimmed code and the split of the supply current are printed by the column and operation benches of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim_step, mean of eight steps after trim | 19 to 21 mV | 20.17 | 20.61 | 20.37 |
-| trimmed code | 3 to 28 | 20 | 21 | 18 |
+| trim_step, mean of eight steps after trim | 19 to 21 mV | 20.24 | 20.49 | 20.42 |
+| trimmed code | 3 to 28 | 17 | 23 | 9 |
 | function, count errors over eight pixels | 0 | 0 | 0 | 0 |
-| step_flatness, 16 steps after 100 us holds | at most 10% | 2.58 | 3.93 | 2.94 |
-| gate_mid, mid-window photon | at least 90% | 99.8 | 99.5 | 99.8 |
-| gate_late, photon 1 ns after the window | at most 5% | 0.005 | 0.010 | 0.005 |
-| step_sigma, mean over 30 samples | at most 6% | 17.2 (unmet) | | |
-| offset_sigma, 30 samples (mean 0.58 mV) | at most 4 mV | 2.68 | | |
-| noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.47 | 0.45 | 0.50 |
-| supply_current, with the controller | at most 12 uA | 11.67 (8.79 analog, 2.88 controller) | | |
-| function_tt, reads after power-up and trim | 0 | 0 (counts up to 16) | | |
+| step_flatness, 16 steps after 100 us holds | at most 10% | 1.42 | 1.55 | 2.36 |
+| gate_mid, mid-window photon | at least 90% | 99.99 | 101.1 | 99.97 |
+| gate_late, photon 1 ns after the window | at most 5% | 0.33 | 0.35 | 0.24 |
+| step_sigma, mean over 30 samples | at most 6% | 3.44 | | |
+| offset_sigma, 30 samples (mean 1.10 mV) | at most 4 mV | 2.91 | | |
+| noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.46 | 0.45 | 0.50 |
+| supply_current, with the controller | at most 12 uA | 11.43 (8.45 analog, 2.98 controller) | | |
+| function_tt, reads after power-up and trim | 0 | 0 | | |
 | buffer_phase_margin | at least 60 deg | 89.6 | 89.8 | 89.4 |
 | model_agreement, logic_bench, flow rows | | not built | | |
-| stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 98.8 | 106.4 | 99.7 |
-| stretch: step_flatness_24 | at most 10% | 3.87 | 6.09 | 6.58 |
+| stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 98.8 | 93.1 (missed) | 99.3 |
+| stretch: step_flatness_24 | at most 10% | 2.16 | 2.40 | 15.3 (missed) |
+| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.08 | 0.12 | 0.07 |
 
-The open rows and parts are listed in `signoff/pending`, each with its reason.
+The flatness bench runs at the fixed code 18, which gives 24 mV steps at ff_hot, so its 24 steps take the store below M5's saturation. The two stretch rows gate nothing. The open rows and parts are listed in `signoff/pending`, each with its reason.
+
+The CI run took 2243 s of wall time and 132.8 CPU-minutes on 8 cores, and every bench run stayed within half of its time limit. The CPU of each bench, summed over its runs, is:
+
+| Bench | Runs | CPU (min) | Longest run (min) |
+|---|---|---|---|
+| column | 3 | 40.0 | 13.6 |
+| operation | 1 | 21.9 | 21.9 |
+| mismatch | 30 | 32.2 | 1.4 |
+| offset | 30 | 16.9 | 0.7 |
+| flatness | 3 | 12.2 | 4.1 |
+| gate, and the planted fault's three gate runs | 6 | about 7 | 1.3 |
+| noise, stability, column_sink, pixel_quad | | under 1 | |
+
+The figures are the spans of each run's folder in that CI run, with eight runs sharing the cores, so they run high against a run on an idle core.
 
 ## Set-up and use
 
@@ -62,4 +77,11 @@ Run the tests and the whole sign-off, as CI does:
 
     make test
 
-Both build the netlists of the leaf cells, the drawn layouts (`make layout`, which runs the Magic scripts in `layout/`) and the controller's co-simulation library first. `make code-sweep` records the step for a range of codes at every corner, and `make flatness-running` repeats the flatness bench at ff_hot with the windows running through the holds.
+Both build the netlists of the leaf cells, the drawn layouts (`make layout`, which runs the Magic scripts in `layout/`) and the controller's co-simulation library first. These runs are kept out of CI and recorded when they are made:
+
+| Target | What it records |
+|---|---|
+| `make code-sweep` | the step for a range of codes at every corner |
+| `make swing` | the step at code 18 for an anode swing 50 mV below and above 1.5 V, at every corner |
+| `make crossed-corners` | the gate, stability, noise and offset benches at the crossings of process, supply, temperature and passives, and the ends of the trim range where they bind |
+| `make flatness-running` | the flatness bench at ff_hot with the windows running through the holds |

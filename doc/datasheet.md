@@ -36,7 +36,7 @@ The controller changes its outputs on clk's rising edge, 25 ns from the window, 
 | Window line delay behind the window input (ps) | 144 | 181 | 120 |
 | Window line fall / rise, 10 to 90% (ps) | 35 / 66 | 42 / 82 | 32 / 57 |
 
-The delays come from the gate bench (`signoff sim signoff/ingate.toml gate --corner tt,ss_cold,ff_hot`) of this change, on schematics.
+The delays come from the gate bench in the clean-clone CI run of commit c8c40d8, on schematics.
 
 ## Readout
 
@@ -68,10 +68,10 @@ The results table in the README gives every row of the specification at each cor
 | vwl at the trimmed code (mV) | 150 | 131 | 181 |
 | Reset release drop, store / replica (mV) | 10.2 / 12.8 | 8.1 / 10.7 | 12.3 / 15.1 |
 | Anode 45 ns after an avalanche (mV) | -0.011 | 0.006 | -0.0005 |
-| First 16 steps after 100 us holds, spread about their mean (%) | 1.35 | 1.48 | 2.23 |
-| First 24 steps, the stretch row (%) | 2.13 | 2.32 | 7.35 |
+| First 16 steps after 100 us holds, spread about their mean (%) | 1.42 | 1.55 | 2.36 |
+| First 24 steps, the stretch row (%) | 2.16 | 2.40 | 15.3 |
 
-The figures come from `signoff sim signoff/ingate.toml column --corner tt,ss_cold,ff_hot` and the gate and flatness benches likewise, run on this change with schematics and estimated wire loads. The anode and flatness figures were taken before the window driver's output NMOS went from 32 to 24 um.
+The figures come from the clean-clone CI run of commit c8c40d8 (column, gate and flatness benches), on schematics with estimated wire loads, except the anode figures, which come from a gate run of the same pixel before the window driver's output NMOS went from 32 to 24 um. The flatness bench runs at the fixed code 18, which gives 24 mV steps at ff_hot, so its last steps take the store below M5's saturation.
 
 ![Step against code](plots/step_against_code.png)
 
@@ -102,7 +102,7 @@ The trim cannot reach 20 mV at ff with 1.7 V and 70 C, where the step is too lar
 
 ## Area
 
-The column sink pair and the pixel quad are drawn. The sink pair takes 10.3 by 8.3 um (85 um2, implants included). The other cells are not drawn yet. The pixel's gates add up to 19.6 um2. The level buffer's 45 pF MIM capacitor takes 22,500 um2, and the comparator's input pair 200 um2 of gate.
+The column sink pair and the pixel quad are drawn. The sink pair takes 10.3 by 8.3 um (85 um2, implants included). The other cells are not drawn yet. The pixel's gates add up to 34.7 um2 (W times L over its twelve devices). The level buffer's 45 pF MIM capacitor takes 22,500 um2, and the comparator's input pair 200 um2 of gate.
 
 ![Layout of the column sink pair](plots/column_sink_layout.png)
 
