@@ -187,4 +187,4 @@ The new charge packet and the select keeper were read by a reviewer who had no p
      - The bench keeps its 0.56 ns avalanche, which reaches the breakdown limit on an unloaded anode. The dependence belongs with case 26.
      - ``make swing``
 
-The reviewer found sound: the select keeper (a photon at mid-window while selected gives 0.2 to 0.3% of a count, and a select edge outside a window makes no count), the dead time of 84 clocks of 2000, M5 in saturation to the 24th step, the step change per half code (under 2%), the trim settles (at most 0.12 of a code at ss_cold and ff_hot), and the mismatch estimate (3.46% from the kit's matching constant against 3.48% measured).
+The reviewer found sound: the select keeper (a photon at mid-window while selected gives 0.2 to 0.3% of a count, and a select edge outside a window makes no count), the dead time (the reviewer counted 84 clocks of 2000 from the RTL, where the controller's testbench checks select high for 83), M5 in saturation to the 24th step, the step change per half code (under 2%), the trim settles (at most 0.12 of a code at ss_cold and ff_hot), and the mismatch estimate (3.46% from the kit's matching constant against 3.48% measured).

@@ -44,7 +44,7 @@ The windows run continuously, and vwl depends on it. After any stop of the windo
 
     count = 8 (col_reset - col_signal) / (col_reset - ref_out)
 
-because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A selected pixel does not count, so each pixel is blind from the clock before its slot to its reset sample, 84 clocks of every 2000 (4.2% dead time per frame). A photon in the last window before the pixel is selected is counted and has settled 2 us later at the read.
+because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A selected pixel does not count, so each pixel is blind from the first clock of its slot to its reset sample, 83 clocks of every 2000 (4.15% dead time per frame). A photon in the last window before the pixel is selected is counted and has settled 2 us later at the read.
 
 ## Production trim
 
