@@ -174,7 +174,7 @@ The new charge packet and the select keeper were read by a reviewer who had no p
    * - 28
      - With all eight pixels lit the window line rises 4.8 to 5.5 mV during the pulses against the plan's 1 mV, and in single-pixel decks the step with eight pixels lit is 0.7 to 2.0% larger than with one. The trim lights all eight, so the step in operation can come out up to 2% below the trimmed one.
      - medium
-     - None yet. The column bench's step after trim comes from a burst in which one to eight pixels count in each window, and lies within 2.4% of 20 mV at every corner. A larger driver or local decoupling on the line is left to the next change.
+     - None yet. With the 24 um driver NMOS that the supply row needs (case 27), the line rises 7.9 to 10.7 mV with eight pixels lit (mismatch bench without mismatch, highest level inside the lit window against the window before, at tt, ss_cold and ff_hot). The column bench's step after trim comes from a burst in which one to eight pixels count in each window, and lies within 2.5% of 20 mV at every corner. A stiffer line (local decoupling, or a driver whose gates cost less supply) is left to the next change.
      - ``trim_step``. ``signoff/pending`` row ``window-line``.
    * - 29
      - A select edge 0.25 ns into the plateau cuts the count to about half.
