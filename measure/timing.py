@@ -37,15 +37,15 @@ def trial_starts(text=None):
     and then the rounding trial, with the clock at which the trim ends."""
     phases = phase_lengths(text)
     settle, compare = phases["settle"], phases["compare"]
+    busy = RESET_CLOCKS + COUNT_WINDOWS + compare
     starts, clock = [], 0
-    for bit in range(5):
-        clock += settle[bit]
+    for trial in range(5):
+        clock += settle[trial]
         starts.append(clock)
-        clock += RESET_CLOCKS + COUNT_WINDOWS + compare
-    clock += settle[4]
-    starts.append(clock)
-    rounding_end = clock + RESET_CLOCKS + COUNT_WINDOWS + settle[4] + compare
-    return starts, clock - settle[4], rounding_end
+        clock += busy
+    bits_end = clock
+    starts.append(bits_end + settle[4])
+    return starts, bits_end, starts[5] + busy + settle[4]
 
 
 def trim_clocks(rounding=True, text=None):

@@ -24,7 +24,7 @@ OUT = Path(__file__).resolve().parent.parent / "benches" / "parts" / "flatness_s
 def runs():
     """First window and window count of each run: the preload, then one run a cycle."""
     preload = (0, WARM + PRELOAD * (PIXELS - 1) + AFTER)
-    cycles = [(WARM + (cycle + 1) * CYCLE - WARM, WARM + AFTER) for cycle in range(CYCLES)]
+    cycles = [((cycle + 1) * CYCLE, WARM + AFTER) for cycle in range(CYCLES)]
     return [preload, *cycles]
 
 
@@ -40,15 +40,17 @@ def window_points(running):
     else:
         windows = [first + index for first, count in runs() for index in range(count)]
     for window in windows:
-        rise = window * PERIOD + OPEN
-        yield from ((rise, 0), (rise + EDGE, 1), (rise + EDGE + FLAT, 1), (rise + 2 * EDGE + FLAT, 0))
+        yield from pulse(window * PERIOD + OPEN, EDGE, FLAT)
 
 
 def photon_points(pixel):
     for window in photon_windows(pixel):
-        start = window * PERIOD + PHOTON_DELAY
-        yield from ((start, 0), (start + PHOTON_EDGE, 1), (start + PHOTON_EDGE + PHOTON_FLAT, 1),
-                    (start + 2 * PHOTON_EDGE + PHOTON_FLAT, 0))
+        yield from pulse(window * PERIOD + PHOTON_DELAY, PHOTON_EDGE, PHOTON_FLAT)
+
+
+def pulse(start, edge, flat):
+    """Corners of one trapezoid pulse from 0 to 1."""
+    return ((start, 0), (start + edge, 1), (start + edge + flat, 1), (start + 2 * edge + flat, 0))
 
 
 def pwl(name, node, points):
