@@ -45,9 +45,9 @@ column: all
 # step against code at every corner, no mismatch
 code-sweep: all
 	signoff sim signoff/ingate.toml mismatch --samples 0 --corner tt,ss_cold,ff_hot \
-	  --at code=4,8,12,14,16,18,20,22,24,28 -j 3 --out build/signoff/code_sweep | tee build/code_sweep.log
+	  --at code=0,4,8,12,14,16,17,18,20,22,24,28,31 -j 3 --out build/signoff/code_sweep | tee build/code_sweep.log
 
-# step at code 18 for an anode swing 50 mV below and above 1.5 V, every corner
+# step at code 17 for an anode swing 50 mV below and above 1.5 V, every corner
 swing: all
 	signoff sim signoff/ingate.toml mismatch --samples 0 --corner tt,ss_cold,ff_hot \
 	  --at swing=1.45,1.5,1.55 -j 3 --out build/signoff/swing | tee build/swing.log
@@ -59,10 +59,8 @@ crossed-corners: all
 	  --out build/signoff/crossed | tee build/crossed.log
 	signoff sim benches/crossed_corners.toml offset --samples 0 --corner $(CROSSED) -j 3 \
 	  --out build/signoff/crossed_offset | tee -a build/crossed.log
-	signoff sim benches/crossed_corners.toml mismatch --samples 0 --corner fs_1v7_0c,fs_1v9_70c \
-	  --at code=24,28,31 -j 3 --out build/signoff/crossed_high_codes | tee -a build/crossed.log
-	signoff sim benches/crossed_corners.toml mismatch --samples 0 --corner ff_1v7_70c_typ \
-	  --at code=0,3,6 -j 3 --out build/signoff/crossed_low_codes | tee -a build/crossed.log
+	signoff sim benches/crossed_corners.toml mismatch --samples 0 --corner $(CROSSED) \
+	  --at code=0,8,16,24,31 -j 3 --out build/signoff/crossed_codes | tee -a build/crossed.log
 
 # flatness at ff_hot with the windows running through the holds
 flatness-running: all

@@ -4,7 +4,7 @@ ingate column: power-up, trim, counts 1 to 8 in pixels 0 to 7, readout
 Vrst_source vrst_source 0 {vrst}
 .include parts/controller.spice
 
-.param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9
+.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9
 .option method=trap trtol=1 klu
 
 * controller timing, in clocks of 50 ns after the start edge at 250 ns
@@ -51,8 +51,8 @@ Btrigger7 trigger7 0 V = max(v(laser) * v(expose) / {vdd}, v(burst_laser) * (tim
 .control
 set num_threads=1
 save v(col) v(ref_out) v(sample) v(trim_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.vwl) v(vrst) v(vref)
-+ v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
-+ v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store) v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
++ v(xdut.xquad0.xpixel0_store) v(xdut.xquad0.xpixel1_store) v(xdut.xquad0.xpixel2_store) v(xdut.xquad0.xpixel3_store)
++ v(xdut.xquad1.xpixel0_store) v(xdut.xquad1.xpixel1_store) v(xdut.xquad1.xpixel2_store) v(xdut.xquad1.xpixel3_store)
 + v(xdut.xreference.store)
 tran 1n 232u 0 5n
 
@@ -71,7 +71,7 @@ print code vwl_mv vwl_move_mv
 
 * reset release of pixel 0 and of the replica, at pixel 0's reset sample
 meas tran t_released when v(sample)=0.85 rise=2 td=$&trim_done_time
-meas tran store_released find v(xdut.xquad0.xpixel0.store) at=$&t_released
+meas tran store_released find v(xdut.xquad0.xpixel0_store) at=$&t_released
 meas tran replica_released find v(xdut.xreference.store) at=$&t_released
 meas tran vrst_level find v(vrst) at=$&t_released
 meas tran vref_level find v(vref) at=$&t_released
@@ -84,8 +84,8 @@ let n = 0
 while n lt 8
   let t_before = burst_time + n * 50n + 20n
   let t_after = t_before + 25n
-  meas tran before find v(xdut.xquad1.xpixel3.store) at=$&t_before
-  meas tran after find v(xdut.xquad1.xpixel3.store) at=$&t_after
+  meas tran before find v(xdut.xquad1.xpixel3_store) at=$&t_before
+  meas tran after find v(xdut.xquad1.xpixel3_store) at=$&t_after
   let counting_step_mv = (before - after) * 1000
   echo "counting step $&n $&counting_step_mv mV"
   let n = n + 1
@@ -115,8 +115,8 @@ end
 print count_errors
 
 * eight steps of pixel 7 at its storage node, read with select on
-meas tran store_reset7 find v(xdut.xquad1.xpixel3.store) at=$&at_reset
-meas tran store_signal7 find v(xdut.xquad1.xpixel3.store) at=$&at_signal
+meas tran store_reset7 find v(xdut.xquad1.xpixel3_store) at=$&at_reset
+meas tran store_signal7 find v(xdut.xquad1.xpixel3_store) at=$&at_signal
 let step_mean_mv = (store_reset7 - store_signal7) / 8 * 1000
 print step_mean_mv
 .endc

@@ -5,7 +5,7 @@ ingate flatness: 24 counts over eight pixels, each step read after a 100 us hold
 Vrst_source vrst_source 0 {vrst}
 
 .option method=trap trtol=1 klu
-.param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9 code=18
+.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9 code=17
 
 * Pixel k first takes 3k photons in consecutive windows at 8.5 us, then one
 * photon in each of three cycles of 110 us, so its steps are counts 3k+1 to
@@ -18,9 +18,9 @@ Vcompare compare_source 0 0
 
 .control
 set num_threads=1
-save v(xdut.vwl) v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store)
-+ v(xdut.xquad0.xpixel3.store) v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store)
-+ v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
+save v(xdut.vwl) v(xdut.xquad0.xpixel0_store) v(xdut.xquad0.xpixel1_store) v(xdut.xquad0.xpixel2_store)
++ v(xdut.xquad0.xpixel3_store) v(xdut.xquad1.xpixel0_store) v(xdut.xquad1.xpixel1_store)
++ v(xdut.xquad1.xpixel2_store) v(xdut.xquad1.xpixel3_store)
 tran 1n 439u 0 1u
 
 * vwl over the last microsecond before each cycle's photon
@@ -42,8 +42,8 @@ while j lt 3
 end
 print vwl_move_mv
 
-wrdata store.txt v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store)
-+ v(xdut.xquad0.xpixel3.store) v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store)
-+ v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
+wrdata store.txt v(xdut.xquad0.xpixel0_store) v(xdut.xquad0.xpixel1_store) v(xdut.xquad0.xpixel2_store)
++ v(xdut.xquad0.xpixel3_store) v(xdut.xquad1.xpixel0_store) v(xdut.xquad1.xpixel1_store)
++ v(xdut.xquad1.xpixel2_store) v(xdut.xquad1.xpixel3_store)
 .endc
 .end

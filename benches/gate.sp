@@ -5,7 +5,7 @@ ingate gate: full step, mid-window and late photons, 1.5 and 1.0 ns windows
 Vrst_source vrst_source 0 {vrst}
 
 .option method=trap trtol=1 klu
-.param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9 code=18
+.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9 code=17
 
 * Windows open at 25 ns in every 50 ns period and run from the start, so
 * that vwl has settled by period 170. Period 171 has a 10 ns window for the
@@ -44,8 +44,8 @@ Vphoton7 trigger7 0 pulse(0 1 {(first+7)*50n+open+1.75n} 20p 20p 0.56n 1)
 .control
 set num_threads=1
 save v(window) v(xdut.win) v(anode2) v(xdut.vwl)
-+ v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
-+ v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store) v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
++ v(xdut.xquad0.xpixel0_store) v(xdut.xquad0.xpixel1_store) v(xdut.xquad0.xpixel2_store) v(xdut.xquad0.xpixel3_store)
++ v(xdut.xquad1.xpixel0_store) v(xdut.xquad1.xpixel1_store) v(xdut.xquad1.xpixel2_store) v(xdut.xquad1.xpixel3_store)
 tran 1n 9u 0 5n
 
 * delay of the window line behind the bench window, in period 172
@@ -80,24 +80,24 @@ let vwl_move_mv = abs(vwl_after - vwl_before) * 1000
 print vwl_move_mv
 
 * step of each pixel across its own period
-meas tran before0 find v(xdut.xquad0.xpixel0.store) at=8520n
-meas tran after0 find v(xdut.xquad0.xpixel0.store) at=8545n
-meas tran before1 find v(xdut.xquad0.xpixel1.store) at=8570n
-meas tran after1 find v(xdut.xquad0.xpixel1.store) at=8595n
-meas tran before2 find v(xdut.xquad0.xpixel2.store) at=8620n
-meas tran after2 find v(xdut.xquad0.xpixel2.store) at=8645n
-meas tran before3 find v(xdut.xquad0.xpixel3.store) at=8670n
-meas tran after3 find v(xdut.xquad0.xpixel3.store) at=8695n
-meas tran before4 find v(xdut.xquad1.xpixel0.store) at=8720n
-meas tran after4 find v(xdut.xquad1.xpixel0.store) at=8745n
-meas tran before5 find v(xdut.xquad1.xpixel1.store) at=8770n
-meas tran after5 find v(xdut.xquad1.xpixel1.store) at=8795n
-meas tran before6 find v(xdut.xquad1.xpixel2.store) at=8820n
-meas tran after6 find v(xdut.xquad1.xpixel2.store) at=8845n
-meas tran before7 find v(xdut.xquad1.xpixel3.store) at=8870n
-meas tran after7 find v(xdut.xquad1.xpixel3.store) at=8895n
-meas tran before_full find v(xdut.xquad0.xpixel0.store) at=8920n
-meas tran after_full find v(xdut.xquad0.xpixel0.store) at=8945n
+meas tran before0 find v(xdut.xquad0.xpixel0_store) at=8520n
+meas tran after0 find v(xdut.xquad0.xpixel0_store) at=8545n
+meas tran before1 find v(xdut.xquad0.xpixel1_store) at=8570n
+meas tran after1 find v(xdut.xquad0.xpixel1_store) at=8595n
+meas tran before2 find v(xdut.xquad0.xpixel2_store) at=8620n
+meas tran after2 find v(xdut.xquad0.xpixel2_store) at=8645n
+meas tran before3 find v(xdut.xquad0.xpixel3_store) at=8670n
+meas tran after3 find v(xdut.xquad0.xpixel3_store) at=8695n
+meas tran before4 find v(xdut.xquad1.xpixel0_store) at=8720n
+meas tran after4 find v(xdut.xquad1.xpixel0_store) at=8745n
+meas tran before5 find v(xdut.xquad1.xpixel1_store) at=8770n
+meas tran after5 find v(xdut.xquad1.xpixel1_store) at=8795n
+meas tran before6 find v(xdut.xquad1.xpixel2_store) at=8820n
+meas tran after6 find v(xdut.xquad1.xpixel2_store) at=8845n
+meas tran before7 find v(xdut.xquad1.xpixel3_store) at=8870n
+meas tran after7 find v(xdut.xquad1.xpixel3_store) at=8895n
+meas tran before_full find v(xdut.xquad0.xpixel0_store) at=8920n
+meas tran after_full find v(xdut.xquad0.xpixel0_store) at=8945n
 let full1ns = before_full - after_full
 let steps = vector(8)
 let steps[0] = before0 - after0

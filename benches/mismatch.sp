@@ -4,7 +4,7 @@ ingate mismatch: eight pixels, one photon each, at one code
 Vrst_source vrst_source 0 {vrst}
 .include parts/drive.spice
 
-.param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9 code=18
+.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9 code=17
 .option method=trap trtol=1 klu
 
 * windows run from the start, so vwl settles before the photons at 8.5 us
@@ -25,8 +25,8 @@ Rlaser7 trigger7 trigger0 1
 
 .control
 set num_threads=1
-save i(vsupply) v(xdut.vwl) v(xdut.xquad0.xpixel0.store) v(xdut.xquad0.xpixel1.store) v(xdut.xquad0.xpixel2.store) v(xdut.xquad0.xpixel3.store)
-+ v(xdut.xquad1.xpixel0.store) v(xdut.xquad1.xpixel1.store) v(xdut.xquad1.xpixel2.store) v(xdut.xquad1.xpixel3.store)
+save i(vsupply) v(xdut.vwl) v(xdut.xquad0.xpixel0_store) v(xdut.xquad0.xpixel1_store) v(xdut.xquad0.xpixel2_store) v(xdut.xquad0.xpixel3_store)
++ v(xdut.xquad1.xpixel0_store) v(xdut.xquad1.xpixel1_store) v(xdut.xquad1.xpixel2_store) v(xdut.xquad1.xpixel3_store)
 tran 1n 8.6u 0 5n
 
 * supply current with windows running, before the photons
@@ -41,22 +41,22 @@ let vwl_move_mv = abs(vwl_after - vwl_before) * 1000
 print vwl_move_mv
 
 * step of each pixel across the window
-meas tran before0 find v(xdut.xquad0.xpixel0.store) at=8.52u
-meas tran after0 find v(xdut.xquad0.xpixel0.store) at=8.545u
-meas tran before1 find v(xdut.xquad0.xpixel1.store) at=8.52u
-meas tran after1 find v(xdut.xquad0.xpixel1.store) at=8.545u
-meas tran before2 find v(xdut.xquad0.xpixel2.store) at=8.52u
-meas tran after2 find v(xdut.xquad0.xpixel2.store) at=8.545u
-meas tran before3 find v(xdut.xquad0.xpixel3.store) at=8.52u
-meas tran after3 find v(xdut.xquad0.xpixel3.store) at=8.545u
-meas tran before4 find v(xdut.xquad1.xpixel0.store) at=8.52u
-meas tran after4 find v(xdut.xquad1.xpixel0.store) at=8.545u
-meas tran before5 find v(xdut.xquad1.xpixel1.store) at=8.52u
-meas tran after5 find v(xdut.xquad1.xpixel1.store) at=8.545u
-meas tran before6 find v(xdut.xquad1.xpixel2.store) at=8.52u
-meas tran after6 find v(xdut.xquad1.xpixel2.store) at=8.545u
-meas tran before7 find v(xdut.xquad1.xpixel3.store) at=8.52u
-meas tran after7 find v(xdut.xquad1.xpixel3.store) at=8.545u
+meas tran before0 find v(xdut.xquad0.xpixel0_store) at=8.52u
+meas tran after0 find v(xdut.xquad0.xpixel0_store) at=8.545u
+meas tran before1 find v(xdut.xquad0.xpixel1_store) at=8.52u
+meas tran after1 find v(xdut.xquad0.xpixel1_store) at=8.545u
+meas tran before2 find v(xdut.xquad0.xpixel2_store) at=8.52u
+meas tran after2 find v(xdut.xquad0.xpixel2_store) at=8.545u
+meas tran before3 find v(xdut.xquad0.xpixel3_store) at=8.52u
+meas tran after3 find v(xdut.xquad0.xpixel3_store) at=8.545u
+meas tran before4 find v(xdut.xquad1.xpixel0_store) at=8.52u
+meas tran after4 find v(xdut.xquad1.xpixel0_store) at=8.545u
+meas tran before5 find v(xdut.xquad1.xpixel1_store) at=8.52u
+meas tran after5 find v(xdut.xquad1.xpixel1_store) at=8.545u
+meas tran before6 find v(xdut.xquad1.xpixel2_store) at=8.52u
+meas tran after6 find v(xdut.xquad1.xpixel2_store) at=8.545u
+meas tran before7 find v(xdut.xquad1.xpixel3_store) at=8.52u
+meas tran after7 find v(xdut.xquad1.xpixel3_store) at=8.545u
 let steps = vector(8)
 let steps[0] = (before0 - after0) * 1000
 let steps[1] = (before1 - after1) * 1000

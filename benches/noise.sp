@@ -4,7 +4,7 @@ ingate noise: column output noise from .noise plus reset kT/C, an estimate
 .include parts/drive.spice
 Vrst_source vrst_source 0 {vrst} ac 1
 
-.param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9 code=18
+.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9 code=17
 
 * Pixel 0 is selected with its reset on, so the native switch's own noise
 * at the store is the reset kT/C. The estimate adds it in quadrature to the
@@ -27,7 +27,7 @@ set num_threads=1
 op
 
 * reset kT/C at the store
-noise v(xdut.xquad0.xpixel0.store) Vrst_source dec 20 1k 100G
+noise v(xdut.xquad0.xpixel0_store) Vrst_source dec 20 1k 100G
 setplot noise2
 let ktc_mv = onoise_total * 1000
 print ktc_mv

@@ -128,7 +128,7 @@ def deck(photons, header, netlist, controller):
         f'.include "{controller}"',
         "Vrst_source vrst_source 0 {vrst}",
         ".option method=trap trtol=1 klu",
-        ".param vtrim_hi=0.2 vtrim_lo=0.1 vq=0.9",
+        ".param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9",
         "Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)",
         window_sources(),
         laser_sources(),

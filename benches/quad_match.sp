@@ -16,7 +16,7 @@ Rcol col_source col 1k
 
 * The window's low level comes straight from the bench, because the quad
 * is judged without the trim string and the window driver.
-Vwindow window_source 0 pulse({vdd} 0.145 25n 100p 100p 1.4n 50n)
+Vwindow window_source 0 pulse({vdd} 0.11 25n 100p 100p 1.4n 50n)
 Rwindow window_source win 50
 
 * reset released at 1 us, every pixel deselected

@@ -132,8 +132,8 @@ The column that worked at every corner on schematics was then read again, togeth
    * - 22
      - Once the quads carry layout keys, the planted fault that edits the pixel's schematic reaches no bench.
      - medium
-     - The column still simulates schematic pixels, so the fault still reaches the gate bench. It moves to a block that stays schematic when the extracted quads enter the column.
-     - ``faults``
+     - The column now simulates both extracted quads, and the circuit fault moved to the window driver, which stays schematic: its output PMOS typed 1 um wide in place of 10 um. The gate rows do not see it, because each full step shares its case's opening edge and a late photon still misses the plateau, so the project row ``gate_line_rise`` holds the line's closing edge within 150 ps (825 ps at tt with the fault).
+     - ``faults``, entry ``driver_pullup_narrow``
    * - 23
      - A bench limit of 10 minutes could not hold for the column and operation benches, whose trim alone was 95 us of windows.
      - medium

@@ -14,7 +14,7 @@ set sizes {
     MC6   nominal  2     1     1
     M4    native   0.42  0.5   1
     M7    lvt      2     3     2
-    M8    nominal  1     0.15  1
+    M8    nominal  1     1     1
 }
 
 # drain, gate and source of each device

@@ -50,26 +50,8 @@ xbuffer_win_en win_en vss vss vdd vdd win_en_b sky130_fd_sc_hd__buf_1
 xbuffer_compare compare vss vss vdd vdd compare_b sky130_fd_sc_hd__buf_1
 xbuffer_decision outp vss vss vdd vdd decision sky130_fd_sc_hd__buf_1
 
-* Wire loads are estimates for 25 um pixels until the pixels are drawn. The
-* reference line carries the same load as the column line, to match kickback.
-Ccol_wire col vss 30f
-Cref_wire ref_out vss 30f
-Cwin_wire win vss 25f
-Crst0_wire rst0_b vss 5f
-Csel0_wire sel0_b vss 5f
-Crst1_wire rst1_b vss 5f
-Csel1_wire sel1_b vss 5f
-Crst2_wire rst2_b vss 5f
-Csel2_wire sel2_b vss 5f
-Crst3_wire rst3_b vss 5f
-Csel3_wire sel3_b vss 5f
-Crst4_wire rst4_b vss 5f
-Csel4_wire sel4_b vss 5f
-Crst5_wire rst5_b vss 5f
-Csel5_wire sel5_b vss 5f
-Crst6_wire rst6_b vss 5f
-Csel6_wire sel6_b vss 5f
-Crst7_wire rst7_b vss 5f
-Csel7_wire sel7_b vss 5f
+* The reference line carries the extracted column line's load, 23.6 fF a
+* quad, to match kickback; rst_ref's wire is an estimate.
+Cref_wire ref_out vss 47.2f
 Crst_ref_wire rst_ref_b vss 5f
 .ends

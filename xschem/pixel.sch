@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 730 300 0 0 {name=l47 lab=store}
 C {devices/lab_pin.sym} 770 330 0 1 {name=l48 lab=follower}
 C {devices/lab_pin.sym} 770 300 0 1 {name=l49 lab=vss}
 T {follower, 12 um2 for offset} 690 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=M8 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1020 270 0 1 {name=l50 lab=follower}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l51 lab=sel}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l52 lab=col}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l53 lab=vss}
-T {row select} 940 345 0 0 0.2 0.2 {}
+T {row select, long for low leakage while off} 940 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 300 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1220 -270 0 1 {name=l26 lab=win}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l27 lab=drive}
 C {devices/lab_pin.sym} 1220 -300 0 1 {name=l28 lab=vdd}
 T {win rise under 100 ps} 1270 -310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MN4 L=0.15 W=24 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MN4 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -80,4 +80,4 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l29 lab=win}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 lab=drive}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=vwl}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l32 lab=vss}
-T {LVT 40 Ohm, 24 um for the supply row} 1270 -10 0 0 0.3 0.3 {}
+T {LVT 60 Ohm, 16 um for the supply row} 1270 -10 0 0 0.3 0.3 {}

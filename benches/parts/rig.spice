@@ -1,6 +1,5 @@
 * column bench rig
 
-.include ../../spice/pixel_quad.spice
 .include ../../spice/ingate.spice
 .include spad.spice
 

@@ -61,3 +61,25 @@ The column's configuration lists the quad as a cell of its own, and the estimate
 1. `signoff/ingate.toml` gains a `[[cell]]` with `name = "pixel_quad"`, `schematic = "build/netlist/pixel_quad.spice"` and `layout = "build/layout/pixel_quad.gds"`.
 2. `spice/ingate.spice` loses Ccol_wire, Cwin_wire and Crst0_wire to Csel7_wire. Cref_wire stays, at 47.2 fF, twice the extracted col (23.6 fF a quad), so that the reference line still matches the column line. Crst_ref_wire stays at 5 fF.
 3. The store probes in `benches/mismatch.sp` and `benches/gate.sp` take the extracted form, xdut.xquad0.xpixel0_store and so on, because signoff converts a dotted name one level down only.
+
+## Trim range for the extracted quads
+
+The extracted quads lower the step at every window level, but the step stays linear in vwl, about 0.17 mV for each millivolt at tt, 0.18 at ss_cold and 0.16 at ff_hot. The fix is a lower trim range, not a lighter pixel. The bench levels vtrim_hi and vtrim_lo went from 0.2 V and 0.1 V (3.125 mV a code) to 0.17 V and 0.01 V (5 mV a code), and the decks that take a fixed code use code 17.
+
+The level buffer sits above its tap by 16 to 50 mV with the windows running, more at the bottom of the range, where its output NMOS leave saturation; the trim takes that offset in. The stability bench now also checks the loop with vwl near 0.07 V.
+
+Mismatch bench without mismatch, extracted quads and sink, the command of `make code-sweep`, 2026-12-20:
+
+| Code | tt vwl (V) | tt step (mV) | ss_cold vwl (V) | ss_cold step (mV) | ff_hot vwl (V) | ff_hot step (mV) |
+|---|---|---|---|---|---|---|
+| 0 | 0.186 | 8.25 | 0.183 | 5.64 | 0.194 | 11.36 |
+| 8 | 0.149 | 13.09 | 0.146 | 10.29 | 0.160 | 16.09 |
+| 12 | 0.131 | 15.99 | 0.128 | 13.26 | 0.143 | 18.73 |
+| 16 | 0.114 | 19.17 | 0.110 | 16.65 | 0.127 | 21.52 |
+| 17 | 0.110 | 20.00 | 0.106 | 17.55 | 0.123 | 22.20 |
+| 20 | 0.097 | 22.49 | 0.093 | 20.32 | 0.113 | 24.22 |
+| 24 | 0.083 | 25.75 | 0.078 | 24.01 | 0.100 | 26.82 |
+| 28 | 0.070 | 28.72 | 0.065 | 27.41 | 0.088 | 29.14 |
+| 31 | 0.063 | 30.66 | 0.056 | 29.63 | 0.082 | 30.61 |
+
+20 mV falls at code 17 (tt), between 19 and 20 (ss_cold) and between 13 and 14 (ff_hot), with 5.6 to 30.7 mV across the range. One code moves the step by about 0.8 mV, 4% of 20 mV, and the trim's rounding trial halves that.
