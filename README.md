@@ -21,7 +21,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 | trim_string | `xschem/trim_string.sch` | 32 res_high_po segments, 5-level switch tree |
 | level_buffer | `xschem/level_buffer.sch` | PMOS-input five-transistor OTA follower, 45 pF MIM capacitor on vwl |
 | window_driver | `xschem/window_driver.sch` | enable gate and the inverter from vdd to vwl |
-| ingate | `spice/ingate.spice` | the column, kit buffers on the controller's outputs, estimated wire loads (the column still simulates schematic pixels) |
+| ingate | `spice/ingate.spice` | the column of two extracted quads, kit buffers on the controller's outputs, the reference line's load matched to the extracted column line |
 | controller | `rtl/controller.sv` | trim, load and readout sequencer, run in ngspice through d_cosim and Verilator |
 
 `doc/datasheet.md` describes the ports, the trim as a tester runs it, and the results. `doc/design_review.rst` lists the review cases and what covers each. `doc/notes/` holds the design failures met on the way.
@@ -82,6 +82,6 @@ Both build the netlists of the leaf cells, the drawn layouts (`make layout`, whi
 | Target | What it records |
 |---|---|
 | `make code-sweep` | the step for a range of codes at every corner |
-| `make swing` | the step at code 18 for an anode swing 50 mV below and above 1.5 V, at every corner |
-| `make crossed-corners` | the gate, stability, noise and offset benches at the crossings of process, supply, temperature and passives, and the ends of the trim range where they bind |
+| `make swing` | the step at code 17 for an anode swing 50 mV below and above 1.5 V, at every corner |
+| `make crossed-corners` | the gate, stability, noise and offset benches at the crossings of process, supply, temperature and passives, and the step at five codes across the trim range |
 | `make flatness-running` | the flatness bench at ff_hot with the windows running through the holds |

@@ -6,9 +6,17 @@ ingate is one column of eight time-gated SPAD photon counters. Each pixel lowers
 
 An avalanche lifts the anode by about 1.5 V in about 100 ps. MC2 (4 x 3 um) couples the edge onto node2, the gate of M5. M9 and MC10 delay the anode onto the gate of M3, and the delay is long enough that node2 holds a plateau near 0.85 V for about 0.35 ns before the wide M3 pulls it back to ground. M5 (1/3.4 um) has the window line on its source. While the window is open the line sits at vwl and M5 conducts in saturation over the plateau, so it takes a nearly fixed charge from the store. While it is shut the line is at vdd and M5 is off. The keeper M11, whose gate is on the window line, holds node2 at ground whenever the window is shut, and the select keeper M12 holds it at ground while the pixel is selected, so a selected pixel does not count.
 
-The store (MC6 and M7's gate) is reset through the native M4 to vrst. M7 and M8 put it on the column line. M7's gate is most of the store, so the store moves by about 0.2 V when the pixel is selected. Reset and read are both done with the pixel selected, so the shift cancels.
+The store (MC6 and M7's gate) is reset through the native M4 to vrst. M7 and M8 put it on the column line. M7's gate is most of the store, so the store moves by about 0.2 V when the pixel is selected. Reset and read are both done with the pixel selected, so the shift cancels. While the pixel is not selected, M7's source floats. M8 is 1 um long so that it leaks little at 70 C: a floating source that drifts down pulls the store with it through M7's gate (`doc/notes/pixel-follower-leak.md`).
 
-The step follows the SPAD's own swing, because node2's plateau is the swing less MC2's threshold. At code 18 and tt (`make swing`, mismatch bench without mismatch) the step is 13.7 mV for a 1.45 V swing, 19.2 mV for 1.5 V and 25.8 mV for 1.55 V. The pixel's figures come from the kit's quasi-static models, which a 3.4 um M5 does not obey over a 0.35 ns plateau (`doc/design_review.rst`, case 25).
+The step follows the SPAD's own swing, because node2's plateau is the swing less MC2's threshold. At code 17, with both quads extracted (`make swing`, mismatch bench without mismatch, 2026-12-20):
+
+| Anode swing | 1.45 V | 1.5 V | 1.55 V |
+|---|---|---|---|
+| Step at tt (mV) | 15.49 | 21.02 | 27.58 |
+| Step at ss_cold (mV) | 12.44 | 18.17 | 25.25 |
+| Step at ff_hot (mV) | 18.83 | 24.02 | 29.98 |
+
+The pixel's figures come from the kit's quasi-static models, which a 3.4 um M5 does not obey over a 0.35 ns plateau (`doc/design_review.rst`, case 25).
 
 ## Ports
 
@@ -19,7 +27,7 @@ The step follows the SPAD's own swing, because node2's plateau is the swing less
 | vq | analog in | 0.9 V | quench gate |
 | vrst | analog in | 1.35 V | reset level |
 | vref | analog in | vrst minus 160 mV | level sampled onto the reference follower |
-| vtrim_hi, vtrim_lo | analog in | 0.2 V, 0.1 V | ends of the trim string, 3.125 mV a code |
+| vtrim_hi, vtrim_lo | analog in | 0.17 V, 0.01 V | ends of the trim string, 5 mV a code |
 | ibias | current in | 0.5 uA | column bias, into nbias |
 | window | digital in | vdd swing | window pulse, 1.5 ns, 20 MHz. It must open at clk's falling edge |
 | clk, rst_n, start | digital in | vdd swing | controller clock (20 MHz), reset, trim start |
@@ -85,20 +93,20 @@ The hold droop of a count, from 100 us of dark windows at ff_hot, was 1.85 mV wi
 
 ## Crossed corners
 
-Sign-off runs tt, ss_cold and ff_hot. The crossings that the specification's ranges allow were run once, outside CI, with `make crossed-corners` (with the window driver's 32 um output NMOS, before it went to 24 um), which runs the gate, stability, noise and offset benches (no mismatch) at the corners of `benches/crossed_corners.toml`. The step at the fixed code 18 shows where the trim must land, and a code sweep of the mismatch bench (no mismatch) checks the ends of the trim range where the step at code 18 lies far from 20 mV.
+Sign-off runs tt, ss_cold and ff_hot. The crossings that the specification's ranges allow were run once, outside CI, with `make crossed-corners` on 2026-12-20, on commit c0f1eb0 with both quads and the sink extracted. It runs the gate, stability, noise and offset benches (no mismatch) at the corners of `benches/crossed_corners.toml`, and the mismatch bench without mismatch at codes 0, 8, 16, 24 and 31, which shows where the trim lands.
 
-| Corner | Step at code 18 (mV) | Gate mid / late / 1.0 ns (%) | Window line delay (ps) | Phase margin (deg) | Noise (mV) | Comparator mean offset (mV) | Trim |
+| Corner | Step at codes 0 / 8 / 16 / 24 / 31 (mV) | Gate mid / late / 1.0 ns (%) | Window line delay / rise (ps) | Phase margin (deg) | Noise (mV) | Comparator mean offset (mV) | Trim |
 |---|---|---|---|---|---|---|---|
-| ss, 1.7 V, 0 C, typical R and C | 15.93 | 101.4 / 0.37 / 97.0 | 197 | 89.7 | 0.45 | -0.1 | lands near code 24, as ss_cold |
-| ss, 1.7 V, 0 C, low R and C | 15.87 | 101.4 / 0.37 / 97.1 | 197 | 89.5 | 0.45 | -0.1 | lands near code 24 |
-| ff, 1.7 V, 70 C, typical R and C | 37.01 | 99.9 / 0.11 / 92.0 | 143 | 89.6 | 0.50 | 0.9 | fails: 24.5 mV at code 0 |
-| ff, 1.9 V, 70 C, high R and C | 22.64 | 100.0 / 0.25 / 99.7 | 128 | 89.7 | 0.50 | 0.9 | lands near code 14 |
-| sf, 1.7 V, 0 C | 27.97 | 100.0 / 0.11 / 103.1 | 173 | 89.7 | 0.44 | -0.1 | lands near code 8 |
-| sf, 1.9 V, 70 C | 25.76 | 100.0 / 0.25 / 100.7 | 146 | 89.5 | 0.50 | 0.9 | lands near code 10 |
-| fs, 1.7 V, 0 C | 13.47 | 100.8 / 0.45 / 89.4 | 167 | 89.7 | 0.45 | 0.9 | needs code 30 (20.6 mV at code 31), outside codes 3 to 28 |
-| fs, 1.9 V, 70 C | 13.16 | 100.0 / 0.43 / 96.5 | 147 | 89.6 | 0.50 | 0.9 | fails: 17.3 mV at code 31 |
+| ss, 1.7 V, 0 C, typical R and C | 5.97 / 10.74 / 17.20 / 24.58 / 30.01 | 99.3 / 2.00 / 77.1 | 168 / 99 | 89.7 | 0.40 | 1.2 | lands near code 19 |
+| ss, 1.7 V, 0 C, low R and C | 5.95 / 10.71 / 17.14 / 24.49 / 29.91 | 99.3 / 2.02 / 77.1 | 168 / 99 | 89.5 | 0.40 | 1.2 | lands near code 19 |
+| ff, 1.7 V, 70 C, typical R and C | 20.87 / 28.30 / 36.27 / 43.43 / 47.95 | 99.9 / 0.36 / 81.6 | 126 / 76 | 89.6 | 0.44 | 0.3 | ends at code 0 with 20.9 mV, no margin |
+| ff, 1.9 V, 70 C, high R and C | 12.50 / 17.65 / 23.46 / 29.02 / 32.83 | 100.0 / 0.74 / 95.4 | 115 / 68 | 89.7 | 0.43 | 0.5 | lands near code 11 |
+| sf, 1.7 V, 0 C | 13.85 / 20.80 / 29.26 / 38.15 / 44.50 | 100.0 / 0.48 / 94.2 | 147 / 97 | 89.7 | 0.39 | 0.1 | lands near code 7 |
+| sf, 1.9 V, 70 C | 14.03 / 19.58 / 25.92 / 32.17 / 36.60 | 100.0 / 0.80 / 97.1 | 129 / 80 | 89.5 | 0.43 | 0.3 | lands near code 9 |
+| fs, 1.7 V, 0 C | 4.69 / 8.60 / 13.55 / 18.46 / 21.81 | 97.9 / 2.34 / 71.4 | 145 / 82 | 89.7 | 0.40 | 1.3 | lands near code 27 |
+| fs, 1.9 V, 70 C | 5.79 / 8.82 / 11.92 / 14.57 / 16.36 | 100.4 / 3.24 / 85.5 | 133 / 72 | 89.6 | 0.44 | 1.6 | fails: 16.4 mV at code 31 |
 
-The trim cannot reach 20 mV at ff with 1.7 V and 70 C, where the step is too large at every code, nor at fs with 1.9 V and 70 C, where it is too small. The pixel's delay chain takes its drive from vdd (M9's gate), so the plateau, and with it the step, grows as the supply falls, and the fs corner's slow NMOS devices give a smaller packet at the same window level. Both stand in `signoff/pending`. The 1.0 ns stretch row also misses at fs with 1.7 V and 0 C (89.4% against 95%). Every other figure holds at every crossing. The comparator's mean offset comes in 1 mV decisions, so each figure is within 0.5 mV of the true one.
+What failed: the trim cannot reach 20 mV at fs with 1.9 V and 70 C, where the step is 16.4 mV even at code 31, and at ff with 1.7 V and 70 C it ends at code 0, the bottom of the range, with 20.9 mV. The pixel's delay chain takes its drive from vdd (M9's gate), so the plateau, and with it the step, grows as the supply falls, and the fs corner's fast NMOS delay chain gives a shorter plateau. Both stand in `signoff/pending`. The 1.0 ns stretch row misses at six of the eight crossings (71.4 to 94.2%). Gate mid and late, the line's rise, phase margin, noise and the comparator's mean offset hold at every crossing. The comparator's mean offset comes in 1 mV decisions, so each figure is within 0.5 mV of the true one.
 
 ## Area
 

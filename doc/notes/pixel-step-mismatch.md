@@ -69,3 +69,7 @@ The step still follows the SPAD's own swing, because node2's plateau is the anod
 ## Status
 
 The kept pixel meets the specification's 6% at tt over the 30 fixed-seed samples. The quasi-static limit above stays an open point of the design review, and the drawn quad adds load to node2 that the schematic does not carry.
+
+## Extracted quads
+
+With both quads extracted, the trim range lowered to 0.17 to 0.01 V and the fixed-code decks at code 17, the 30-sample run at tt gave 3.33% (clean-clone CI run of commit f026e9f). The drawn node2 load lowers the plateau, and the lower vwl gives M5 the same overdrive back, so the sigma stays where the schematic put it. At code 17 and tt (`make swing`, 2026-12-20) the step is 15.49, 21.02 and 27.58 mV for swings of 1.45, 1.5 and 1.55 V, -26% and +31%.

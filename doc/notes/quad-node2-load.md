@@ -68,18 +68,18 @@ The extracted quads lower the step at every window level, but the step stays lin
 
 The level buffer sits above its tap by 16 to 50 mV with the windows running, more at the bottom of the range, where its output NMOS leave saturation; the trim takes that offset in. The stability bench now also checks the loop with vwl near 0.07 V.
 
-Mismatch bench without mismatch, extracted quads and sink, the command of `make code-sweep`, 2026-12-20:
+Mismatch bench without mismatch, extracted quads and sink, with the window driver's 16 um output NMOS (`make code-sweep`, 2026-12-20, commit c0f1eb0 with the reference follower's MC6 at 2 x 2 um, which the sweep does not use):
 
 | Code | tt vwl (V) | tt step (mV) | ss_cold vwl (V) | ss_cold step (mV) | ff_hot vwl (V) | ff_hot step (mV) |
 |---|---|---|---|---|---|---|
-| 0 | 0.186 | 8.25 | 0.183 | 5.64 | 0.194 | 11.36 |
-| 8 | 0.149 | 13.09 | 0.146 | 10.29 | 0.160 | 16.09 |
-| 12 | 0.131 | 15.99 | 0.128 | 13.26 | 0.143 | 18.73 |
-| 16 | 0.114 | 19.17 | 0.110 | 16.65 | 0.127 | 21.52 |
-| 17 | 0.110 | 20.00 | 0.106 | 17.55 | 0.123 | 22.20 |
-| 20 | 0.097 | 22.49 | 0.093 | 20.32 | 0.113 | 24.22 |
-| 24 | 0.083 | 25.75 | 0.078 | 24.01 | 0.100 | 26.82 |
-| 28 | 0.070 | 28.72 | 0.065 | 27.41 | 0.088 | 29.14 |
-| 31 | 0.063 | 30.66 | 0.056 | 29.63 | 0.082 | 30.61 |
+| 0 | 0.181 | 8.80 | 0.179 | 6.00 | 0.187 | 12.42 |
+| 8 | 0.144 | 13.87 | 0.142 | 10.78 | 0.152 | 17.51 |
+| 12 | 0.126 | 16.89 | 0.124 | 13.84 | 0.135 | 20.36 |
+| 16 | 0.109 | 20.18 | 0.106 | 17.26 | 0.119 | 23.31 |
+| 17 | 0.105 | 21.01 | 0.101 | 18.17 | 0.115 | 24.02 |
+| 20 | 0.093 | 23.57 | 0.089 | 20.96 | 0.104 | 26.17 |
+| 24 | 0.078 | 26.86 | 0.074 | 24.65 | 0.091 | 28.85 |
+| 28 | 0.066 | 29.82 | 0.061 | 27.94 | 0.081 | 31.18 |
+| 31 | 0.059 | 31.74 | 0.053 | 30.09 | 0.074 | 32.65 |
 
-20 mV falls at code 17 (tt), between 19 and 20 (ss_cold) and between 13 and 14 (ff_hot), with 5.6 to 30.7 mV across the range. One code moves the step by about 0.8 mV, 4% of 20 mV, and the trim's rounding trial halves that.
+20 mV falls between codes 15 and 16 (tt), near code 19 (ss_cold) and between 11 and 12 (ff_hot), with 6.0 to 32.7 mV across the range. One code moves the step by about 0.85 mV, 4% of 20 mV, and the trim's rounding trial halves that.

@@ -11,3 +11,17 @@ The pixel's follower M7 is drawn as two fingers of 2 um, and the extraction give
 ## Fix
 
 The reference follower's M7 is W=4 with nf=2, two 2 um fingers like the drawn pixel's. The mean offset without mismatch is then 1.35 mV at tt, 1.17 mV at ss_cold and 1.57 mV at ff_hot (offset bench, `--samples 0`, 2026-12-20).
+
+## Release drop
+
+### Failure
+
+With the fingers matched, the clean-clone CI run of commit f026e9f missed trim_step at ss_cold (21.05 mV) and ff_hot (21.11 mV), and tt landed at 20.40 mV. At the reset sample mark the drawn pixel's store sat 8.5 mV below vrst at tt (6.5 at ss_cold, 10.2 at ff_hot), and the replica's 12.4 mV below vref (10.3, 14.6). The trim compares eight steps with the span between the two, which was about 4 mV, 2.5%, wider than 160 mV.
+
+### Cause
+
+The drawn store carries its wiring (4.7 fF) and M5's drain, which the replica lacks, so the same native switch's release moves it less.
+
+### Fix
+
+The replica's counter capacitor MC6 is 2 x 2 um instead of 2 x 1 um. In a short deck with one extracted quad, the sink, the comparator and the replica at tt, the replica's drop is 12.28, 9.89, 8.28 and 7.13 mV for MC6 lengths of 1, 1.5, 2 and 2.5 um, and L=2 brings it within 0.5 mV of the store's drop at each corner in the column bench (8.47 against 8.32 mV at tt, 6.50 against 6.95 at ss_cold, 10.20 against 9.80 at ff_hot), where the trim then gives 20.40, 20.12 and 20.36 mV.
