@@ -11,11 +11,11 @@ ingate offset: slow ramp on the pixel side, repeated decisions, full loads
 * every 250 ns, so one decision covers 1 mV, which adds 0.29 mV rms to an
 * offset sigma near 2.7 mV. The offset is taken half a decision below the
 * first high decision.
-Vrst_source vrst_source 0 pwl(0 {vref - 12m} 2u {vref - 12m} 8u {vref + 12m})
+Vrst_source vrst_source 0 pwl(0 {vref - 12m} 1u {vref - 12m} 7u {vref + 12m})
 Vwindow window_source 0 0
 Vreset reset_source 0 {vdd}
 Vselect0 select0_source 0 {vdd}
-Vcompare compare_source 0 pulse(0 {vdd} 2.1u 100p 100p 50n 250n)
+Vcompare compare_source 0 pulse(0 {vdd} 1.1u 100p 100p 50n 250n)
 Vdark trigger0 0 0
 Rdark1 trigger1 trigger0 1
 Rdark2 trigger2 trigger0 1
@@ -28,8 +28,8 @@ Rdark7 trigger7 trigger0 1
 .control
 set num_threads=1
 save v(decision) v(vrst) v(vref) v(col) v(ref_out)
-tran 1n 8u 0 5n
-meas tran t_flip when v(decision)=0.85 rise=1 td=2.2u
+tran 1n 7u 0 5n
+meas tran t_flip when v(decision)=0.85 rise=1 td=1.2u
 meas tran vrst_flip find v(vrst) at=$&t_flip
 meas tran vref_level find v(vref) at=$&t_flip
 let offset_mv = (vrst_flip - 0.5m - vref_level) * 1000

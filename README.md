@@ -28,40 +28,44 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from the clean-clone CI run of commit c8c40d8 on 2026-12-20 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Every figure comes from schematic pixels with estimated wire loads. The sink pair is simulated from its extracted layout. The quads are drawn but not yet used by the column (see `signoff/pending`). Mismatch rows use 30 fixed-seed samples at tt. The trimmed code and the split of the supply current are printed by the column and operation benches of the same run.
+Figures from the clean-clone CI run of commit 6e01c78 on 2026-12-20 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The trimmed code and the split of the supply current are printed by the column and operation benches of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim_step, mean of eight steps after trim | 19 to 21 mV | 20.24 | 20.49 | 20.42 |
-| trimmed code | 3 to 28 | 17 | 23 | 9 |
+| trim_step, mean of eight steps after trim | 19 to 21 mV | 20.40 | 20.12 | 20.36 |
+| trimmed code | none (0 to 31) | 15 | 18 | 10 |
 | function, count errors over eight pixels | 0 | 0 | 0 | 0 |
-| step_flatness, 16 steps after 100 us holds | at most 10% | 1.42 | 1.55 | 2.36 |
-| gate_mid, mid-window photon | at least 90% | 99.99 | 101.1 | 99.97 |
-| gate_late, photon 1 ns after the window | at most 5% | 0.33 | 0.35 | 0.24 |
-| step_sigma, mean over 30 samples | at most 6% | 3.44 | | |
-| offset_sigma, 30 samples (mean 1.10 mV) | at most 4 mV | 2.91 | | |
-| noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.46 | 0.45 | 0.50 |
-| supply_current, with the controller | at most 12 uA | 11.43 (8.45 analog, 2.98 controller) | | |
+| step_flatness, 16 steps after 100 us holds | at most 10% | 1.40 | 1.51 | 2.97 |
+| gate_mid, mid-window photon | at least 90% | 100.05 | 99.32 | 100.01 |
+| gate_late, photon 1 ns after the window | at most 5% | 1.30 | 1.99 | 0.74 |
+| step_sigma, mean over 30 samples | at most 6% | 3.33 | | |
+| offset_sigma, 30 samples (mean 0.97 mV) | at most 4 mV | 2.67 | | |
+| noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.41 | 0.40 | 0.43 |
+| supply_current, with the controller | at most 12 uA | 11.62 (8.64 analog, 2.98 controller) | | |
 | function_tt, reads after power-up and trim | 0 | 0 | | |
 | buffer_phase_margin | at least 60 deg | 89.6 | 89.8 | 89.4 |
 | model_agreement, logic_bench, flow rows | | not built | | |
-| stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 98.8 | 93.1 (missed) | 99.3 |
-| stretch: step_flatness_24 | at most 10% | 2.16 | 2.40 | 15.3 (missed) |
-| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.08 | 0.12 | 0.07 |
+| stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 90.3 (missed) | 77.1 (missed) | 95.5 |
+| stretch: step_flatness_24 | at most 10% | 2.04 | 2.34 | 9.79 |
+| project: gate_line_rise, the window line's closing edge | at most 150 ps | 80 | 99 | 68 |
+| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.07 / 0.11 / 0.06 | 0.07 / - / 0.10 | 0.04 / - / 0.05 |
+| pixel_quad: quad_step_match, four extracted pixels | at most 2% | 0.004 | 0.000 | 0.000 |
+| column_sink: sink_match, two extracted sinks | at most 1% | below 1e-10 | below 1e-10 | below 1e-10 |
 
-The flatness bench runs at the fixed code 18, which gives 24 mV steps at ff_hot, so its 24 steps take the store below M5's saturation. The two stretch rows gate nothing. The open rows and parts are listed in `signoff/pending`, each with its reason.
+The decks with a fixed code use code 17, which gives 21.0 mV at tt, 18.2 mV at ss_cold and 24.0 mV at ff_hot. The two stretch rows gate nothing. The open rows and parts are listed in `signoff/pending`, each with its reason.
 
-The CI run took 2243 s of wall time and 132.8 CPU-minutes on 8 cores, and every bench run stayed within half of its time limit. The CPU of each bench, summed over its runs, is:
+The CI run took 2491 s of wall time and 158.4 CPU-minutes on 8 cores, against the budget of 160. The CI run of the commit before (f026e9f, the same benches with the replica's counter capacitor at 2 x 1 um) took 1966 s and 131.7 CPU-minutes, so the same sign-off varies by about 20% from run to run, and the margin to the budget is thin. Every bench run stayed within half of its time limit. The CPU of each bench, summed over its runs, is:
 
 | Bench | Runs | CPU (min) | Longest run (min) |
 |---|---|---|---|
-| column | 3 | 40.0 | 13.6 |
-| operation | 1 | 21.9 | 21.9 |
-| mismatch | 30 | 32.2 | 1.4 |
-| offset | 30 | 16.9 | 0.7 |
-| flatness | 3 | 12.2 | 4.1 |
-| gate, and the planted fault's three gate runs | 6 | about 7 | 1.3 |
-| noise, stability, column_sink, pixel_quad | | under 1 | |
+| column | 3 | 50.3 | 17.7 |
+| operation | 1 | 23.5 | 23.5 |
+| mismatch | 30 | 36.4 | 1.5 |
+| offset | 30 | 22.9 | 1.0 |
+| flatness | 3 | 14.8 | 5.0 |
+| gate, and the planted fault's gate run | 4 | about 6 | 1.6 |
+| quad_match (pixel_quad) | 3 | 1.4 | 0.5 |
+| noise, stability, sink_match | | under 1 | |
 
 The figures are the spans of each run's folder in that CI run, with eight runs sharing the cores, so they run high against a run on an idle core.
 

@@ -41,10 +41,10 @@ The controller changes its outputs on clk's rising edge, 25 ns from the window, 
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Window line delay behind the window input (ps) | 144 | 181 | 120 |
-| Window line fall / rise, 10 to 90% (ps) | 35 / 66 | 42 / 82 | 32 / 57 |
+| Window line delay behind the window input (ps) | 136 | 168 | 115 |
+| Window line fall / rise, 10 to 90% (ps) | 39 / 80 | 44 / 99 | 35 / 68 |
 
-The delays come from the gate bench in the clean-clone CI run of commit c8c40d8, on schematics.
+The delays come from the gate bench in the clean-clone CI run of commit 6e01c78, with both quads extracted and the window driver's schematic.
 
 ## Readout
 
@@ -67,19 +67,19 @@ The controller tries each bit from the most significant one. A trial settles vwl
 
 ## Results
 
-The results table in the README gives every row of the specification at each corner, on schematics. The trim lands on code 17 at tt, 23 at ss_cold and 9 at ff_hot, which leaves five codes of margin at the high end and six at the low end.
+The results table in the README gives every row of the specification at each corner, with both quads and the sink pair extracted. The trim lands on code 15 at tt, 18 at ss_cold and 10 at ff_hot, which leaves 13 codes of margin at the high end and 10 at the low end at these corners (see "Crossed corners" for the rest of the range).
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Step after trim, mean of eight (mV) | 20.24 | 20.49 | 20.42 |
-| Trimmed code | 17 | 23 | 9 |
-| vwl at the trimmed code (mV) | 150 | 131 | 181 |
-| Reset release drop, store / replica (mV) | 10.2 / 12.8 | 8.1 / 10.7 | 12.3 / 15.1 |
-| Anode 45 ns after an avalanche (mV) | -0.011 | 0.006 | -0.0005 |
-| First 16 steps after 100 us holds, spread about their mean (%) | 1.42 | 1.55 | 2.36 |
-| First 24 steps, the stretch row (%) | 2.16 | 2.40 | 15.3 |
+| Step after trim, mean of eight (mV) | 20.40 | 20.12 | 20.36 |
+| Trimmed code | 15 | 18 | 10 |
+| vwl at the trimmed code (mV) | 113 | 97 | 143 |
+| Reset release drop, store / replica (mV) | 8.47 / 8.32 | 6.50 / 6.95 | 10.20 / 9.80 |
+| Anode 45 ns after an avalanche (mV) | 0.052 | 0.035 | -0.003 |
+| First 16 steps after 100 us holds, spread about their mean (%) | 1.40 | 1.51 | 2.97 |
+| First 24 steps, the stretch row (%) | 2.04 | 2.34 | 9.79 |
 
-The figures come from the clean-clone CI run of commit c8c40d8 (column, gate and flatness benches), on schematics with estimated wire loads, except the anode figures, which come from a gate run of the same pixel before the window driver's output NMOS went from 32 to 24 um. The flatness bench runs at the fixed code 18, which gives 24 mV steps at ff_hot, so its last steps take the store below M5's saturation.
+The figures come from the clean-clone CI run of commit 6e01c78 (column, gate and flatness benches). The flatness bench runs at the fixed code 17, which gives 24 mV steps at ff_hot, so its last steps take the store toward the end of M5's saturation.
 
 ![Step against code](plots/step_against_code.png)
 
@@ -87,9 +87,9 @@ The figures come from the clean-clone CI run of commit c8c40d8 (column, gate and
 
 ![Storage node of the flatness bench](plots/staircase.png)
 
-The three plots are made by `scripts/plots.py` from runs of 2026-12-19 with the landed pixel (step against code from `make code-sweep`, the gate profile at code 21, and 24 counts in one pixel each held 100 us). They have not been remade for the reworked pixel.
+`scripts/plots.py` makes the three plots: the step against code from `make code-sweep` on 2026-12-20 (commit c0f1eb0 with the replica's MC6 at 2 x 2 um, which the sweep does not use), and the gate profile at code 17 and pixel 0's storage node in the flatness bench at tt from the CI run of commit 6e01c78. The spikes on the storage node are the window line's coupling while the windows run before each photon.
 
-The hold droop of a count, from 100 us of dark windows at ff_hot, was 1.85 mV with the landed pixel (0.09 of a count a read). It has not been measured on the reworked pixel, and it belongs to the real-number model's dark-hold fit, which is not built yet.
+The hold droop of a count, from 100 us of dark windows at ff_hot, was 1.85 mV with the first pixel (0.09 of a count a read). It has not been measured on the drawn pixel, and it belongs to the real-number model's dark-hold fit, which is not built yet.
 
 ## Crossed corners
 
@@ -110,7 +110,7 @@ What failed: the trim cannot reach 20 mV at fs with 1.9 V and 70 C, where the st
 
 ## Area
 
-The column sink pair and the pixel quad are drawn. The sink pair takes 10.3 by 8.3 um (85 um2, implants included). The other cells are not drawn yet. The pixel's gates add up to 34.7 um2 (W times L over its twelve devices). The level buffer's 45 pF MIM capacitor takes 22,500 um2, and the comparator's input pair 200 um2 of gate.
+The column sink pair and the pixel quad are drawn. The sink pair takes 10.3 by 8.3 um (85 um2, implants included). The other cells are not drawn yet. The pixel's gates add up to 35.6 um2 (W times L over its twelve devices). The level buffer's 45 pF MIM capacitor takes 22,500 um2, and the comparator's input pair 200 um2 of gate.
 
 ![Layout of the column sink pair](plots/column_sink_layout.png)
 
@@ -136,20 +136,22 @@ The four pixels are one drawing, repeated without a flip. In each band the pulse
 | DRC (KLayout deck and Magic) | no violation |
 | LVS (netgen) | 48 devices and 18 ports match |
 | Wiring capacitance (Magic, C only) | 299 fF in all |
-| quad_step_match, one photon a pixel, vwl 0.145 V | 0.005% at tt, 0.008% at ss_cold, 0.003% at ff_hot (limit 2%), where the four pixels extract alike and only the solver's steps differ |
-| Step in the same bench, extracted | 14.41 mV at tt, 9.04 mV at ss_cold, 19.76 mV at ff_hot |
-| Step in the same bench, schematic | 21.62 mV at tt, 15.87 mV at ss_cold, 27.67 mV at ff_hot |
+| quad_step_match, one photon a pixel, vwl 0.11 V | 0.004% at tt, 0.000% at ss_cold and ff_hot (limit 2%), where the four pixels extract alike and only the solver's steps differ |
+| Step in the same bench, extracted, vwl 0.11 V | 20.51 mV at tt, 13.97 mV at ss_cold, 26.31 mV at ff_hot |
+| Step at vwl 0.145 V, extracted / schematic (2026-12-19) | 14.41 / 21.62 mV at tt, 9.04 / 15.87 mV at ss_cold, 19.76 / 27.67 mV at ff_hot |
 
 | Net | Wiring capacitance, to the substrate and all other nets |
 |---|---|
-| col | 23.6 fF |
+| col | 23.8 fF |
 | win | 20.2 fF |
 | vq | 40.9 fF |
 | vrst | 17.1 fF |
-| vdd | 57.6 fF |
-| sel0 to sel3 | 29.8 to 29.9 fF each |
+| vdd | 58.4 fF |
+| sel0 to sel3 | 30.1 fF each |
 | rst0 | 21.6 fF |
 | rst1 to rst3 | 26.9 fF each |
 | node2 | 3.9 fF a pixel |
 | node3 | 2.5 fF a pixel |
-| store | 4.7 fF a pixel |
+| store | 4.8 fF a pixel |
+
+The wiring figures come from the extracted quad of the CI run of commit 6e01c78, summed over every capacitor that Magic writes on the net.

@@ -22,3 +22,7 @@ Every 50 ns window period costs about 80 time points of the whole column, and th
 The old CPU times are those recorded for the landed benches. The new ones are from `signoff sim signoff/ingate.toml BENCH --corner tt` on this machine, the lower figure with few runs beside it and the higher one with the machine full. The CI run's own figures are in the README. The trim now takes 838 clocks (41.9 us): the settles are 152, 112, 88, 72 and 64 clocks for bits 4 to 0, because vwl settles with a time constant near 1.3 us and each later bit moves the code by half as much, and the compare keeps the windows running. The short benches check that vwl has settled (a row each, at most 0.25 mV over the microsecond before the photons).
 
 With the landed pixel the trim still landed on code 20 at tt with a step of 20.32 mV after trim (20.35 mV with uniform 144-clock settles and 20.17 mV in the landed run).
+
+## Offset bench after the quads were drawn
+
+With both quads extracted the clean-clone CI run of commit 6e01c78 cost 158.4 CPU-minutes against the budget of 160. The offset bench's ramp now starts after 1 us instead of 2 us, because every level it needs is already at its operating point at the start, so each sample simulates 7 us instead of 8 us. The first six samples at tt give the same offsets before and after (0.333, 0.335, -0.663, -0.664, 1.332 and -0.668 mV).
