@@ -44,7 +44,7 @@ The controller changes its outputs on clk's rising edge, 25 ns from the window, 
 | Window line delay behind the window input (ps) | 136 | 168 | 115 |
 | Window line fall / rise, 10 to 90% (ps) | 39 / 80 | 44 / 99 | 35 / 68 |
 
-The delays come from the gate bench in the clean-clone CI run of commit 6e01c78, with both quads extracted and the window driver's schematic.
+The delays come from the gate bench in the clean-clone CI run of commit f7bcf2c, with both quads extracted and the window driver's schematic.
 
 ## Readout
 
@@ -79,7 +79,7 @@ The results table in the README gives every row of the specification at each cor
 | First 16 steps after 100 us holds, spread about their mean (%) | 1.40 | 1.51 | 2.97 |
 | First 24 steps, the stretch row (%) | 2.04 | 2.34 | 9.79 |
 
-The figures come from the clean-clone CI run of commit 6e01c78 (column, gate and flatness benches). The flatness bench runs at the fixed code 17, which gives 24 mV steps at ff_hot, so its last steps take the store toward the end of M5's saturation.
+The figures come from the clean-clone CI run of commit f7bcf2c (column, gate and flatness benches). The flatness bench runs at the fixed code 17, which gives 24 mV steps at ff_hot, so its last steps take the store toward the end of M5's saturation.
 
 ![Step against code](plots/step_against_code.png)
 
@@ -87,7 +87,7 @@ The figures come from the clean-clone CI run of commit 6e01c78 (column, gate and
 
 ![Storage node of the flatness bench](plots/staircase.png)
 
-`scripts/plots.py` makes the three plots: the step against code from `make code-sweep` on 2026-12-20 (commit c0f1eb0 with the replica's MC6 at 2 x 2 um, which the sweep does not use), and the gate profile at code 17 and pixel 0's storage node in the flatness bench at tt from the CI run of commit 6e01c78. The spikes on the storage node are the window line's coupling while the windows run before each photon.
+`scripts/plots.py` makes the three plots: the step against code from `make code-sweep` on 2026-12-20 (the design of commit 6e01c78), and the gate profile at code 17 and pixel 0's storage node in the flatness bench at tt from the CI run of commit 6e01c78, whose gate and flatness figures equal those of f7bcf2c. The spikes on the storage node are the window line's coupling while the windows run before each photon.
 
 The hold droop of a count, from 100 us of dark windows at ff_hot, was 1.85 mV with the first pixel (0.09 of a count a read). It has not been measured on the drawn pixel, and it belongs to the real-number model's dark-hold fit, which is not built yet.
 
@@ -154,4 +154,4 @@ The four pixels are one drawing, repeated without a flip. In each band the pulse
 | node3 | 2.5 fF a pixel |
 | store | 4.8 fF a pixel |
 
-The wiring figures come from the extracted quad of the CI run of commit 6e01c78, summed over every capacitor that Magic writes on the net.
+The wiring figures come from the extracted quad of the CI run of commit 6e01c78 (the layout of f7bcf2c), summed over every capacitor that Magic writes on the net.

@@ -68,7 +68,7 @@ The extracted quads lower the step at every window level, but the step stays lin
 
 The level buffer sits above its tap by 16 to 50 mV with the windows running, more at the bottom of the range, where its output NMOS leave saturation; the trim takes that offset in. The stability bench now also checks the loop with vwl near 0.07 V.
 
-Mismatch bench without mismatch, extracted quads and sink, with the window driver's 16 um output NMOS (`make code-sweep`, 2026-12-20, commit c0f1eb0 with the reference follower's MC6 at 2 x 2 um, which the sweep does not use):
+Mismatch bench without mismatch, extracted quads and sink, with the window driver's 16 um output NMOS (`make code-sweep`, 2026-12-20, the design of commit 6e01c78):
 
 | Code | tt vwl (V) | tt step (mV) | ss_cold vwl (V) | ss_cold step (mV) | ff_hot vwl (V) | ff_hot step (mV) |
 |---|---|---|---|---|---|---|

@@ -10,7 +10,7 @@ The pixel's follower M7 is drawn as two fingers of 2 um, and the extraction give
 
 ## Fix
 
-The reference follower's M7 is W=4 with nf=2, two 2 um fingers like the drawn pixel's. The mean offset without mismatch is then 1.35 mV at tt, 1.17 mV at ss_cold and 1.57 mV at ff_hot (offset bench, `--samples 0`, 2026-12-20).
+The reference follower's M7 is W=4 with nf=2, two 2 um fingers like the drawn pixel's. The mean offset without mismatch is then 1.35 mV at tt, 1.17 mV at ss_cold and 1.57 mV at ff_hot (offset bench, `--samples 0`, 2026-12-20). The pixel's schematic still draws M7 as one 4 um finger, so a run with `--schematic`, which CI does not make, carries the old difference between the followers.
 
 ## Release drop
 
