@@ -50,8 +50,8 @@ xbuffer_win_en win_en vss vss vdd vdd win_en_b sky130_fd_sc_hd__buf_1
 xbuffer_compare compare vss vss vdd vdd compare_b sky130_fd_sc_hd__buf_1
 xbuffer_decision outp vss vss vdd vdd decision sky130_fd_sc_hd__buf_1
 
-* The reference line carries the extracted column line's load, 23.6 fF a
-* quad, to match kickback; rst_ref's wire is an estimate.
+* The reference line carries about the extracted column line's load, 23.8 fF
+* a quad, to match kickback; rst_ref's wire is an estimate.
 Cref_wire ref_out vss 47.2f
 Crst_ref_wire rst_ref_b vss 5f
 .ends

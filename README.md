@@ -28,7 +28,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from the clean-clone CI run of commit f7bcf2c on 2026-12-20 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The trimmed code and the split of the supply current are printed by the column and operation benches of the same run.
+Figures from the clean-clone CI run of commit 894ab37 on 2026-12-20 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The trimmed code and the split of the supply current are printed by the column and operation benches of the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -54,17 +54,17 @@ Figures from the clean-clone CI run of commit f7bcf2c on 2026-12-20 (`bash .ci/r
 
 The decks with a fixed code use code 17, which gives 21.0 mV at tt, 18.2 mV at ss_cold and 24.0 mV at ff_hot. The two stretch rows gate nothing. The open rows and parts are listed in `signoff/pending`, each with its reason.
 
-The CI run took 2015 s of wall time and 128.0 CPU-minutes on 8 cores, against the budget of 160. The CI run of the commit before (6e01c78, whose offset bench simulated 8 us a sample instead of 7 us) gave the same figures in 2491 s and 158.4 CPU-minutes, so the same sign-off varies by about 20% from run to run with the machine. Every bench run stayed within half of its time limit. The CPU of each bench, summed over its runs, is:
+The CI run took 1713 s of wall time and 110.0 CPU-minutes on 8 cores, against the budget of 160. The CI runs of the two commits before gave the same figures in 2015 s and 128.0 CPU-minutes (f7bcf2c) and in 2491 s and 158.4 CPU-minutes (6e01c78, whose offset bench simulated 8 us a sample instead of 7 us), so the same sign-off varies by about 20% from run to run with the machine. Every bench run stayed within half of its time limit. The CPU of each bench in the 894ab37 run, summed over its runs, is:
 
 | Bench | Runs | CPU (min) | Longest run (min) |
 |---|---|---|---|
-| column | 3 | 40.6 | 13.8 |
-| operation | 1 | 18.9 | 18.9 |
-| mismatch | 30 | 30.3 | 1.2 |
-| offset | 30 | 17.1 | 0.7 |
-| flatness | 3 | 12.7 | 4.4 |
-| gate, and the planted fault's gate run | 4 | about 4.5 | 1.1 |
-| quad_match (pixel_quad) | 3 | 1.3 | 0.5 |
+| column | 3 | 35.0 | 12.0 |
+| operation | 1 | 15.8 | 15.8 |
+| mismatch | 30 | 25.5 | 1.0 |
+| offset | 30 | 14.6 | 0.6 |
+| flatness | 3 | 11.4 | 4.2 |
+| gate, and the planted fault's gate run | 4 | about 4 | 1.1 |
+| quad_match (pixel_quad) | 3 | 1.2 | 0.4 |
 | noise, stability, sink_match | | under 1 | |
 
 The figures are the spans of each run's folder in that CI run, with eight runs sharing the cores, so they run high against a run on an idle core.
