@@ -1,0 +1,21 @@
+// Typical values. The model fit writes its own copy of this file at each corner.
+parameter real STEP_MV = 20.2;
+parameter real STEP_LEVEL_V = 0.109;
+parameter real STEP_PER_V = 6.5;
+parameter real STEP_DRIFT = 0.002;
+parameter real GATE_OPEN_NS = -0.3;
+parameter real GATE_OPEN_TAU_NS = 0.06;
+parameter real GATE_CLOSE_NS = -0.25;
+parameter real GATE_CLOSE_TAU_NS = 0.08;
+parameter real WINDOW_OPEN_DELAY_NS = 0.136;
+parameter real WINDOW_CLOSE_DELAY_NS = 0.136;
+parameter real LEVEL_GAIN = 0.79;
+parameter real LEVEL_SHIFT_V = 0.047;
+parameter real LEVEL_TAU_US = 1.3;
+parameter real DROOP_MV_PER_US = 0.005;
+parameter real RELEASE_MV = 8.47;
+parameter real REFERENCE_RELEASE_MV = 8.32;
+parameter real FOLLOWER_GAIN = 0.82;
+parameter real FOLLOWER_SHIFT_V = 0.45;
+parameter real NOISE_MV = 0.41;
+parameter real OFFSET_MV = 1.0;

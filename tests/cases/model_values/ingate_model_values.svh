@@ -1,0 +1,21 @@
+// Round values for the model's tests, with no noise, offset or droop
+parameter real STEP_MV = 20.0;
+parameter real STEP_LEVEL_V = 0.12;
+parameter real STEP_PER_V = 5.0;
+parameter real STEP_DRIFT = 0.01;
+parameter real GATE_OPEN_NS = -0.3;
+parameter real GATE_OPEN_TAU_NS = 0.06;
+parameter real GATE_CLOSE_NS = -0.25;
+parameter real GATE_CLOSE_TAU_NS = 0.08;
+parameter real WINDOW_OPEN_DELAY_NS = 0.136;
+parameter real WINDOW_CLOSE_DELAY_NS = 0.136;
+parameter real LEVEL_GAIN = 0.5;
+parameter real LEVEL_SHIFT_V = 0.02;
+parameter real LEVEL_TAU_US = 1.0;
+parameter real DROOP_MV_PER_US = 0.0;
+parameter real RELEASE_MV = 8.0;
+parameter real REFERENCE_RELEASE_MV = 7.0;
+parameter real FOLLOWER_GAIN = 0.8;
+parameter real FOLLOWER_SHIFT_V = 0.4;
+parameter real NOISE_MV = 0.0;
+parameter real OFFSET_MV = 0.0;
