@@ -1,13 +1,14 @@
 # ingate build
 
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/pixel_quad.spice
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists layout lock column test code-sweep swing crossed-corners flatness-running clean
+.PHONY: all netlists layout lock column test code-sweep swing crossed-corners flatness-running production-trim clean
 
 all: netlists layout cosim
 
@@ -72,6 +73,15 @@ flatness-running: all
 	  "$$(sed -n 's/^post = "\(python3 -m measure.steps.*\)"$$/\1/p' signoff/ingate.toml)" > build/flatness_running/config.toml
 	signoff sim build/flatness_running/config.toml flatness_running --corner ff_hot \
 	  --out build/signoff/flatness_running | tee build/flatness_running.log
+
+# production trim on the model over the mismatch samples at tt, outside CI
+PRODUCTION := build/signoff/production
+production-trim: all
+	signoff sim signoff/ingate.toml mismatch offset --corner tt -j 3 --out $(PRODUCTION) | tee build/production.log
+	signoff sim signoff/ingate.toml model --corner tt --out $(PRODUCTION)_model | tee -a build/production.log
+	python3 scripts/production_trim.py --mismatch $(PRODUCTION) --offset $(PRODUCTION) \
+	  --values $(PRODUCTION)_model/spec/model/tt/ingate_model_values.svh --out build/production_trim \
+	  | tee -a build/production.log
 
 # tests and sign-off, as CI runs them
 test: all

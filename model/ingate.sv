@@ -51,24 +51,25 @@ module ingate #(
 );
   real tap, vwl, win;
   real follower0, follower1, follower2, follower3, follower4, follower5, follower6, follower7;
+  real counted0, counted1, counted2, counted3, counted4, counted5, counted6, counted7, counted;
 
   // pixels
   pixel pixel0 (.anode(anode0), .win(win), .rst(rst0), .sel(sel0), .vrst(vrst), .vdd(vdd),
-                .follower(follower0));
+                .follower(follower0), .counted(counted0));
   pixel pixel1 (.anode(anode1), .win(win), .rst(rst1), .sel(sel1), .vrst(vrst), .vdd(vdd),
-                .follower(follower1));
+                .follower(follower1), .counted(counted1));
   pixel pixel2 (.anode(anode2), .win(win), .rst(rst2), .sel(sel2), .vrst(vrst), .vdd(vdd),
-                .follower(follower2));
+                .follower(follower2), .counted(counted2));
   pixel pixel3 (.anode(anode3), .win(win), .rst(rst3), .sel(sel3), .vrst(vrst), .vdd(vdd),
-                .follower(follower3));
+                .follower(follower3), .counted(counted3));
   pixel pixel4 (.anode(anode4), .win(win), .rst(rst4), .sel(sel4), .vrst(vrst), .vdd(vdd),
-                .follower(follower4));
+                .follower(follower4), .counted(counted4));
   pixel pixel5 (.anode(anode5), .win(win), .rst(rst5), .sel(sel5), .vrst(vrst), .vdd(vdd),
-                .follower(follower5));
+                .follower(follower5), .counted(counted5));
   pixel pixel6 (.anode(anode6), .win(win), .rst(rst6), .sel(sel6), .vrst(vrst), .vdd(vdd),
-                .follower(follower6));
+                .follower(follower6), .counted(counted6));
   pixel pixel7 (.anode(anode7), .win(win), .rst(rst7), .sel(sel7), .vrst(vrst), .vdd(vdd),
-                .follower(follower7));
+                .follower(follower7), .counted(counted7));
 
   // readout
   column_sink #(.SEED(NOISE_SEED)) sink (
@@ -86,7 +87,9 @@ module ingate #(
     .vtrim_hi(vtrim_hi), .vtrim_lo(vtrim_lo), .code({code4, code3, code2, code1, code0}), .tap(tap)
   );
 
-  level_buffer buffer (.tap(tap), .vwl(vwl));
+  assign counted = counted0 + counted1 + counted2 + counted3 + counted4 + counted5 + counted6 + counted7;
+
+  level_buffer buffer (.tap(tap), .counted(counted), .vwl(vwl));
 
   window_driver driver (.window(window), .win_en(win_en), .vwl(vwl), .vdd(vdd), .win(win));
 endmodule

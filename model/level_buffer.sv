@@ -3,6 +3,7 @@
 
 module level_buffer (
   input  real tap,
+  input  real counted,
   output real vwl
 );
   import ingate_model_parameters::*;
@@ -10,6 +11,7 @@ module level_buffer (
   localparam real UPDATE_NS = 10.0;
 
   real     level = 0.0;
+  real     counted_before = 0.0;
   real     target = 0.0;
   realtime updated = 0.0;
 
@@ -24,6 +26,14 @@ module level_buffer (
   always @(tap) begin
     advance();
     target = LEVEL_SHIFT_V + LEVEL_GAIN * tap;
+  end
+
+  // Lift vwl by each count's charge on the window line, which the buffer then
+  // takes back along the same response.
+  always @(counted) begin
+    advance();
+    level += LEVEL_LIFT_MV / 1000.0 * (counted - counted_before);
+    counted_before = counted;
   end
 
   always begin

@@ -8,7 +8,8 @@ module pixel (
   input  logic sel,
   input  real  vrst,
   input  real  vdd,
-  output real  follower
+  output real  follower,
+  output real  counted
 );
   import ingate_model_parameters::*;
 
@@ -23,6 +24,7 @@ module pixel (
 
   real     step_scale = 1.0;
   real     store = 0.0;
+  real     shares = 0.0;
   int      count = 0;
   realtime drooped = 0.0;
   logic    line_open = 1'b0;
@@ -111,6 +113,7 @@ module pixel (
     if (rst === 1'b1 || share < SHARE_FLOOR) return;
     droop();
     store -= step_scale * step(count, level) * share / 1000.0;
+    shares += share;
     count++;
   endtask
 
@@ -124,4 +127,5 @@ module pixel (
   end
 
   assign follower = FOLLOWER_GAIN * store - FOLLOWER_SHIFT_V;
+  assign counted = shares;
 endmodule

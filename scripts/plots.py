@@ -68,11 +68,23 @@ def staircase(trace, out):
     save(figure, out)
 
 
+def trimmed_codes(samples, out):
+    """Histogram of the trimmed code over the mismatch samples, from the production trim."""
+    rows = np.loadtxt(samples, ndmin=2)
+    codes = rows[:, 1].astype(int)
+    figure, axes = new_axes("trimmed code", "samples")
+    edges = np.arange(codes.min() - 1.5, codes.max() + 2.5)
+    axes.hist(codes, bins=edges, rwidth=0.8)
+    axes.set_xticks(range(codes.min() - 1, codes.max() + 2))
+    save(figure, out)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots")
     parser.add_argument("--code-sweep", help="log of make code-sweep")
     parser.add_argument("--gate", action="append", default=[], help="CORNER=run.log of the gate bench")
     parser.add_argument("--staircase", help="store.txt of the flatness bench")
+    parser.add_argument("--trim", help="samples.txt of the production trim")
     parser.add_argument("--out", default="doc/plots")
     arguments = parser.parse_args()
     folder = Path(arguments.out)
@@ -83,6 +95,8 @@ def main():
         gate_profile([text.split("=", 1) for text in arguments.gate], folder / "gate_profile.png")
     if arguments.staircase:
         staircase(arguments.staircase, folder / "staircase.png")
+    if arguments.trim:
+        trimmed_codes(arguments.trim, folder / "trimmed_codes.png")
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ parameter real WINDOW_CLOSE_DELAY_NS = 0.136;
 parameter real LEVEL_GAIN = 0.79;
 parameter real LEVEL_SHIFT_V = 0.047;
 parameter real LEVEL_TAU_US = 1.3;
+parameter real LEVEL_LIFT_MV = 0.05;
 parameter real DROOP_MV_PER_US = 0.005;
 parameter real RELEASE_MV = 8.47;
 parameter real REFERENCE_RELEASE_MV = 8.32;

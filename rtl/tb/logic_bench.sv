@@ -189,15 +189,23 @@ module logic_bench;
   endtask
 
   // model step at code k and its mean over a trial's photons at mid-window
-  function automatic real first_step(input int k, input real scale);
-    real level;
-
-    level = LEVEL_SHIFT_V + LEVEL_GAIN * (VTRIM_HI - (VTRIM_HI - VTRIM_LO) * k / 32.0);
-    return scale * STEP_MV * (1.0 + STEP_PER_V * (STEP_LEVEL_V - level));
+  function automatic real level_at(input int k);
+    return LEVEL_SHIFT_V + LEVEL_GAIN * (VTRIM_HI - (VTRIM_HI - VTRIM_LO) * k / 32.0);
   endfunction
 
+  function automatic real first_step(input int k, input real scale);
+    return scale * STEP_MV * (1.0 + STEP_PER_V * (STEP_LEVEL_V - level_at(k)));
+  endfunction
+
+  // Each window's eight counts lift vwl, which the buffer takes back far more
+  // slowly than a trial lasts, so a trial's photons see on average the lift of
+  // (COUNT_WINDOWS - 1) / 2 windows.
   function automatic real trial_step(input int k, input real scale);
-    return first_step(k, scale) * (1.0 - STEP_DRIFT * (COUNT_WINDOWS - 1) / 2.0) *
+    real lifted;
+
+    lifted = 1.0 - STEP_PER_V * LEVEL_LIFT_MV / 1000.0 * PIXELS * (COUNT_WINDOWS - 1) / 2.0 /
+             (1.0 + STEP_PER_V * (STEP_LEVEL_V - level_at(k)));
+    return first_step(k, scale) * lifted * (1.0 - STEP_DRIFT * (COUNT_WINDOWS - 1) / 2.0) *
            share(PERIOD + WINDOW / 2.0);
   endfunction
 

@@ -1,0 +1,134 @@
+// ingate production trim on the model
+`timescale 1ns / 1ps
+
+module production_trim;
+  import ingate_model_parameters::*;
+
+  localparam real PERIOD = 50.0;
+  localparam real WINDOW_RISE = 25.05;
+  localparam real WINDOW = 1.5;
+  localparam real LASER_DELAY = 25.85;
+  localparam real VDD = 1.8;
+  localparam real VRST = 1.35;
+  localparam real VREF = VRST - 0.16;
+  localparam real VTRIM_HI = 0.17;
+  localparam real VTRIM_LO = 0.01;
+  localparam real AVALANCHE = 1.5;
+  localparam real RECOVERY = 20.0;
+  localparam int  PIXELS = 8;
+  localparam int  TRIM_LIMIT = 4000;
+
+  logic       clk = 1'b0;
+  logic       window = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       start = 1'b0;
+  logic       decision;
+  logic [4:0] code;
+  logic [7:0] rst, sel;
+  logic       rst_ref, win_en, expose, compare, sample, trim_done;
+  real        anode [PIXELS];
+  real        col, ref_out;
+  real        scale [PIXELS];
+  real        offset_mv = 0.0;
+
+  controller trim (
+    .clk, .rst_n, .start, .load(1'b0), .code_in(5'd0), .decision,
+    .code, .rst, .rst_ref, .sel, .win_en, .expose, .compare, .sample, .trim_done
+  );
+
+  ingate column (
+    .anode0(anode[0]), .anode1(anode[1]), .anode2(anode[2]), .anode3(anode[3]),
+    .anode4(anode[4]), .anode5(anode[5]), .anode6(anode[6]), .anode7(anode[7]),
+    .vq(0.9), .vrst(VRST), .vref(VREF), .vtrim_hi(VTRIM_HI), .vtrim_lo(VTRIM_LO), .nbias(0.0),
+    .vdd(VDD), .vss(0.0), .window(window),
+    .code0(code[0]), .code1(code[1]), .code2(code[2]), .code3(code[3]), .code4(code[4]),
+    .rst0(rst[0]), .rst1(rst[1]), .rst2(rst[2]), .rst3(rst[3]),
+    .rst4(rst[4]), .rst5(rst[5]), .rst6(rst[6]), .rst7(rst[7]), .rst_ref(rst_ref),
+    .sel0(sel[0]), .sel1(sel[1]), .sel2(sel[2]), .sel3(sel[3]),
+    .sel4(sel[4]), .sel5(sel[5]), .sel6(sel[6]), .sel7(sel[7]),
+    .win_en(win_en), .compare(compare), .col(col), .ref_out(ref_out), .decision(decision)
+  );
+
+  // run the clock, the windows and the laser
+  always #(PERIOD / 2.0) clk = ~clk;
+
+  initial begin
+    #(WINDOW_RISE);
+    forever begin
+      window = 1'b1;
+      #(WINDOW) window = 1'b0;
+      #(PERIOD - WINDOW);
+    end
+  end
+
+  initial begin
+    #(LASER_DELAY);
+    forever begin
+      if (expose === 1'b1) begin
+        foreach (anode[pixel]) anode[pixel] = AVALANCHE;
+        #(RECOVERY);
+        foreach (anode[pixel]) anode[pixel] = 0.0;
+        #(PERIOD - RECOVERY);
+      end else begin
+        #(PERIOD);
+      end
+    end
+  end
+
+  // read the sample's pixel scales and comparator offset
+  task automatic read_sample();
+    string name;
+    real   value;
+
+    foreach (scale[pixel]) begin
+      name = $sformatf("scale%0d=%%f", pixel);
+      if (!$value$plusargs(name, value)) $fatal(1, "no +scale%0d", pixel);
+      scale[pixel] = value;
+    end
+    if (!$value$plusargs("offset=%f", offset_mv)) $fatal(1, "no +offset");
+    column.pixel0.step_scale = scale[0];
+    column.pixel1.step_scale = scale[1];
+    column.pixel2.step_scale = scale[2];
+    column.pixel3.step_scale = scale[3];
+    column.pixel4.step_scale = scale[4];
+    column.pixel5.step_scale = scale[5];
+    column.pixel6.step_scale = scale[6];
+    column.pixel7.step_scale = scale[7];
+    column.comparator.offset_mv = offset_mv;
+  endtask
+
+  // mean of a pixel's first eight steps at mid-window, at the settled level of a code
+  function automatic real trimmed_step(input int pixel, input int k);
+    real level, share, total;
+
+    level = LEVEL_SHIFT_V + LEVEL_GAIN * (VTRIM_HI - (VTRIM_HI - VTRIM_LO) * k / 32.0);
+    share = 1.0 / ((1.0 + $exp(-(LASER_DELAY - WINDOW_RISE - WINDOW_OPEN_DELAY_NS - GATE_OPEN_NS) /
+                                GATE_OPEN_TAU_NS)) *
+                   (1.0 + $exp((LASER_DELAY - WINDOW_RISE - WINDOW - WINDOW_CLOSE_DELAY_NS - GATE_CLOSE_NS) /
+                               GATE_CLOSE_TAU_NS)));
+    total = 0.0;
+    for (int n = 0; n < 8; n++)
+      total += scale[pixel] * STEP_MV * (1.0 + STEP_PER_V * (STEP_LEVEL_V - level)) * (1.0 - STEP_DRIFT * n);
+    return total / 8.0 * share;
+  endfunction
+
+  // power up, trim and report
+  initial begin
+    int clocks;
+
+    foreach (anode[pixel]) anode[pixel] = 0.0;
+    read_sample();
+    #(4 * PERIOD) rst_n = 1'b1;
+    @(negedge clk) start = 1'b1;
+    @(negedge clk) start = 1'b0;
+    clocks = 0;
+    while (trim_done !== 1'b1 && clocks < TRIM_LIMIT) begin
+      @(posedge clk);
+      clocks++;
+    end
+    if (trim_done !== 1'b1) $fatal(1, "the trim did not end within %0d clocks", TRIM_LIMIT);
+    $display("trimmed_code = %0d", code);
+    foreach (scale[pixel]) $display("step%0d_mv = %.4f", pixel, trimmed_step(pixel, code));
+    $finish;
+  end
+endmodule
