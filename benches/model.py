@@ -24,6 +24,7 @@ STAIR = 12
 STAIR_CODE = 12
 RESET_END = 2.005e-6
 READ_DELAY = 2.0e-6
+HOLD = 100e-6
 NOISE_SEED = 20261220
 
 # photon delays after the clock's rise for the gate profile, across each edge of the window
@@ -56,8 +57,9 @@ class Schedule:
         self.photons = []
         self.probes = {}
         self.end = 0.0
+        self.windows = None
         self.edges_period = None
-        self.selects = []
+        self.selects = {}
         self.changes = {}
         self.stair_start = None
 
@@ -99,14 +101,22 @@ def fit_schedule():
         period += 2
         if code == STAIR_CODE:
             period = extra_fit_photons(schedule, period)
-    schedule.end = (period + 20) * CLOCK
-
     # Read pixel 7 as the readout reads a pixel: selected through its reset, read 2 us after
-    # the reset's release and deselected, then selected again and read 2 us later. The first
-    # read gives the release drop and the pair the dark hold, as a count sees them.
-    schedule.selects = [(0.0, RESET_END + READ_DELAY + 50e-9), (schedule.end - READ_DELAY - 50e-9, schedule.end + 1e-6)]
+    # the release and deselected, then selected again and read 100 us after the first read.
+    # The first read gives the release drop and the pair the dark hold, as a count sees them.
+    # The windows stop after the last photon, as in the flatness bench's holds. Pixel 0, whose
+    # photon comes first, holds the column line for a third of the hold, as the readout's
+    # other pixels do.
+    schedule.windows = period + 2
+    released = RESET_END + READ_DELAY
+    schedule.end = released + HOLD + 50e-9
+    hold_end = schedule.end - READ_DELAY - 50e-9
+    schedule.selects[7] = [(0.0, released + 50e-9), (hold_end, schedule.end + 1e-6)]
+    span = (hold_end - released) / 3
+    middle = max((released + hold_end) / 2, (period + 4) * CLOCK + span / 2)
+    schedule.selects[0] = [(middle - span / 2, middle + span / 2)]
     schedule.probe("released", STORES[7], RESET_END + READ_DELAY)
-    schedule.probe("held", STORES[7], schedule.end - 50e-9)
+    schedule.probe("held", STORES[7], released + HOLD)
     schedule.probe("replica_released", "xdut.xreference.store", RESET_END + READ_DELAY)
 
     # window line edges in the period before the first photon
@@ -181,17 +191,27 @@ def reset_source(schedule):
     return [f"Vreset reset_source 0 pwl({' '.join(points)})"]
 
 
-def select_source(schedule):
-    """Pixel 7's select, on through the first reset as the trim's pixel is, so that its
-    release drop is the one that a compare sees."""
-    points = ["0 0"]
-    for start, end in schedule.selects:
-        if start > 0:
-            points += [f"{start:.9g} 0", f"{start + 100e-12:.9g} {{vdd}}"]
-        else:
-            points = ["0 {vdd}"]
-        points += [f"{end:.9g} {{vdd}}", f"{end + 100e-12:.9g} 0"]
-    return [f"Vselect7 select7_source 0 pwl({' '.join(points)})", "Rsel7 select7_source sel7 50"]
+def window_source(schedule):
+    """Windows from the start, for a number of periods where the schedule stops them. A pulse
+    source sets breakpoints only for its pulses, so a stopped train costs nothing."""
+    count = f" {schedule.windows}" if schedule.windows else ""
+    return f"Vwindow window_source 0 pulse(0 {{vdd}} 25n 100p 100p 1.4n 50n{count})"
+
+
+def select_sources(schedule):
+    """Each pixel's select, from the schedule's spans."""
+    lines = []
+    for pixel in range(PIXELS):
+        points = ["0 0"]
+        for start, end in schedule.selects.get(pixel, []):
+            if start > 0:
+                points += [f"{start:.9g} 0", f"{start + 100e-12:.9g} {{vdd}}"]
+            else:
+                points = ["0 {vdd}"]
+            points += [f"{end:.9g} {{vdd}}", f"{end + 100e-12:.9g} 0"]
+        lines += [f"Vselect{pixel} select{pixel}_source 0 pwl({' '.join(points)})",
+                  f"Rsel{pixel} select{pixel}_source sel{pixel} 50"]
+    return lines
 
 
 def trigger_sources(schedule):
@@ -218,13 +238,12 @@ def transient_deck(title, schedule, header, netlist, vdd):
         "Vrst_source vrst_source 0 {vrst}",
         ".option method=trap trtol=1 klu",
         ".param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9",
-        "Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)",
+        window_source(schedule),
         *code_sources(schedule),
         *reset_source(schedule),
         *(f"Rrst{pixel} reset_source rst{pixel} 50" for pixel in range(PIXELS)),
         "Rrst_ref reset_source rst_ref 50",
-        *(f"Rsel{pixel} 0 sel{pixel} 50" for pixel in range(PIXELS - 1)),
-        *select_source(schedule),
+        *select_sources(schedule),
         "Vwin_en win_en_source 0 {vdd}",
         "Rwin_en win_en_source win_en 50",
         "Rcompare 0 compare 50",

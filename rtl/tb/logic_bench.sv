@@ -515,6 +515,8 @@ module logic_bench;
     run_trim(0.55, 0, done);
     power_up(2.0, 1.0);
     run_trim(2.0, 0, done);
+    power_up(3.0, 1.0);
+    run_trim(3.0, 0, done);
     $display("  %0d failures so far", failures);
 
     // load a code whose step is 20 mV on this column, then read frames

@@ -7,7 +7,7 @@ The column model is a real-number SystemVerilog description of the ingate column
 | Instance | Module | Behaviour |
 |---|---|---|
 | `string` | `trim_string` | tap = vtrim_hi - (vtrim_hi - vtrim_lo) k / 32, for the code k from 0 to 31 |
-| `buffer` | `level_buffer` | vwl moves toward LEVEL_SHIFT_V + LEVEL_GAIN tap with the time constant LEVEL_TAU_US |
+| `buffer` | `level_buffer` | vwl moves toward LEVEL_SHIFT_V + LEVEL_GAIN tap with the time constant LEVEL_TAU_US, and each counted photon lifts it by LEVEL_LIFT_MV times its share |
 | `driver` | `window_driver` | the line goes to vwl WINDOW_OPEN_DELAY_NS after `window` rises with `win_en` high, and to vdd WINDOW_CLOSE_DELAY_NS after it falls |
 | `pixel0` to `pixel7` | `pixel` | each avalanche lowers the store by s(n, vwl) g(t), as below, and the store droops by DROOP_MV_PER_US |
 | `reference` | `reference_follower` | `rst_ref` holds the replica at vref, and its release leaves vref - REFERENCE_RELEASE_MV |
@@ -28,7 +28,7 @@ The read noise is a Gaussian draw of NOISE_MV rms at the follower gate, redrawn 
 
 ## Parameters
 
-Every fitted number is a `parameter real` of the package `ingate_model_parameters`, whose body is `` `include "ingate_model_values.svh" ``. The values file is found only through `-I`, so that the model fit can write its own copy for each corner. `model/values/ingate_model_values.svh` holds the typical values, and compiling without a values file on the include path fails. The package must be compiled before the other model files:
+Every fitted number is a `parameter real` of the package `ingate_model_parameters`, whose body is `` `include "ingate_model_values.svh" ``. The values file is found only through `-I`, so that the model fit can write its own copy for each corner. `model/values/ingate_model_values.svh` holds the typical values, the model bench's fit at tt, and compiling without a values file on the include path fails. The package must be compiled before the other model files:
 
     iverilog -g2012 -I model/values -s TOP -o run.vvp model/ingate_model_parameters.sv \
       model/column_sink.sv model/comparator.sv model/ingate.sv model/level_buffer.sv \
@@ -49,7 +49,7 @@ The bench runs clk at 20 MHz with a 1.5 ns window from each falling edge, and fi
 
 - power-up and a trim with start and load pulsed in a count phase, a compare and a settle, then four readout frames with start and load pulsed twice,
 - rst_n pulled low after the second trial of a trim, then a full trim,
-- trims with the trim pixel's step scaled by 0.8, 1.3, 0.55 and 2.0, which end inside the range, on code 31 and on code 0,
+- trims with the trim pixel's step scaled by 0.8, 1.3, 0.55, 2.0 and 3.0, which end inside the range, on code 31 and on code 0,
 - a load of code 23 with every step scaled to 20 mV at that code, then three readout frames.
 
 Every trial must count exactly eight exposed windows between the trim pixel's reset and its compare, with that pixel not selected while exposed and selected at the compare. The trim must end within 4000 clocks after five or six trials. The bench computes the mean of a trial's eight steps at mid-window from the model's equations for every code. It accepts the code nearest 20 mV, and any code within half a code step of 20 mV once the allowance for the comparator's offset, the release mismatch and three sigma of read noise, shared over eight photons, is added. After a load no trial may run.
