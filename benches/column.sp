@@ -7,10 +7,11 @@ Vrst_source vrst_source 0 {vrst}
 .param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9
 .option method=trap trtol=1 klu
 
-* controller timing, in clocks of 50 ns after the start edge at 250 ns
-.param clock=50n start=250n compare=16 busy={2 + 8 + compare}
+* controller timing, in clocks of 50 ns after the edge at 250 ns that first
+* samples start, whose synchroniser takes the first two
+.param clock=50n start=250n sync=2 compare=16 busy={2 + 8 + compare}
 .param settle4=152 settle3=112 settle2=88 settle1=72 settle0=64
-.param reset1={settle4 + busy + settle3} reset2={reset1 + busy + settle2}
+.param reset1={sync + settle4 + busy + settle3} reset2={reset1 + busy + settle2}
 .param reset3={reset2 + busy + settle1} reset4={reset3 + busy + settle0}
 .param rounding={reset4 + busy + settle0}
 .param trim_clocks={rounding + 2 + 4 + settle0 + 4 + compare + settle0 + 2}
@@ -29,7 +30,7 @@ Bwindow window_source 0 V = v(window_trim) + v(window_burst)
 * The laser fires at mid-window in the exposed windows of the trim, from the
 * window before each count to the window after it, so that expose alone
 * decides.
-Vlaser0 laser0 0 pulse(0 1 {start + (settle4 + 1) * clock + 25.85n} 20p 20p 0.56n 50n 10)
+Vlaser0 laser0 0 pulse(0 1 {start + (sync + settle4 + 1) * clock + 25.85n} 20p 20p 0.56n 50n 10)
 Vlaser1 laser1 0 pulse(0 1 {start + (reset1 + 1) * clock + 25.85n} 20p 20p 0.56n 50n 10)
 Vlaser2 laser2 0 pulse(0 1 {start + (reset2 + 1) * clock + 25.85n} 20p 20p 0.56n 50n 10)
 Vlaser3 laser3 0 pulse(0 1 {start + (reset3 + 1) * clock + 25.85n} 20p 20p 0.56n 50n 10)

@@ -6,6 +6,8 @@ from pathlib import Path
 RTL = Path(__file__).resolve().parents[1] / "rtl" / "controller.sv"
 CLOCK = 50e-9
 RESET_CLOCKS = 2
+# start passes two flops before the controller leaves idle
+SYNC_CLOCKS = 2
 COUNT_WINDOWS = 8
 SETTLES = ("SETTLE4_LAST", "SETTLE3_LAST", "SETTLE2_LAST", "SETTLE1_LAST", "SETTLE0_LAST")
 NAMES = (*SETTLES, "COUNT_LAST", "COMPARE_LAST", "COMPARE_PULSE", "SIGNAL_SAMPLE", "RESET_SAMPLE",
@@ -34,11 +36,12 @@ def phase_lengths(text=None):
 
 def trial_starts(text=None):
     """Clock after the start edge at which each trial's reset begins, the five bit trials
-    and then the rounding trial, with the clock at which the trim ends."""
+    and then the rounding trial, with the clock at which the trim ends. The start edge is
+    the first rising edge of clk that samples start high."""
     phases = phase_lengths(text)
     settle, compare = phases["settle"], phases["compare"]
     busy = RESET_CLOCKS + COUNT_WINDOWS + compare
-    starts, clock = [], 0
+    starts, clock = [], SYNC_CLOCKS
     for trial in range(5):
         clock += settle[trial]
         starts.append(clock)

@@ -6,6 +6,11 @@ module controller_clock_gate (
   input  logic enable,
   output logic gated_clk
 );
+`ifdef SYNTHESIS
+  // Use the kit's integrated gate. A latch and an AND gate placed apart give a
+  // runt pulse at clk's fall, where the window opens, when the AND sees clk late.
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+`else
   logic enable_latched;
 
   // hold the enable while clk is high
@@ -13,6 +18,49 @@ module controller_clock_gate (
     if (!clk) enable_latched = enable;
 
   assign gated_clk = clk & enable_latched;
+`endif
+endmodule
+
+module controller_clock_inverter (
+  input  logic in,
+  output logic out
+);
+`ifdef SYNTHESIS
+  // keep a kit cell here, where the timing flow puts a generated clock
+  sky130_fd_sc_hd__inv_1 inverter (.A(in), .Y(out));
+`else
+  assign out = !in;
+`endif
+endmodule
+
+module controller_toggle #(
+  parameter bit FALLING = 1'b0
+) (
+  input  logic clk,
+  input  logic clear_n,
+  output logic q
+);
+`ifdef SYNTHESIS
+  // Place the kit's flops with both outputs. Q_N feeds the toggle with no
+  // inverter, and these flops' clocks draw less than the ones synthesis picks.
+  logic q_n;
+
+  if (FALLING) begin : falling
+    sky130_fd_sc_hd__dfbbn_1 flop (
+      .CLK_N(clk), .D(q_n), .RESET_B(clear_n), .SET_B(1'b1), .Q(q), .Q_N(q_n)
+    );
+  end else begin : rising
+    sky130_fd_sc_hd__dfrbp_1 flop (.CLK(clk), .D(q_n), .RESET_B(clear_n), .Q(q), .Q_N(q_n));
+  end
+`else
+  logic edge_clk;
+
+  assign edge_clk = FALLING ? !clk : clk;
+
+  always_ff @(posedge edge_clk or negedge clear_n)
+    if (!clear_n) q <= 1'b0;
+    else q <= !q;
+`endif
 endmodule
 
 module controller #(
@@ -94,6 +142,8 @@ module controller #(
   logic       count_hold, half, half_next;
   logic       phase_end, part_end, half_end, restart;
   logic [4:0] code_kept;
+  logic       reset_meta, reset_n;
+  logic       start_meta, start_sync, load_meta, load_sync;
 
   // Match the current count. Every matched count ends in three ones except
   // the compare pulse, so the decode of the low bits stays small.
@@ -168,11 +218,11 @@ module controller #(
 
     case (state)
       IDLE:
-        if (start) begin
+        if (start_sync) begin
           state_next     = SETTLE;
           code_next      = 5'b10000;
           bit_index_next = 3'd4;
-        end else if (load) begin
+        end else if (load_sync) begin
           state_next     = FINAL;
           code_next      = code_in;
           bit_index_next = 3'd4;
@@ -289,42 +339,36 @@ module controller #(
     endcase
   end
 
-  // Count the phase clocks in a ripple counter. Only count[0] sees clk, and
-  // each upper bit is clocked by the fall of the bit below, so the timing
-  // flow must declare count[0] to count[7] as generated clocks divided from
-  // clk by 2 to 256. The count is read only through the decode into the next
-  // rising edge of clk, a full-cycle path that must cover the ripple delay.
-  logic count_low, count_clear_n;
+  // Count the phase clocks in a ripple counter. count[0] toggles on the fall
+  // of clk, and each upper bit on the fall of the bit below through an
+  // inverter, on whose output the timing flow creates that stage's generated
+  // clock. The count moves in the second half of a clock and is read through
+  // the decode at the next rising edge, so paths from the counter have half a
+  // clock for setup and for hold, which keeps delay cells off its nets.
+  logic count_clear_n;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) count_low <= 1'b0;
-    else count_low <= !count_low && !restart;
+  // Clear the counter for the clock after each restart. count_hold is set at
+  // the restart edge and released at the first rising edge without one, half
+  // a clock before count[0] first toggles.
+  assign count_clear_n = reset_n & !count_hold;
 
-  assign count[0] = count_low;
-
-  // Clear the upper bits for the clock after each restart. The clear is
-  // released just after the next rising edge, where count[0] rises, so the
-  // nearest edge that clocks an upper bit is a full clock away.
-  assign count_clear_n = rst_n & !count_hold;
+  controller_toggle #(.FALLING(1'b1)) low (.clk(clk), .clear_n(count_clear_n), .q(count[0]));
 
   for (genvar i = 1; i < 8; i++) begin : ripple
-    logic stage;
+    logic stage_clk;
 
-    always_ff @(negedge count[i - 1] or negedge count_clear_n)
-      if (!count_clear_n) stage <= 1'b0;
-      else stage <= !stage;
-
-    assign count[i] = stage;
+    controller_clock_inverter clock_inverter (.in(count[i - 1]), .out(stage_clk));
+    controller_toggle stage (.clk(stage_clk), .clear_n(count_clear_n), .q(count[i]));
   end
 
   // Clock each register group only when it changes. The group gates are fed
   // from control_clk, so they see a clock only on the edges that change a
   // register.
-  logic        control_clk, state_clk, trim_clk, slot_clk, readout_clk;
+  logic        control_clk, state_clk, trim_clk, slot_clk, readout_clk, input_clk;
   logic [12:0] state_bits, state_bits_next;
   logic [3:0]  trim_outputs, trim_outputs_next;
   logic [3:0]  slot_outputs, slot_outputs_next;
-  logic        state_change, trim_change, slot_change, readout_change;
+  logic        state_change, trim_change, slot_change, readout_change, idle;
 
   assign state_bits        = {state, code, bit_index, half};
   assign state_bits_next   = {state_next, code_next, bit_index_next, half_next};
@@ -337,10 +381,11 @@ module controller #(
   assign trim_change    = trim_outputs_next != trim_outputs;
   assign slot_change    = slot_outputs_next != slot_outputs;
   assign readout_change = pixel_next != pixel || part_next != part;
+  assign idle           = state == IDLE;
 
   controller_clock_gate control_gate (
     .clk(clk),
-    .enable(state_change || trim_change || slot_change || readout_change),
+    .enable(state_change || trim_change || slot_change || readout_change || idle),
     .gated_clk(control_clk)
   );
 
@@ -368,9 +413,38 @@ module controller #(
     .gated_clk(readout_clk)
   );
 
-  // update the registers
-  always_ff @(posedge state_clk or negedge rst_n)
+  // Clock the synchronisers only in idle. The state is held in idle until the
+  // reset synchroniser has released it, and start and load are ignored after.
+  controller_clock_gate input_gate (
+    .clk(control_clk),
+    .enable(idle),
+    .gated_clk(input_clk)
+  );
+
+  // Assert the reset at once and release it on a clock edge, two flops after
+  // rst_n rises. start and load pass two flops each. Their flops are cleared
+  // by rst_n itself, so that a start held through the release is sampled
+  // while the reset synchroniser still counts.
+  always_ff @(posedge input_clk or negedge rst_n)
     if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+      start_meta <= 1'b0;
+      start_sync <= 1'b0;
+      load_meta  <= 1'b0;
+      load_sync  <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+      start_meta <= start;
+      start_sync <= start_meta;
+      load_meta  <= load;
+      load_sync  <= load_meta;
+    end
+
+  // update the registers
+  always_ff @(posedge state_clk or negedge reset_n)
+    if (!reset_n) begin
       state     <= IDLE;
       code      <= '0;
       bit_index <= '0;
@@ -382,8 +456,8 @@ module controller #(
       half      <= half_next;
     end
 
-  always_ff @(posedge trim_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge trim_clk or negedge reset_n)
+    if (!reset_n) begin
       win_en    <= 1'b0;
       expose    <= 1'b0;
       compare   <= 1'b0;
@@ -395,8 +469,8 @@ module controller #(
       trim_done <= trim_done_next;
     end
 
-  always_ff @(posedge slot_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge slot_clk or negedge reset_n)
+    if (!reset_n) begin
       select      <= 1'b0;
       reset_pulse <= 1'b0;
       sample      <= 1'b0;
@@ -408,8 +482,8 @@ module controller #(
       count_hold  <= restart;
     end
 
-  always_ff @(posedge readout_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge readout_clk or negedge reset_n)
+    if (!reset_n) begin
       pixel <= 3'(TRIM_PIXEL);
       part  <= SIGNAL_PART;
     end else begin

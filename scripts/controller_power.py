@@ -31,11 +31,7 @@ BENCH = "controller_power_tb"
 TRIM_CLOCKS = timing.trim_clocks()
 TRIM_CLOCKS_NO_ROUNDING = timing.trim_clocks(rounding=False)
 
-CLOCK_GATE_STUB = """\
-module controller_clock_gate (input clk, input enable, output gated_clk);
-  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
-endmodule
-"""
+RIPPLE_STAGES = 7
 
 BENCH_TEMPLATE = """\
 // controller power bench
@@ -92,7 +88,7 @@ STA_TEMPLATE = """\
 read_liberty {{{liberty}}}
 read_verilog {{{netlist}}}
 link_design {top}
-set_wire_load_model -name Small
+{parasitics}
 create_clock -name clk -period {period} [get_ports clk]
 read_vcd -scope {scope} {{{vcd}}}
 puts "== annotation"
@@ -171,17 +167,14 @@ def synthesize(build, liberty):
 
     yosys = find_tool("yosys")
     progress(f"synthesizing {RTL.name} against {liberty.name}")
-    stub = build / "controller_clock_gate.v"
-    stub.write_text(CLOCK_GATE_STUB)
     partial = netlist.with_suffix(".partial.v")
     script = build / "synthesize.ys"
     dont_use = "-dont_use sky130_fd_sc_hd__lpflow_*"
 
-    # Keep the RTL gate module out of slang and put the kit's latch clock gate in its place.
+    # Define SYNTHESIS, as the flow's yosys does, so that the RTL places its kit cells.
     script.write_text("\n".join([
-        f"read_slang --blackboxed-module controller_clock_gate {RTL}",
         f"read_liberty -lib {liberty}",
-        f"read_verilog -overwrite {stub}",
+        f"read_slang -D SYNTHESIS --top {TOP} {RTL}",
         f"synth -top {TOP} -flatten",
         f"dfflibmap -liberty {liberty} {dont_use}",
         f"abc -liberty {liberty} {dont_use}",
@@ -195,17 +188,21 @@ def synthesize(build, liberty):
     if warnings.strip():
         progress(warnings.rstrip())
 
-    # check the mapping
-    text = (build / "synthesize.log").read_text()
-    if "Replacing existing blackbox module `\\controller_clock_gate'" not in text:
-        raise PowerError("yosys did not replace controller_clock_gate, check the RTL module name")
+    # check the mapping and the kit cells that the RTL places
     mapped = partial.read_text()
     unmapped = sorted(set(re.findall(r"^\s*(\\?\$\S+)\s", mapped, re.MULTILINE)))
     if unmapped:
         raise PowerError(f"yosys left unmapped cells: {', '.join(unmapped)}")
-    gates = len(re.findall(r"sky130_fd_sc_hd__dlclkp_1\s", mapped))
+    expected = len(re.findall(r"^\s*controller_clock_gate\s+\w+\s*\(", RTL.read_text(),
+                              re.MULTILINE))
+    gates = len(re.findall(r"sky130_fd_sc_hd__dlclkp_1\s+\\\w+_gate\.gate\s", mapped))
+    inverters = len(re.findall(r"sky130_fd_sc_hd__\w+\s+\\ripple\[\d\]\.clock_inverter\.inverter\s",
+                               mapped))
+    if gates != expected or inverters != RIPPLE_STAGES:
+        raise PowerError(f"the netlist has {gates} kit clock gates and {inverters} ripple inverters, "
+                         f"expected {expected} and {RIPPLE_STAGES}")
     flops = len(re.findall(r"sky130_fd_sc_hd__df\w+\s", mapped))
-    progress(f"netlist has {flops} flops and {gates} clock gates")
+    progress(f"netlist has {flops} flops, {gates} clock gates and {inverters} ripple inverters")
     partial.replace(netlist)
     return netlist
 
@@ -340,12 +337,15 @@ def driven_nets(netlist):
     return nets
 
 
-def sta_power(build, liberty, netlist, top, vcd, scope, instances=0):
-    """Total power (W), annotation counts and the highest-power instances."""
+def sta_power(build, liberty, netlist, top, vcd, scope, instances=0, spef=None):
+    """Total power (W), annotation counts and the highest-power instances, with the
+    extracted parasitics where a SPEF is given and estimated wire loads otherwise."""
     sta = find_tool("sta")
     script = build / "power.tcl"
+    parasitics = f"read_spef {{{spef}}}" if spef else "set_wire_load_model -name Small"
     script.write_text(STA_TEMPLATE.format(
-        liberty=liberty, netlist=netlist, top=top, period=CLOCK_NS, scope=scope, vcd=vcd,
+        liberty=liberty, netlist=netlist, top=top, parasitics=parasitics, period=CLOCK_NS,
+        scope=scope, vcd=vcd,
         instances="report_power -instances [get_cells *] -digits 6" if instances else ""))
     progress("running OpenSTA")
     output = run_tool([sta, "-no_init", "-no_splash", "-exit", str(script)], build, "OpenSTA")

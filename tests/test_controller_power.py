@@ -90,9 +90,9 @@ def test_missing_tools_fail(tmp_path):
 
 
 def test_trim_plan():
-    assert power.trim_plan([1, 1, 0, 1, 0, 1]) == ([16, 24, 28, 26, 27, 27], 27, 838)
-    assert power.trim_plan([0, 0, 0, 0, 0, 0]) == ([16, 8, 4, 2, 1, 1], 0, 838)
-    assert power.trim_plan([1, 1, 1, 1, 1, 0]) == ([16, 24, 28, 30, 31], 31, 684)
+    assert power.trim_plan([1, 1, 0, 1, 0, 1]) == ([16, 24, 28, 26, 27, 27], 27, 840)
+    assert power.trim_plan([0, 0, 0, 0, 0, 0]) == ([16, 8, 4, 2, 1, 1], 0, 840)
+    assert power.trim_plan([1, 1, 1, 1, 1, 0]) == ([16, 24, 28, 30, 31], 31, 686)
 
 
 def test_wrong_sequence_fails():
@@ -142,7 +142,7 @@ def test_operation_run(build):
     result = run_script("--decisions", "110101", "--microseconds", "290", "--build", str(build))
     assert result.returncode == 0
     values = figures(result.stdout)
-    assert "trim done code 27 at 42151 ns" in result.stderr
+    assert "trim done code 27 at 42251 ns" in result.stderr
     assert values["annotated_pct"] == 100.0
     assert values["controller_ua"] == pytest.approx(values["controller_uw"] / 1.8, rel=1e-3)
     assert 0.1 < values["controller_uw"] < 100
@@ -157,3 +157,73 @@ def test_readout_frames_scale(build):
     assert one.returncode == 0 and two.returncode == 0
     assert figures(two.stdout)["controller_uw"] == pytest.approx(
         figures(one.stdout)["controller_uw"], rel=0.05)
+
+
+INVERTER_NETLIST = """\
+module probe (clk, out);
+  input clk;
+  output out;
+  sky130_fd_sc_hd__inv_1 inverter (.A(clk), .Y(out));
+endmodule
+"""
+
+SPEF_TEMPLATE = """\
+*SPEF "IEEE 1481-1998"
+*DESIGN "probe"
+*DATE "0"
+*VENDOR "ingate"
+*PROGRAM "test"
+*VERSION "1"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*PORTS
+clk I
+out O
+
+*D_NET out {cap}
+*CONN
+*I inverter:Y O
+*P out O
+*CAP
+1 out {cap}
+*RES
+1 inverter:Y out 1
+*END
+"""
+
+
+def write_inverter_vcd(path, period_ns, length_ns):
+    """Clock into the inverter probe, and its output."""
+    lines = ["$timescale 1ps $end", "$scope module bench $end", "$scope module dut $end",
+             "$var wire 1 ! clk $end", "$var wire 1 \" out $end", "$scope module inverter $end",
+             "$var wire 1 ! A $end", "$var wire 1 \" Y $end", "$upscope $end", "$upscope $end",
+             "$upscope $end", "$enddefinitions $end", "#0", "$dumpvars", "1!", "0\"", "$end"]
+    half = period_ns * 500
+    for step in range(1, 2 * length_ns // period_ns + 1):
+        lines += [f"#{step * half}", "0!\n1\"" if step % 2 else "1!\n0\""]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_extracted_load_known_answer(tmp_path):
+    # Ten more femtofarads on a net that toggles at 20 MHz switch 0.5 C V^2 f more.
+    netlist = tmp_path / "probe.v"
+    netlist.write_text(INVERTER_NETLIST)
+    vcd = tmp_path / "probe.vcd"
+    write_inverter_vcd(vcd, power.CLOCK_NS, 10000)
+    totals = []
+    for cap in (10, 20):
+        spef = tmp_path / f"probe_{cap}.spef"
+        spef.write_text(SPEF_TEMPLATE.format(cap=cap))
+        total, _, _ = power.sta_power(tmp_path, power.LIBERTY, netlist, "probe", vcd, "bench/dut",
+                                      spef=spef)
+        totals.append(total)
+    expected = 0.5 * 10e-15 * power.VDD ** 2 * 2e9 / power.CLOCK_NS
+    print(f"10 fF more draw {(totals[1] - totals[0]) * 1e6:.4f} uW, expected {expected * 1e6:.4f} uW")
+    assert totals[1] - totals[0] == pytest.approx(expected, rel=0.1)

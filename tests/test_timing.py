@@ -26,7 +26,7 @@ RTL_TEXT = """
 
 def test_known_trim_length():
     print("trim length from a known table", flush=True)
-    bits = 144 + 112 + 88 + 72 + 64 + 5 * 26
+    bits = 2 + 144 + 112 + 88 + 72 + 64 + 5 * 26
     assert timing.trim_clocks(text=RTL_TEXT) == bits + (64 + 64 + 26) + 66
     assert timing.trim_clocks(rounding=False, text=RTL_TEXT) == bits + 66
 
@@ -35,16 +35,16 @@ def test_longer_first_settle_moves_every_later_phase():
     print("first settle of 200 clocks", flush=True)
     text = RTL_TEXT.replace("8'd143", "8'd199")
     assert timing.trim_clocks(text=text) == timing.trim_clocks(text=RTL_TEXT) + 56
-    assert timing.exposures(text=text)[0] == (202, 8)
-    assert timing.exposures(text=text)[1] == (284 + 56, 8)
+    assert timing.exposures(text=text)[0] == (204, 8)
+    assert timing.exposures(text=text)[1] == (286 + 56, 8)
 
 
 def test_exposures_and_compares_in_order():
     print("exposed windows and decisions", flush=True)
     runs = timing.exposures(text=RTL_TEXT)
-    assert runs[:2] == [(146, 8), (284, 8)]
-    assert runs[-2:] == [(676, 4), (744, 4)]
-    assert timing.compares(text=RTL_TEXT) == [169, 307, 421, 519, 609, 763]
+    assert runs[:2] == [(148, 8), (286, 8)]
+    assert runs[-2:] == [(678, 4), (746, 4)]
+    assert timing.compares(text=RTL_TEXT) == [171, 309, 423, 521, 611, 765]
 
 
 def test_missing_constant_fails():
@@ -66,3 +66,4 @@ def test_column_deck_follows_the_rtl():
     phases = timing.phase_lengths()
     assert [int(found[f"settle{bit}"]) for bit in (4, 3, 2, 1, 0)] == phases["settle"]
     assert int(found["compare"]) == phases["compare"]
+    assert int(found["sync"]) == timing.SYNC_CLOCKS
