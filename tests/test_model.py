@@ -93,8 +93,10 @@ def test_typical_values_run(tmp_path):
     print("the probe with the committed typical values", flush=True)
     found = run_probe(tmp_path, MODEL / "values")
     assert found["decision_fresh"] == 1
-    # one read, with read noise of 0.41 mV rms
-    assert found["release_drop_mv"] == pytest.approx(8.47, abs=2.0)
+    # one read, with read noise of about 0.4 mV rms
+    values = (MODEL / "values" / "ingate_model_values.svh").read_text()
+    release = float(re.search(r"RELEASE_MV = (\S+);", values).group(1))
+    assert found["release_drop_mv"] == pytest.approx(release, abs=2.0)
 
 
 def test_missing_values_file_fails(tmp_path):

@@ -33,6 +33,7 @@ module logic_bench;
 
   // limits
   localparam int POWER_UP_CLOCKS = 200;
+  localparam int LOAD_HOLD_CLOCKS = 2;
   localparam int IDLE_CLOCKS = 10;
   localparam int TRIM_LIMIT = 4000;
   localparam int CLOCK_LIMIT = 40000;
@@ -525,10 +526,13 @@ module logic_bench;
     $display("power-up and load of code %0d, steps scaled by %.3f", loaded, scale);
     power_up(1.0, scale);
     start = 1'b0;
+    // Hold code_in while load passes its synchroniser, then change it, which the
+    // controller must ignore.
     code_in = 5'(loaded);
     load = 1'b1;
     @(negedge clk);
     load = 1'b0;
+    repeat (LOAD_HOLD_CLOCKS) @(negedge clk);
     code_in = ~5'(loaded);
     wait_done(0, 0, done);
     if (done) begin
