@@ -1,5 +1,6 @@
 """Operation bench: power-up, trim and a frame at 1 Mcount/s, with the controller's own current"""
 
+import importlib.util
 import os
 import re
 import subprocess
@@ -180,8 +181,15 @@ def reads(found, photons):
     return errors, lines
 
 
+def load_module(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/operation"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/operation")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -211,15 +219,15 @@ def main():
         return 1
     print("\n".join(lines), file=sys.stderr)
 
-    # add the controller's own current
-    power = subprocess.run([sys.executable, str(ROOT / "scripts" / "controller_power.py"), "--decisions", decisions,
-                            "--microseconds", f"{end_time() * 1e6:.3f}",
-                            "--window-start", f"{second_frame_time() * 1e6:.3f}",
-                            "--build", str(folder / "power")], capture_output=True, text=True)
-    print(power.stderr, file=sys.stderr)
-    controller = values(power.stdout).get("controller_ua")
-    if power.returncode != 0 or controller is None:
-        print("error: the controller's power could not be computed", file=sys.stderr)
+    # Add the routed controller's current, from this run's decisions, with a flow of
+    # its own, because d_cosim draws none.
+    flow = load_module("flow_run", ROOT / "flow" / "run.py")
+    (folder / "flow").mkdir(exist_ok=True)
+    try:
+        files = flow.run_orfs(folder / "flow")
+        controller, _, _ = flow.routed_power(folder / "flow", files, decisions)
+    except flow.FlowError as error:
+        print(f"error: the routed controller's current could not be computed: {error}", file=sys.stderr)
         return 1
 
     print(f"final_code = {found.get('final_code', float('nan')):g}")

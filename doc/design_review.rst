@@ -85,8 +85,8 @@ The plan of the column was checked by working concrete cases through it by hand,
    * - 15
      - With clk and the window aligned, the controller's outputs can change inside a window, and a trial counts seven photons.
      - medium
-     - The window opens at clk's falling edge, and every output changes on the rising edge through a kit buffer, 25 ns away. The timing constraint in the controller's flow is not written yet.
-     - ``function``. The flow is pending.
+     - The window opens at clk's falling edge, and every output changes on the rising edge through a kit buffer, 25 ns away. The controller's flow constrains every output to settle before clk's falling edge.
+     - ``function``, and ``flow_setup_slack``.
 
 The column that worked at every corner on schematics was then read again, together with runs of it, and the fixes below changed the pixel, the readout and the trim. The pixel's new charge packet was reviewed on its own before it was kept, and its cases follow the table.
 
@@ -122,8 +122,8 @@ The column that worked at every corner on schematics was then read again, togeth
    * - 20
      - Dark windows at ff_hot lower a held count by 1.85 mV in 100 us, over the plan's 0.5 mV droop budget.
      - low
-     - The droop is stated in the datasheet. It belongs to the real-number model's dark-hold fit, which is not built yet.
-     - ``step_flatness``. The model is pending.
+     - The model bench reads a dark pixel across a 100 us hold as the readout does, and the datasheet states the change: the store reads 0.8 to 1.7 mV higher after the hold (0.04 to 0.08 of a count), because the store creeps with M7's floating source while deselected and the next select takes most of it back.
+     - ``step_flatness``, and the model bench's DROOP_MV_PER_US at every corner.
    * - 21
      - The column was read 40 ns after each sample mark, 14 ns after a window, so a photon in that window read as about half a step.
      - high
@@ -137,7 +137,7 @@ The column that worked at every corner on schematics was then read again, togeth
    * - 23
      - A bench limit of 10 minutes could not hold for the column and operation benches, whose trim alone was 95 us of windows.
      - medium
-     - Each settle is sized to the code step before it (152 to 64 clocks), the compare is 16 clocks, and the trim takes 838 clocks (41.9 us).
+     - Each settle is sized to the code step before it (152 to 64 clocks), the compare is 16 clocks, and the trim takes 840 clocks (42.0 us) from the edge that samples start.
      - The controller's testbench checks every phase length, and the CPU time that ``.ci/run`` prints.
    * - 24
      - The gate bench's full step came from a photon 5 ns into a 10 ns window, where vwl had moved after the line's charge, so a 1.0 ns window gave 106% of it at ss_cold.
@@ -188,3 +188,77 @@ The new charge packet and the select keeper were read by a reviewer who had no p
      - ``make swing``
 
 The reviewer found sound: the select keeper (a photon at mid-window while selected gives 0.2 to 0.3% of a count, and a select edge outside a window makes no count), the dead time (the reviewer counted 84 clocks of 2000 from the RTL, where the controller's testbench checks select high for 83), M5 in saturation to the 24th step, the step change per half code (under 2%), the trim settles (at most 0.12 of a code at ss_cold and ff_hot), and the mismatch estimate (3.46% from the kit's matching constant against 3.48% measured).
+
+The controller's SystemVerilog and its benches were then read by hand as a logic designer reads them, and the plan for the model and logic stage was read by one reviewer who had no part in it. Their cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - The model compared with the transistors after trim cannot fail, because both trims land within half a code of 20 mV even when the model's step is 20% off, so a model fault in the pixel would pass.
+     - high
+     - The model bench fits its parameters from its own runs (single photons at codes 4, 12, 20 and 28, a staircase, the gate profile and a dark hold) and compares the model with the transistors at codes 8, 16 and 24, in a separate run with all eight pixels lit as in the trim. The planted model fault swaps two pins of the trim string, which moves the fit's codes but not the checked ones, so the fit cannot follow it.
+     - ``model_agreement`` (2.68, 1.79 and 2.32%), and ``faults``, entry ``string_pins_swapped`` (5.4 to 10.5%).
+   * - 32
+     - The supply row binds at 11.67 uA with 2.88 uA for the synthesized controller, and the routed controller's clock distribution and wiring come on top.
+     - high
+     - The ripple counter stays. The flow builds no buffered clock tree, which drew 4.5 to 31 uA, count[0] toggles on clk's fall so that no hold-delay cell lands on the counter, and the operation bench runs the flow itself and adds the routed controller's current at its own activity: 3.28 uA against 2.85 uA synthesized, 11.92 uA for the column at tt (case 38).
+     - ``supply_current``
+   * - 33
+     - The clock gates were a behavioural latch and AND gate, which synthesis places apart, so a late clock at the AND gives a runt pulse at clk's fall, where the window opens.
+     - medium
+     - Each gate is the kit's integrated gate ``sky130_fd_sc_hd__dlclkp_1`` under ``SYNTHESIS``, and the behavioural one in simulation. The power script reads the same RTL.
+     - ``flow_setup_slack``, ``flow_hold_slack``, ``logic_bench``
+   * - 34
+     - The ripple counter's stages were unclocked under a single clock, and with generated clocks the release of count_hold showed a false removal miss.
+     - high
+     - Each stage after count[0] has a generated clock on the kit inverter that follows it, and count[0] toggles on clk's fall, so the release of count_hold has half a clock of recovery and removal against every stage with no exception. The flow fails on any unclocked register.
+     - ``flow_setup_slack`` (7.18 ns), ``flow_hold_slack`` (0.091 ns), ``flow_violations`` (0)
+   * - 35
+     - rst_n's release, start and load were not synchronised. Released near a clk rise with start high, bit_index left reset one edge after the state, and the trim ran code 16 as bit 0.
+     - medium
+     - rst_n is released through two flops, and start and load pass two flops each, behind a gate that clocks them only while idle. code_in is read when load leaves its synchroniser, which the datasheet states.
+     - The controller's testbench (``tests/test_controller.py``) releases rst_n 3 ps before, at and 3 ps after a clk rise with start high, and ``logic_bench`` trims after a reset pulled during a trim.
+   * - 36
+     - The reset test passed a controller that never starts, and no bench raised start, load or rst_n outside the readout.
+     - medium
+     - The reset test checks every output clock by clock through a whole trim and the first readout slot. The testbenches pulse start and load in every trim phase and readout part and expect no change, and pulse rst_n in each and expect idle outputs and then a clean trim.
+     - ``logic_bench`` runs the reset test and the self-checking bench on the model, and ``tests/test_controller.py`` runs the testbench with the pulses. The planted fault ``pixel_advance_early`` gives 88 failures in ``logic_bench``.
+
+The change to the controller (integrated clock gates, synchronisers, the counter on clk's fall and the flow with no buffered tree) was read by a reviewer who had no part in it, from the specification, the plan and the change, with Icarus runs of the RTL and of the synthesized netlist and OpenSTA runs of the routed netlist at eleven library corners. It found the cases below. It found sound: a release of rst_n at 104 phases of clk with start high (the trim always ends 840 clocks after the edge that samples start, on the right code), every output settling within 4.2 ns of clk's rise at the slow corner, every one of the 41 flops cleared or set by the reset, recovery and removal of count_hold at 23.2 ns or more, the flow's two corners as the worst of those eleven for setup and hold, and every clock net in the parasitics and timed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 37
+     - code_in is read when load leaves its synchroniser, two to three clocks after load rises. Held for two clocks after the edge that samples load, as first written, it changes on or before the edge that reads it, and the load takes the wrong code at every phase of load against clk (code 0 for 23 in Icarus).
+     - high
+     - The datasheet has you set code_in before load and hold both until trim_done, and the SDC's comment says so.
+     - ``logic_bench`` raises load 1 ns after a rising edge, the phase that reads code_in latest, holds load and code_in until trim_done and then changes code_in.
+   * - 38
+     - The supply row added the synthesized controller's current (2.85 uA) while the routed one draws 3.28 uA, so 0.43 uA of the column's margin was in no row. One hold-delay cell on a 10 MHz net would break the 12 uA row with CI still passing.
+     - high
+     - The operation bench runs the controller's flow itself and adds the routed controller's current at the activity of its own run, so supply_current holds the routed figure.
+     - ``supply_current``
+   * - 39
+     - The charge of clk's input net (about 11.3 fF of wire, gate and flop clock pins) goes into neither current figure, because OpenSTA gives a net's power to its driver, the port. At 20 MHz it is 0.41 uA from the clock's driver.
+     - low
+     - None in the macro. The datasheet gives clk's load and says that its driver supplies that current, outside the supply row's vdd.
+     - The datasheet's controller section.
+   * - 40
+     - A start or load pulse of one clock can fall in both synchroniser flops' setup windows and be lost, and a one-clock start raised with rst_n's release can pass the synchroniser while the state is still in reset.
+     - low
+     - The datasheet has you hold start, or load, high until trim_done. The controller ignores both once it has left idle.
+     - Not covered by a simulation, because Icarus has no metastability. Worked by hand.

@@ -25,8 +25,9 @@ for {set stage 2} {$stage < 8} {incr stage} {
 # needs no exception.
 
 # The tester's inputs are asynchronous. rst_n, start and load go to the
-# synchronisers, and code_in is read when load leaves them, two clocks after
-# the tester set it. Bound each path to 10 ns and check no hold.
+# synchronisers. code_in is read when load leaves them, two to three clocks
+# after load rises, and the tester holds it from before load until trim_done.
+# Bound each path to 10 ns and check no hold.
 set tester [get_ports {rst_n start load code_in[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_input_delay 0 -clock clk $tester

@@ -183,11 +183,14 @@ def check_antennas(work, files):
     return parse_antennas(text)
 
 
-def routed_power(work, files):
+def routed_power(work, files, decisions_text=DECISIONS):
     """Routed controller's current (uA) at tt with the operation bench's activity."""
     power = load_module("controller_power", ROOT / "scripts" / "controller_power.py")
     operation = load_module("operation", ROOT / "benches" / "operation.py")
-    decisions = power.parse_decisions(DECISIONS)
+    try:
+        decisions = power.parse_decisions(decisions_text)
+    except power.PowerError as error:
+        raise FlowError(str(error)) from None
     microseconds = round(operation.end_time() * 1e6, 3)
     window_start = round(operation.second_frame_time() * 1e6, 3)
 

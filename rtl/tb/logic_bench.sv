@@ -33,7 +33,6 @@ module logic_bench;
 
   // limits
   localparam int POWER_UP_CLOCKS = 200;
-  localparam int LOAD_HOLD_CLOCKS = 2;
   localparam int IDLE_CLOCKS = 10;
   localparam int TRIM_LIMIT = 4000;
   localparam int CLOCK_LIMIT = 40000;
@@ -526,15 +525,16 @@ module logic_bench;
     $display("power-up and load of code %0d, steps scaled by %.3f", loaded, scale);
     power_up(1.0, scale);
     start = 1'b0;
-    // Hold code_in while load passes its synchroniser, then change it, which the
-    // controller must ignore.
+    // Raise load just after a rising edge, the phase that reads code_in latest, and
+    // hold load and code_in until trim_done, as a tester does. Changing code_in
+    // afterwards must not move the code.
+    @(posedge clk) #1;
     code_in = 5'(loaded);
     load = 1'b1;
-    @(negedge clk);
-    load = 1'b0;
-    repeat (LOAD_HOLD_CLOCKS) @(negedge clk);
-    code_in = ~5'(loaded);
     wait_done(0, 0, done);
+    load = 1'b0;
+    code_in = ~5'(loaded);
+    @(negedge clk);
     if (done) begin
       $display("    load done, code %0d", code);
       if (code !== 5'(loaded)) fail($sformatf("code %0d after load, expected %0d", code, loaded));

@@ -37,7 +37,7 @@ The pixel's figures come from the kit's quasi-static models, which a 3.4 um M5 d
 | code[4:0], trim_done, sample | digital out | vdd swing | trim result, end of trim, read marks |
 | expose | digital out | vdd swing | trigger for the test laser |
 
-The controller changes its outputs on clk's rising edge, 25 ns from the window, so no select or reset edge falls inside a window. The window line at the pixels follows the window input by the delay below, so you place the window input that much early.
+The controller changes its outputs on clk's rising edge, 25 ns from the window, so no select or reset edge falls inside a window. rst_n is asserted at once and released through a two-flop synchroniser, and start and load each pass two flops, so the trim begins two clocks after the rising edge that samples start. Hold start, or load, high until trim_done, because a pulse of one clock can fall in both flops' setup windows and be lost, and the controller ignores both once it has left idle. code_in is read when load leaves its synchroniser, two to three clocks after load rises, so you set code_in before load and hold it until trim_done. The window line at the pixels follows the window input by the delay below, so you place the window input that much early.
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -54,16 +54,43 @@ The windows run continuously, and vwl depends on it. After any stop of the windo
 
 because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A selected pixel does not count, so each pixel is blind from the first clock of its slot to its reset sample, 83 clocks of every 2000 (4.15% dead time per frame). A photon in the last window before the pixel is selected is counted and has settled 2 us later at the read.
 
+A held count changes a little between its reset sample and its signal sample, and each sample carries read noise. Both come from the model bench's fit at each corner (below), on the extracted quads.
+
+| Corner | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Dark store over a 100 us hold, as reads see it (mV) | +1.68 | +1.51 | +0.81 |
+| The same, in counts | +0.08 | +0.08 | +0.04 |
+| Read noise at the follower gate, .noise plus reset kT/C, estimate (mV rms) | 0.44 | 0.43 | 0.46 |
+
+A positive hold change means that the dark store reads higher after the hold, so a count reads low by that share. While a pixel is deselected, M7's source floats and the store creeps with it, and the next select takes most of that back (`doc/notes/model-dark-hold.md`). The read noise is an estimate from .noise, because ngspice's devices are silent in transient, and a count, the difference of two reads, carries it twice.
+
 ## Production trim
 
 You run the trim once, on a tester, with a laser that the `expose` output triggers.
 
 1. Power up with rst_n low, apply the bench levels and ibias, and run clk and the windows.
-2. Release rst_n and raise `start` for at least one clock.
+2. Release rst_n, raise `start` and hold it high until `trim_done`.
 3. While `expose` is high, fire the laser once in every window, at mid-window, so that every pixel counts one photon a window.
-4. Wait for `trim_done` (838 clocks after start, 41.9 us at 20 MHz, or 684 clocks when the search keeps code 31) and read `code[4:0]`. Store the code.
+4. Wait for `trim_done` (840 clocks after the edge that samples start, 42.0 us at 20 MHz, or 686 clocks when the search keeps code 31) and read `code[4:0]`. Store the code.
 
-The controller tries each bit from the most significant one. A trial settles vwl at the trial code, resets all pixels, counts eight windows and compares pixel 0 with ref_out in a 16-clock compare, with the windows running throughout. The settles are 152, 112, 88, 72 and 64 clocks for bits 4 to 0, because each bit moves the code by half as much as the one before and vwl settles with a time constant near 1.3 us. A sixth trial counts four photons at k and four at k+1 and picks the nearer code, with 64-clock settles. At every later power-up, apply the stored code on `code_in` and raise `load`. The controller settles 152 clocks, resets every pixel and starts the readout.
+The controller tries each bit from the most significant one. A trial settles vwl at the trial code, resets all pixels, counts eight windows and compares pixel 0 with ref_out in a 16-clock compare, with the windows running throughout. The settles are 152, 112, 88, 72 and 64 clocks for bits 4 to 0, because each bit moves the code by half as much as the one before and vwl settles with a time constant near 1.3 us. A sixth trial counts four photons at k and four at k+1 and picks the nearer code, with 64-clock settles. At every later power-up, apply the stored code on `code_in`, raise `load`, and hold both until `trim_done`. The controller settles 152 clocks, resets every pixel and starts the readout.
+
+### Spread over parts
+
+The trim was run on the real-number model over the 30 fixed-seed mismatch samples at tt (`make production-trim`). Each sample's eight pixels take their steps from that sample's transistor run of the mismatch bench (one photon a pixel at code 17, all eight lit in one window), as a scale on the model's step, and its comparator takes the offset of the same sample of the offset bench. The synthesisable controller then trims the model column exactly as on a tester, and the step after trim is each pixel's mean of its first eight steps at the trimmed code's settled vwl, for a photon at mid-window.
+
+| Figure | Value |
+|---|---|
+| Trimmed code, mean and sigma | 15.2, 1.46 codes |
+| Trimmed code, range | 12 to 18 |
+| Step after trim, mean of 240 pixels | 19.66 mV |
+| Step after trim, sigma | 0.93 mV (4.75%) |
+| Step after trim, range | 16.84 to 22.23 mV |
+| Pixel 0, the trim's pixel, mean and sigma | 19.85 mV, 1.93% |
+
+![Trimmed code over the mismatch samples](plots/trimmed_codes.png)
+
+The code spread comes from pixel 0's step mismatch and the comparator's offset. The step spread after trim is mostly the pixel-to-pixel mismatch of the step (3.3%, the step_sigma row), which the trim of a single pixel does not remove. The figures come from `make production-trim` on the design of commit cac329d, which runs the mismatch and offset benches at tt, the model bench at tt for the fit, and then `scripts/production_trim.py`. `scripts/plots.py --trim build/production_trim/samples.txt` makes the histogram.
 
 ## Results
 
@@ -91,6 +118,67 @@ The figures come from the clean-clone CI run of commit f7bcf2c (column, gate and
 
 The hold droop of a count, from 100 us of dark windows at ff_hot, was 1.85 mV with the first pixel (0.09 of a count a read). It has not been measured on the drawn pixel, and it belongs to the real-number model's dark-hold fit, which is not built yet.
 
+## Model
+
+`model/` holds a real-number SystemVerilog model of the column for Icarus Verilog, one module a block, with the ports of the transistor column. It runs with the synthesisable controller unchanged, and `rtl/tb/logic_bench.sv` checks the controller on it (the logic_bench row). Its equations are:
+
+| Block | Equation |
+|---|---|
+| trim_string | tap = vtrim_hi - (vtrim_hi - vtrim_lo) k / 32 |
+| level_buffer | vwl approaches LEVEL_SHIFT_V + LEVEL_GAIN tap with time constant LEVEL_TAU_US, and each counted photon lifts it by LEVEL_LIFT_MV |
+| window_driver | the line opens WINDOW_OPEN_DELAY_NS after the window input rises and shuts WINDOW_CLOSE_DELAY_NS after it falls |
+| pixel, step | s(n, vwl) = STEP_MV (1 + STEP_PER_V (STEP_LEVEL_V - vwl)) (1 - STEP_DRIFT n) |
+| pixel, gate | g(t) = 1 / ((1 + exp(-(t - t_open - GATE_OPEN_NS) / GATE_OPEN_TAU_NS)) (1 + exp((t - t_close - GATE_CLOSE_NS) / GATE_CLOSE_TAU_NS))) |
+| pixel, hold | the store moves by DROOP_MV_PER_US while held, and reset release leaves vrst - RELEASE_MV |
+| reference_follower | release leaves vref - REFERENCE_RELEASE_MV |
+| column_sink | col = FOLLOWER_GAIN store - FOLLOWER_SHIFT_V, plus a seeded Gaussian draw of NOISE_MV at each sample and compare |
+| comparator | decision = col - ref_out + FOLLOWER_GAIN OFFSET_MV > 0 |
+
+The model bench (`benches/model.py`, the model_agreement row) fits every parameter at each corner from its own transistor runs of the column, with both quads extracted. Its fit run has single photons at codes 4, 12, 20 and 28, each in its own pixel and window, a staircase of 12 photons in one pixel, the gate profile from photons stepped across both edges of the window, the settling of vwl after each code change and a dark pixel read across a 100 us hold. A .noise run gives the read noise. The bench then runs the trim's own count, eight windows with all eight pixels lit after a reset, at codes 8, 16 and 24 in a separate transistor run, runs the same stimulus on the model, and prints the largest difference of the mean step as step_error_pct. The photon time t in the gate equation is the SPAD trigger's start, and t_open and t_close are the line's 50% edges.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| STEP_MV at STEP_LEVEL_V | 20.51 mV at 112.0 mV | 17.73 mV at 109.0 mV | 23.41 mV at 121.6 mV |
+| STEP_PER_V | 9.52 | 11.32 | 7.98 |
+| STEP_DRIFT | 0.00151 | 0.00147 | 0.00115 |
+| LEVEL_GAIN, LEVEL_SHIFT_V | 0.815, 37.0 mV | 0.839, 31.3 mV | 0.746, 53.4 mV |
+| LEVEL_TAU_US | 1.38 | 1.55 | 1.26 |
+| LEVEL_LIFT_MV | 0.064 | 0.084 | 0.047 |
+| WINDOW_OPEN_DELAY_NS, WINDOW_CLOSE_DELAY_NS | 0.140, 0.151 | 0.178, 0.190 | 0.115, 0.125 |
+| GATE_OPEN_NS, GATE_OPEN_TAU_NS | -0.104, 0.030 | -0.114, 0.032 | -0.098, 0.030 |
+| GATE_CLOSE_NS, GATE_CLOSE_TAU_NS | -0.412, 0.078 | -0.495, 0.099 | -0.365, 0.070 |
+| DROOP_MV_PER_US | -0.0168 | -0.0151 | -0.0081 |
+| RELEASE_MV, REFERENCE_RELEASE_MV | 11.00, 8.49 | 9.22, 7.14 | 13.08, 10.00 |
+| FOLLOWER_GAIN, FOLLOWER_SHIFT_V | 0.851, 0.398 V | 0.834, 0.411 V | 0.860, 0.367 V |
+| NOISE_MV | 0.436 | 0.427 | 0.463 |
+
+| Step with all eight pixels lit (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code 8, transistors / model | 13.71 / 14.07 | 10.67 / 10.86 | 17.37 / 17.77 |
+| Code 16, transistors / model | 19.61 / 20.02 | 16.59 / 16.87 | 22.85 / 23.08 |
+| Code 24, transistors / model | 26.21 / 26.32 | 23.79 / 23.42 | 28.37 / 28.62 |
+| step_error_pct (limit 5%) | 2.68 | 1.79 | 2.32 |
+
+The model runs 1 to 3% high at codes 8 and 16, because the fit's single photons do not see the window line rise while eight pixels count in one window (`signoff/pending`, row window-line). The fit takes no comparator run, so the nominal model's OFFSET_MV is 0, and the production trim sets each sample's offset. The figures are from `signoff sim signoff/ingate.toml model --corner tt,ss_cold,ff_hot` on the design of commit 9a3dbb6. `model/values/ingate_model_values.svh` holds the tt fit for the logic bench.
+
+## Controller
+
+The controller (`rtl/controller.sv`) runs the trim, the load and the readout. Its registers are grouped behind the kit's integrated clock gates (`sky130_fd_sc_hd__dlclkp_1`), so each group is clocked only on the edges where it changes, and it counts its long phases in a ripple counter. rst_n, start and load reach it through two-flop synchronisers, which are clocked only while the controller is idle.
+
+`flow/run.py` takes it through the kit's stock OpenROAD flow (sky130hd): synthesis, floorplan, placement, the clock tree stage, routing and finishing, and then times the routed design with its extracted parasitics at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, one corner per session. Every ripple stage after count[0] has a generated clock on the kit inverter that follows it, and the flow fails if any register is unclocked. Every output is constrained to settle before the window opens at clk's falling edge. The tree stage builds no buffered tree, because a buffer tree on clk drew 4.5 to 31 uA, and the controller's own gates drive at most 13 sinks each (`doc/notes/controller-routed-current.md`).
+
+| Figure | Value |
+|---|---|
+| Setup slack, worst of slow and fast | 7.18 ns |
+| Hold slack, worst of slow and fast | 0.091 ns |
+| Routing and antenna violations | 0 |
+| Die area | 5,579 um2 (core 5,107 um2, cells 3,262 um2) |
+| Current at the operation bench's activity, synthesized | 2.85 uA |
+| Current at the same activity, routed, with its wiring | 3.28 uA |
+| Column at tt with the routed controller | 8.64 + 3.28 = 11.92 uA (limit 12 uA) |
+
+The operation bench runs the same flow and adds the routed figure, at the activity of its own run, to the current that ngspice measures, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The figures are from `signoff sim signoff/ingate.toml flow --corner tt` and `operation --corner tt` on the controller of commit c7604b3.
+
 ## Crossed corners
 
 Sign-off runs tt, ss_cold and ff_hot. The crossings that the specification's ranges allow were run once, outside CI, with `make crossed-corners` on 2026-12-20, on commit c0f1eb0 with both quads and the sink extracted. It runs the gate, stability, noise and offset benches (no mismatch) at the corners of `benches/crossed_corners.toml`, and the mismatch bench without mismatch at codes 0, 8, 16, 24 and 31, which shows where the trim lands.
@@ -110,7 +198,20 @@ What failed: the trim cannot reach 20 mV at fs with 1.9 V and 70 C, where the st
 
 ## Area
 
-The column sink pair and the pixel quad are drawn. The sink pair takes 10.3 by 8.3 um (85 um2, implants included). The other cells are not drawn yet. The pixel's gates add up to 35.6 um2 (W times L over its twelve devices). The level buffer's 45 pF MIM capacitor takes 22,500 um2, and the comparator's input pair 200 um2 of gate.
+The pixel quad and the column sink pair are drawn in Magic, and the controller is placed and routed by the OpenROAD flow. The other blocks are schematics, and their area below is an estimate from their devices.
+
+| Block | Area (um2) | Source |
+|---|---|---|
+| Two pixel quads, 36.5 by 100 um each | 7,300 | drawn |
+| Column sink pair, 10.3 by 8.3 um | 85 | drawn |
+| Controller, die of the routed block | 5,580 | routed |
+| Level buffer's 45 pF MIM capacitor, at about 2 fF/um2 | 22,500 | estimate |
+| Comparator, 100 by 1 um input pair and latch | 600 | estimate |
+| Trim string, 32 res_high_po of 0.35 by 10 um, switch tree and code inverters | 800 | estimate |
+| Reference follower, OTA, window driver, bias and 25 kit buffers | 600 | estimate |
+| Column, with 20% more on the undrawn blocks for their wiring | about 42,000 | estimate |
+
+The MIM capacitor is more than half of the column. It lies between metal3 and metal4, so part of it can be placed over the controller and the analog blocks. The pixel's gates add up to 35.6 um2 (W times L over its twelve devices).
 
 ![Layout of the column sink pair](plots/column_sink_layout.png)
 

@@ -12,7 +12,7 @@ The design review lists three faults of the controller and a weak test (doc/desi
 
 Under `SYNTHESIS`, which yosys defines, each gate is the kit's integrated gate `sky130_fd_sc_hd__dlclkp_1`. Verilator in d_cosim and Icarus keep the behavioural gate. `scripts/controller_power.py` now reads the RTL with `-D SYNTHESIS` instead of swapping in a stub, so the power figure and the flow see the same netlist.
 
-rst_n clears a two-flop reset synchroniser at once, and its second flop releases every other register on a clock edge. start and load pass two flops each. These six flops sit behind a new group gate, `input_gate`, which is enabled only in idle, so they draw nothing in operation. Their flops are cleared by rst_n itself, so that a start held through the release is sampled while the reset synchroniser still counts. The trim therefore begins two clocks after the first edge that samples start, and it takes 840 clocks to trim_done with the rounding trial and 686 without it (838 and 684 before). Note that code_in is read when load leaves the synchroniser, so the tester must hold it for two clocks after the edge that samples load.
+rst_n clears a two-flop reset synchroniser at once, and its second flop releases every other register on a clock edge. start and load pass two flops each. These six flops sit behind a new group gate, `input_gate`, which is enabled only in idle, so they draw nothing in operation. Their flops are cleared by rst_n itself, so that a start held through the release is sampled while the reset synchroniser still counts. The trim therefore begins two clocks after the first edge that samples start, and it takes 840 clocks to trim_done with the rounding trial and 686 without it (838 and 684 before). Note that code_in is read when load leaves the synchroniser, two to three clocks after load rises, so the tester sets code_in before load and holds it until trim_done, and holds start and load high until trim_done as well, because a pulse of one clock can fall in both flops' apertures and be lost.
 
 The reset test now checks every output clock by clock after start, through all six trials of a trim with every decision low and the first readout slot. The testbench pulses start and load at the first clock of every trim phase and readout part and expects the outputs unchanged, pulses rst_n in each trim phase and in each part of the first slot and expects all outputs low and then a clean trim after the next start, and releases rst_n 3 ps before, at and 3 ps after a clk rise with start high. The windows then start two or three edges after the release, and the trim ends on the right code.
 

@@ -42,4 +42,4 @@ The 2 uA budget is not met. A bare 8-bit ripple counter built from the same cell
 
 ## Timing
 
-The later timing flow must declare count[0] to count[7] as generated clocks divided from clk by 2 to 256. The release of `count_hold` at the upper counter bits needs a recovery check against the fall of count[0], which comes one clock after the release.
+count[0] now toggles on the fall of clk, and count[1] to count[7] are clocked through kit inverters after the stage below, on whose outputs `flow/constraint.sdc` creates their generated clocks. The release of `count_hold` then has half a clock of recovery and removal against every stage (doc/notes/controller-routed-current.md).
