@@ -22,9 +22,10 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 | level_buffer | `xschem/level_buffer.sch` | PMOS-input five-transistor OTA follower, 45 pF MIM capacitor on vwl |
 | window_driver | `xschem/window_driver.sch` | enable gate and the inverter from vdd to vwl |
 | ingate | `spice/ingate.spice` | the column of two extracted quads, kit buffers on the controller's outputs, the reference line's load matched to the extracted column line |
-| controller | `rtl/controller.sv` | trim, load and readout sequencer, run in ngspice through d_cosim and Verilator |
+| controller | `rtl/controller.sv`, `flow/` | trim, load and readout sequencer with kit clock gates and input synchronisers, run in ngspice through d_cosim and Verilator, and placed and routed by the OpenROAD flow |
+| model | `model/` | real-number SystemVerilog model of the column, one module a block, fitted at each corner by `benches/model.py` |
 
-`doc/datasheet.md` describes the ports, the trim as a tester runs it, and the results. `doc/design_review.rst` lists the review cases and what covers each. `doc/notes/` holds the design failures met on the way.
+`doc/datasheet.md` describes the ports, the trim as a tester runs it with the spread over parts, the readout, the model, the controller, the results and the area. `doc/design_review.rst` lists the review cases and what covers each. `doc/notes/` holds the design failures met on the way.
 
 ## Results
 
@@ -71,7 +72,7 @@ The figures are the spans of each run's folder in that CI run, with eight runs s
 
 ## Set-up and use
 
-You need the tools of this machine's image: ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog, Yosys and OpenSTA, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11. The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means that the column is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
+You need the tools of this machine's image: ngspice 45 with d_cosim, xschem, Magic, Verilator, Icarus Verilog, Yosys, OpenSTA and OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11. The project also needs `signoff`, the sign-off command installed on this machine. Only its last line `SIGNOFF PASS` means that the column is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`.
 
 Run the column at the typical corner, which powers up, trims and reads eight pixels, and prints the trim code and the step:
 
@@ -89,3 +90,4 @@ Both build the netlists of the leaf cells, the drawn layouts (`make layout`, whi
 | `make swing` | the step at code 17 for an anode swing 50 mV below and above 1.5 V, at every corner |
 | `make crossed-corners` | the gate, stability, noise and offset benches at the crossings of process, supply, temperature and passives, and the step at five codes across the trim range |
 | `make flatness-running` | the flatness bench at ff_hot with the windows running through the holds |
+| `make production-trim` | the trim on the model over the 30 mismatch samples at tt, with the spread of the trimmed code and of the step after trim |
