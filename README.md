@@ -29,11 +29,11 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from the clean-clone CI run of commit 894ab37 on 2026-12-20 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The trimmed code and the split of the supply current are printed by the column and operation benches of the same run.
+Figures from the clean-clone CI run of commit d2d9d2b on 2026-12-20 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The trimmed code and the split of the supply current are printed by the column and operation benches of the same run. The run ended SIGNOFF PASS for ingate, pixel_quad and column_sink, and every planted fault was caught.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim_step, mean of eight steps after trim | 19 to 21 mV | 20.40 | 20.12 | 20.36 |
+| trim_step, mean of eight steps after trim | 19 to 21 mV | 20.39 | 20.11 | 20.37 |
 | trimmed code | none (0 to 31) | 15 | 18 | 10 |
 | function, count errors over eight pixels | 0 | 0 | 0 | 0 |
 | step_flatness, 16 steps after 100 us holds | at most 10% | 1.40 | 1.51 | 2.97 |
@@ -42,10 +42,14 @@ Figures from the clean-clone CI run of commit 894ab37 on 2026-12-20 (`bash .ci/r
 | step_sigma, mean over 30 samples | at most 6% | 3.33 | | |
 | offset_sigma, 30 samples (mean 0.97 mV) | at most 4 mV | 2.67 | | |
 | noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.41 | 0.40 | 0.43 |
-| supply_current, with the controller | at most 12 uA | 11.62 (8.64 analog, 2.98 controller) | | |
+| supply_current, with the routed controller | at most 12 uA | 11.92 (8.64 analog, 3.28 controller) | | |
 | function_tt, reads after power-up and trim | 0 | 0 | | |
 | buffer_phase_margin | at least 60 deg | 89.6 | 89.8 | 89.4 |
-| model_agreement, logic_bench, flow rows | | not built | | |
+| model_agreement, model against transistors at codes 8, 16 and 24 | at most 5% | 2.68 | 1.79 | 2.32 |
+| logic_bench, failures of the controller's benches on the model | 0 | 0 | | |
+| flow_setup_slack, routed controller, slow and fast with 5% derate | at least 0 ns | 7.18 | | |
+| flow_hold_slack, the same | at least 0 ns | 0.091 | | |
+| flow_violations, routing and antenna | 0 | 0 | | |
 | stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 90.3 (missed) | 77.1 (missed) | 95.5 |
 | stretch: step_flatness_24 | at most 10% | 2.04 | 2.34 | 9.79 |
 | project: gate_line_rise, the window line's closing edge | at most 150 ps | 80 | 99 | 68 |
@@ -53,22 +57,24 @@ Figures from the clean-clone CI run of commit 894ab37 on 2026-12-20 (`bash .ci/r
 | pixel_quad: quad_step_match, four extracted pixels | at most 2% | 0.004 | 0.000 | 0.000 |
 | column_sink: sink_match, two extracted sinks | at most 1% | below 1e-10 | below 1e-10 | below 1e-10 |
 
-The decks with a fixed code use code 17, which gives 21.0 mV at tt, 18.2 mV at ss_cold and 24.0 mV at ff_hot. The two stretch rows gate nothing. The open rows and parts are listed in `signoff/pending`, each with its reason.
+The decks with a fixed code use code 17, which gives 21.0 mV at tt, 18.2 mV at ss_cold and 24.0 mV at ff_hot. The logic and flow rows are commands that no analog corner bears on, so signoff prints them at tt. The two stretch rows gate nothing. The planted faults were caught by the rows they aim at: driver_pullup_narrow by gate_line_rise (621 to 1040 ps), string_pins_swapped by model_agreement (5.44 to 10.52%) and pixel_advance_early by logic_bench (88 failures). The open items are listed in `signoff/pending`, each with its reason.
 
-The CI run took 1713 s of wall time and 110.0 CPU-minutes on 8 cores, against the budget of 160. The CI runs of the two commits before gave the same figures in 2015 s and 128.0 CPU-minutes (f7bcf2c) and in 2491 s and 158.4 CPU-minutes (6e01c78, whose offset bench simulated 8 us a sample instead of 7 us), so the same sign-off varies by about 20% from run to run with the machine. Every bench run stayed within half of its time limit. The CPU of each bench in the 894ab37 run, summed over its runs, is:
+The CI run took 2372 s of wall time and 144.9 CPU-minutes on 8 cores, against the budget of 200. Earlier runs of the same sign-off varied by about 20% from run to run with the machine. No bench run came near 30 minutes, and every bench's time limit is at least twice its longest run. The CPU of each bench in that run, summed over its runs, is:
 
 | Bench | Runs | CPU (min) | Longest run (min) |
 |---|---|---|---|
-| column | 3 | 35.0 | 12.0 |
-| operation | 1 | 15.8 | 15.8 |
-| mismatch | 30 | 25.5 | 1.0 |
-| offset | 30 | 14.6 | 0.6 |
-| flatness | 3 | 11.4 | 4.2 |
-| gate, and the planted fault's gate run | 4 | about 4 | 1.1 |
-| quad_match (pixel_quad) | 3 | 1.2 | 0.4 |
-| noise, stability, sink_match | | under 1 | |
+| column | 3 | 34.7 | 11.9 |
+| mismatch | 30 | 26.6 | 1.1 |
+| operation, with its own controller flow | 1 | 19.7 | 19.7 |
+| model | 3 | 15.6 | 5.7 |
+| offset | 30 | 14.4 | 0.5 |
+| flatness | 3 | 9.8 | 3.4 |
+| gate | 3 | 2.7 | 0.9 |
+| flow | 1 | 2.4 | 2.4 |
+| planted faults: the model bench, the gate bench and the logic bench again | 7 | 14.9 | 4.3 |
+| logic, noise, stability, and the pixel_quad and column_sink configurations | | under 2 | |
 
-The figures are the spans of each run's folder in that CI run, with eight runs sharing the cores, so they run high against a run on an idle core.
+The figures are the spans of each run's folder in that CI run, with eight runs sharing the cores, so they run high against a run on an idle core. The rest of the CPU time went to building, pytest and signoff's own checks.
 
 ## Set-up and use
 

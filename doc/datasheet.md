@@ -44,7 +44,7 @@ The controller changes its outputs on clk's rising edge, 25 ns from the window, 
 | Window line delay behind the window input (ps) | 136 | 168 | 115 |
 | Window line fall / rise, 10 to 90% (ps) | 39 / 80 | 44 / 99 | 35 / 68 |
 
-The delays come from the gate bench in the clean-clone CI run of commit f7bcf2c, with both quads extracted and the window driver's schematic.
+The delays come from the gate bench in the clean-clone CI run of commit d2d9d2b, with both quads extracted and the window driver's schematic.
 
 ## Readout
 
@@ -98,7 +98,7 @@ The results table in the README gives every row of the specification at each cor
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Step after trim, mean of eight (mV) | 20.40 | 20.12 | 20.36 |
+| Step after trim, mean of eight (mV) | 20.39 | 20.11 | 20.37 |
 | Trimmed code | 15 | 18 | 10 |
 | vwl at the trimmed code (mV) | 113 | 97 | 143 |
 | Reset release drop, store / replica (mV) | 8.47 / 8.32 | 6.50 / 6.95 | 10.20 / 9.80 |
@@ -106,7 +106,7 @@ The results table in the README gives every row of the specification at each cor
 | First 16 steps after 100 us holds, spread about their mean (%) | 1.40 | 1.51 | 2.97 |
 | First 24 steps, the stretch row (%) | 2.04 | 2.34 | 9.79 |
 
-The figures come from the clean-clone CI run of commit f7bcf2c (column, gate and flatness benches). The flatness bench runs at the fixed code 17, which gives 24 mV steps at ff_hot, so its last steps take the store toward the end of M5's saturation.
+The figures come from the clean-clone CI run of commit d2d9d2b (column, gate and flatness benches). The flatness bench runs at the fixed code 17, which gives 24 mV steps at ff_hot, so its last steps take the store toward the end of M5's saturation.
 
 ![Step against code](plots/step_against_code.png)
 
@@ -116,7 +116,7 @@ The figures come from the clean-clone CI run of commit f7bcf2c (column, gate and
 
 `scripts/plots.py` makes the three plots: the step against code from `make code-sweep` on 2026-12-20 (the design of commit 6e01c78), and the gate profile at code 17 and pixel 0's storage node in the flatness bench at tt from the CI run of commit 6e01c78, whose gate and flatness figures equal those of f7bcf2c. The spikes on the storage node are the window line's coupling while the windows run before each photon.
 
-The hold droop of a count, from 100 us of dark windows at ff_hot, was 1.85 mV with the first pixel (0.09 of a count a read). It has not been measured on the drawn pixel, and it belongs to the real-number model's dark-hold fit, which is not built yet.
+The hold change of a dark count on the drawn pixel is in the readout section above, from the model bench's dark hold at each corner. The first pixel, on schematics, lost 1.85 mV in 100 us of dark windows at ff_hot.
 
 ## Model
 
@@ -159,7 +159,7 @@ The model bench (`benches/model.py`, the model_agreement row) fits every paramet
 | Code 24, transistors / model | 26.21 / 26.32 | 23.79 / 23.42 | 28.37 / 28.62 |
 | step_error_pct (limit 5%) | 2.68 | 1.79 | 2.32 |
 
-The model runs 1 to 3% high at codes 8 and 16, because the fit's single photons do not see the window line rise while eight pixels count in one window (`signoff/pending`, row window-line). The fit takes no comparator run, so the nominal model's OFFSET_MV is 0, and the production trim sets each sample's offset. The figures are from `signoff sim signoff/ingate.toml model --corner tt,ss_cold,ff_hot` on the design of commit 9a3dbb6. `model/values/ingate_model_values.svh` holds the tt fit for the logic bench.
+The model runs 1 to 3% high at codes 8 and 16, because the fit's single photons do not see the window line rise while eight pixels count in one window (`signoff/pending`, row window-line). The fit takes no comparator run, so the nominal model's OFFSET_MV is 0, and the production trim sets each sample's offset. The figures are from the model bench in the clean-clone CI run of commit d2d9d2b, which gave the same figures as `signoff sim signoff/ingate.toml model --corner tt,ss_cold,ff_hot` on the design of commit 9a3dbb6. `model/values/ingate_model_values.svh` holds the tt fit for the logic bench.
 
 ## Controller
 
@@ -175,9 +175,9 @@ The controller (`rtl/controller.sv`) runs the trim, the load and the readout. It
 | Die area | 5,579 um2 (core 5,107 um2, cells 3,262 um2) |
 | Current at the operation bench's activity, synthesized | 2.85 uA |
 | Current at the same activity, routed, with its wiring | 3.28 uA |
-| Column at tt with the routed controller | 8.64 + 3.28 = 11.92 uA (limit 12 uA) |
+| Column at tt with the routed controller, the supply_current row | 8.64 + 3.28 = 11.92 uA (limit 12 uA) |
 
-The operation bench runs the same flow and adds the routed figure, at the activity of its own run, to the current that ngspice measures, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The figures are from `signoff sim signoff/ingate.toml flow --corner tt` and `operation --corner tt` on the controller of commit c7604b3.
+The operation bench runs the same flow and adds the routed figure, at the activity of its own run, to the current that ngspice measures, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The figures are from the flow and operation benches in the clean-clone CI run of commit d2d9d2b, and the die area from that run's flow.
 
 ## Crossed corners
 
