@@ -102,14 +102,11 @@ module production_trim;
     real level, share, total;
 
     level = LEVEL_SHIFT_V + LEVEL_GAIN * (VTRIM_HI - (VTRIM_HI - VTRIM_LO) * k / 32.0);
-    share = 1.0 / ((1.0 + $exp(-(LASER_DELAY - WINDOW_RISE - WINDOW_OPEN_DELAY_NS - GATE_OPEN_NS) /
-                                GATE_OPEN_TAU_NS)) *
-                   (1.0 + $exp((LASER_DELAY - WINDOW_RISE - WINDOW - WINDOW_CLOSE_DELAY_NS - GATE_CLOSE_NS) /
-                               GATE_CLOSE_TAU_NS)));
+    share = column.pixel0.gate(LASER_DELAY, WINDOW_RISE + WINDOW_OPEN_DELAY_NS,
+                               WINDOW_RISE + WINDOW + WINDOW_CLOSE_DELAY_NS);
     total = 0.0;
-    for (int n = 0; n < 8; n++)
-      total += scale[pixel] * STEP_MV * (1.0 + STEP_PER_V * (STEP_LEVEL_V - level)) * (1.0 - STEP_DRIFT * n);
-    return total / 8.0 * share;
+    for (int n = 0; n < 8; n++) total += column.pixel0.step(n, level);
+    return scale[pixel] * total / 8.0 * share;
   endfunction
 
   // power up, trim and report
