@@ -70,9 +70,7 @@ class Schedule:
         self.resets.append((period * CLOCK, (period + clocks) * CLOCK))
 
     def photon(self, period, pixel, delay=MID_WINDOW):
-        time = period * CLOCK + delay
-        self.photons.append((time, pixel))
-        return time
+        self.photons.append((period * CLOCK + delay, pixel))
 
     def probe(self, name, node, time):
         self.probes[name] = (node, time)
@@ -101,6 +99,7 @@ def fit_schedule():
         period += 2
         if code == STAIR_CODE:
             period = extra_fit_photons(schedule, period)
+
     # Read pixel 7 as the readout reads a pixel: selected through its reset, read 2 us after
     # the release and deselected, then selected again and read 100 us after the first read.
     # The first read gives the release drop and the pair the dark hold, as a count sees them.
