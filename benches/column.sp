@@ -4,8 +4,7 @@ ingate column: power-up, trim, counts 1 to 8 in pixels 0 to 7, readout
 Vrst_source vrst_source 0 {vrst}
 .include parts/controller.spice
 
-.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9
-.option method=trap trtol=1 klu
+.option method=trap klu
 
 * controller timing, in clocks of 50 ns after the edge at 250 ns that first
 * samples start, whose synchroniser takes the first two
@@ -22,7 +21,7 @@ Vrst_source vrst_source 0 {vrst}
 * 8.5 us before it so that vwl has settled. A pulse source sets breakpoints
 * only for its NP pulses.
 .param burst={start + trim_clocks * clock + 99u} warm=8.5u
-Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
+Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 22.4n 50n)
 Vwindow_trim window_trim 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n {trim_clocks + 10})
 Vwindow_burst window_burst 0 pulse(0 {vdd} {burst - warm + 25n} 100p 100p 1.4n 50n {warm / clock + 10})
 Bwindow window_source 0 V = v(window_trim) + v(window_burst)
@@ -84,7 +83,7 @@ print store_release_mv replica_release_mv
 let n = 0
 while n lt 8
   let t_before = burst_time + n * 50n + 20n
-  let t_after = t_before + 25n
+  let t_after = t_before + 35n
   meas tran before find v(xdut.xquad1.xpixel3_store) at=$&t_before
   meas tran after find v(xdut.xquad1.xpixel3_store) at=$&t_after
   let counting_step_mv = (before - after) * 1000

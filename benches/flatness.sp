@@ -4,8 +4,8 @@ ingate flatness: 24 counts over eight pixels, each step read after a 100 us hold
 .include parts/drive.spice
 Vrst_source vrst_source 0 {vrst}
 
-.option method=trap trtol=1 klu
-.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9 code=17
+.option method=trap klu
+.param code=17
 
 * Pixel k first takes 3k photons in consecutive windows at 8.5 us, then one
 * photon in each of three cycles of 110 us, so its steps are counts 3k+1 to

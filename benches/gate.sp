@@ -4,17 +4,19 @@ ingate gate: full step, mid-window and late photons, 1.5 and 1.0 ns windows
 .include parts/drive.spice
 Vrst_source vrst_source 0 {vrst}
 
-.option method=trap trtol=1 klu
-.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9 code=17
+.option method=trap klu
+.param code=17
+Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 22.4n 50n)
 
 * Windows open at 25 ns in every 50 ns period and run from the start, so
-* that vwl has settled by period 170. Period 171 has a 10 ns window for the
-* full step of the mid-window photon, period 153 a 1.0 ns window, and period
-* 178 a 10 ns window for the full step of the 1.0 ns case. A full step differs
-* from its case only in the window's length.
+* that vwl has settled by period 170. Period 173 has a 1.0 ns window.
+* Periods 171 and 178 have a 3.5 ns window that opens after the preset has
+* fallen and closes with the normal one, so the bucket's refill lasts as
+* long. Its photon 1 ns after the opening gives the full step of the 1.5 ns
+* and the 1.0 ns case.
 .param first=170 edge=100p
 Vwindow_normal window_normal 0 pulse(0 {vdd} 25n {edge} {edge} 1.4n 50n {first + 12})
-Vwindow_long window_long 0 pulse(0 {vdd} {(first+1)*50n+25n} {edge} {edge} 9.9n {7*50n} 2)
+Vwindow_long window_long 0 pulse(0 {vdd} {(first+1)*50n+23n} {edge} {edge} 3.4n {7*50n} 2)
 Vwindow_short window_short 0 pulse(0 {vdd} {(first+3)*50n+25n} {edge} {edge} 0.9n 1)
 Bwindow window_source 0 V = (time > (first+1)*50n + 5n) * (time < (first+1)*50n + 45n) * v(window_long)
 + + (time > (first+8)*50n + 5n) * (time < (first+8)*50n + 45n) * v(window_long)
@@ -31,9 +33,9 @@ Vcompare compare_source 0 0
 * its store in place.
 .param open=25.1n
 Vphoton0 photon0 0 pulse(0 1 {(first+0)*50n+open+2.5n} 20p 20p 0.56n 1)
-Vphoton_full photon_full 0 pulse(0 1 {(first+8)*50n+open+0.5n} 20p 20p 0.56n 1)
+Vphoton_full photon_full 0 pulse(0 1 {(first+8)*50n+open-1.1n} 20p 20p 0.56n 1)
 Bphoton0 trigger0 0 V = v(photon0) + v(photon_full)
-Vphoton1 trigger1 0 pulse(0 1 {(first+1)*50n+open+0.75n} 20p 20p 0.56n 1)
+Vphoton1 trigger1 0 pulse(0 1 {(first+1)*50n+open-1.1n} 20p 20p 0.56n 1)
 Vphoton2 trigger2 0 pulse(0 1 {(first+2)*50n+open+0.75n} 20p 20p 0.56n 1)
 Vphoton3 trigger3 0 pulse(0 1 {(first+3)*50n+open+0.5n} 20p 20p 0.56n 1)
 Vphoton4 trigger4 0 pulse(0 1 {(first+4)*50n+open-0.25n} 20p 20p 0.56n 1)
@@ -81,23 +83,23 @@ print vwl_move_mv
 
 * step of each pixel across its own period
 meas tran before0 find v(xdut.xquad0.xpixel0_store) at=8520n
-meas tran after0 find v(xdut.xquad0.xpixel0_store) at=8545n
+meas tran after0 find v(xdut.xquad0.xpixel0_store) at=8555n
 meas tran before1 find v(xdut.xquad0.xpixel1_store) at=8570n
-meas tran after1 find v(xdut.xquad0.xpixel1_store) at=8595n
+meas tran after1 find v(xdut.xquad0.xpixel1_store) at=8605n
 meas tran before2 find v(xdut.xquad0.xpixel2_store) at=8620n
-meas tran after2 find v(xdut.xquad0.xpixel2_store) at=8645n
+meas tran after2 find v(xdut.xquad0.xpixel2_store) at=8655n
 meas tran before3 find v(xdut.xquad0.xpixel3_store) at=8670n
-meas tran after3 find v(xdut.xquad0.xpixel3_store) at=8695n
+meas tran after3 find v(xdut.xquad0.xpixel3_store) at=8705n
 meas tran before4 find v(xdut.xquad1.xpixel0_store) at=8720n
-meas tran after4 find v(xdut.xquad1.xpixel0_store) at=8745n
+meas tran after4 find v(xdut.xquad1.xpixel0_store) at=8755n
 meas tran before5 find v(xdut.xquad1.xpixel1_store) at=8770n
-meas tran after5 find v(xdut.xquad1.xpixel1_store) at=8795n
+meas tran after5 find v(xdut.xquad1.xpixel1_store) at=8805n
 meas tran before6 find v(xdut.xquad1.xpixel2_store) at=8820n
-meas tran after6 find v(xdut.xquad1.xpixel2_store) at=8845n
+meas tran after6 find v(xdut.xquad1.xpixel2_store) at=8855n
 meas tran before7 find v(xdut.xquad1.xpixel3_store) at=8870n
-meas tran after7 find v(xdut.xquad1.xpixel3_store) at=8895n
+meas tran after7 find v(xdut.xquad1.xpixel3_store) at=8905n
 meas tran before_full find v(xdut.xquad0.xpixel0_store) at=8920n
-meas tran after_full find v(xdut.xquad0.xpixel0_store) at=8945n
+meas tran after_full find v(xdut.xquad0.xpixel0_store) at=8955n
 let full1ns = before_full - after_full
 let steps = vector(8)
 let steps[0] = before0 - after0

@@ -8,10 +8,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure import model_fit  # noqa: E402
+
 MODEL = ROOT / "model"
 VALUES = MODEL / "values"
 RTL = ROOT / "rtl"
 TESTBENCHES = RTL / "tb"
+RIG = ROOT / "benches" / "parts" / "rig.spice"
 
 # Any line that starts like the failures line must be exactly one.
 FAILURES_START = re.compile(r"^\s*failures\s*[=:]")
@@ -28,12 +32,21 @@ def model_sources():
     return [package] + sorted(path for path in MODEL.glob("*.sv") if path != package)
 
 
+def trim_levels():
+    """The trim string's levels of the bench rig, which the model's fit took its taps from."""
+    try:
+        vtrim_hi, vtrim_lo = model_fit.bench_levels(RIG.read_text())
+    except (OSError, model_fit.FitError) as error:
+        raise BenchError(f"no trim levels from {RIG}: {error}") from None
+    return [f"+vtrim_hi={vtrim_hi:.6g}", f"+vtrim_lo={vtrim_lo:.6g}"]
+
+
 def benches():
-    """Each bench's top module, its sources and its include folders."""
+    """Each bench's top module, its sources, its include folders and its run arguments."""
     rtl = sorted(RTL.glob("*.sv"))
     return [
-        ("logic_bench", [*model_sources(), *rtl, TESTBENCHES / "logic_bench.sv"], [VALUES]),
-        ("reset_test", [*rtl, TESTBENCHES / "reset_test.sv"], []),
+        ("logic_bench", [*model_sources(), *rtl, TESTBENCHES / "logic_bench.sv"], [VALUES], trim_levels()),
+        ("reset_test", [*rtl, TESTBENCHES / "reset_test.sv"], [], []),
     ]
 
 
@@ -71,9 +84,9 @@ def compile_bench(iverilog, folder, top, sources, includes):
     return image
 
 
-def run_bench(vvp, folder, top, image):
+def run_bench(vvp, folder, top, image, arguments=()):
     print(f"running {top}", file=sys.stderr, flush=True)
-    done = subprocess.run([vvp, "-n", str(image)], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run([vvp, "-n", str(image), *arguments], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{top}.log").write_text(log)
     print(log, file=sys.stderr, flush=True)
@@ -90,9 +103,9 @@ def main():
     try:
         iverilog, vvp = tools()
         total = 0
-        for top, sources, includes in benches():
+        for top, sources, includes, arguments in benches():
             image = compile_bench(iverilog, folder, top, sources, includes)
-            count = run_bench(vvp, folder, top, image)
+            count = run_bench(vvp, folder, top, image, arguments)
             print(f"{top}: {count} failures", file=sys.stderr, flush=True)
             total += count
     except BenchError as error:

@@ -4,24 +4,9 @@ ingate mismatch: eight pixels, one photon each, at one code
 Vrst_source vrst_source 0 {vrst}
 .include parts/drive.spice
 
-.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9 code=17
-.option method=trap trtol=1 klu
-
-* windows run from the start, so vwl settles before the photons at 8.5 us
-Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)
-Vreset reset_source 0 pwl(0 {vdd} 2.005u {vdd} 2.0051u 0)
-Vselect0 select0_source 0 0
-Vcompare compare_source 0 0
-
-* all eight pixels count in one window
-Vlaser trigger0 0 pulse(0 1 {170*50n + 25.85n} 20p 20p 0.56n 1)
-Rlaser1 trigger1 trigger0 1
-Rlaser2 trigger2 trigger0 1
-Rlaser3 trigger3 trigger0 1
-Rlaser4 trigger4 trigger0 1
-Rlaser5 trigger5 trigger0 1
-Rlaser6 trigger6 trigger0 1
-Rlaser7 trigger7 trigger0 1
+.param code=17 lit=170
+.option method=trap klu
+.include parts/lit_window.spice
 
 .control
 set num_threads=1
@@ -42,21 +27,21 @@ print vwl_move_mv
 
 * step of each pixel across the window
 meas tran before0 find v(xdut.xquad0.xpixel0_store) at=8.52u
-meas tran after0 find v(xdut.xquad0.xpixel0_store) at=8.545u
+meas tran after0 find v(xdut.xquad0.xpixel0_store) at=8.555u
 meas tran before1 find v(xdut.xquad0.xpixel1_store) at=8.52u
-meas tran after1 find v(xdut.xquad0.xpixel1_store) at=8.545u
+meas tran after1 find v(xdut.xquad0.xpixel1_store) at=8.555u
 meas tran before2 find v(xdut.xquad0.xpixel2_store) at=8.52u
-meas tran after2 find v(xdut.xquad0.xpixel2_store) at=8.545u
+meas tran after2 find v(xdut.xquad0.xpixel2_store) at=8.555u
 meas tran before3 find v(xdut.xquad0.xpixel3_store) at=8.52u
-meas tran after3 find v(xdut.xquad0.xpixel3_store) at=8.545u
+meas tran after3 find v(xdut.xquad0.xpixel3_store) at=8.555u
 meas tran before4 find v(xdut.xquad1.xpixel0_store) at=8.52u
-meas tran after4 find v(xdut.xquad1.xpixel0_store) at=8.545u
+meas tran after4 find v(xdut.xquad1.xpixel0_store) at=8.555u
 meas tran before5 find v(xdut.xquad1.xpixel1_store) at=8.52u
-meas tran after5 find v(xdut.xquad1.xpixel1_store) at=8.545u
+meas tran after5 find v(xdut.xquad1.xpixel1_store) at=8.555u
 meas tran before6 find v(xdut.xquad1.xpixel2_store) at=8.52u
-meas tran after6 find v(xdut.xquad1.xpixel2_store) at=8.545u
+meas tran after6 find v(xdut.xquad1.xpixel2_store) at=8.555u
 meas tran before7 find v(xdut.xquad1.xpixel3_store) at=8.52u
-meas tran after7 find v(xdut.xquad1.xpixel3_store) at=8.545u
+meas tran after7 find v(xdut.xquad1.xpixel3_store) at=8.555u
 let steps = vector(8)
 let steps[0] = (before0 - after0) * 1000
 let steps[1] = (before1 - after1) * 1000

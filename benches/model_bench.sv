@@ -4,6 +4,7 @@
 module model_bench;
   localparam int MOST = 4096;
   localparam real PERIOD = 50.0;
+  localparam real CLOCK_RISE = 0.05;
   localparam real WINDOW_RISE = 25.05;
   localparam real WINDOW_LENGTH = 1.5;
   localparam real ANODE_SWING = 1.5;
@@ -12,6 +13,8 @@ module model_bench;
   real   supply = 1.8;
   real   vrst = 1.35;
   real   vref = 1.19;
+  real   vtrim_hi = 0.0;
+  real   vtrim_lo = 0.0;
   real   code_time [MOST];
   int    code_value [MOST];
   real   reset_start [MOST], reset_end [MOST];
@@ -23,6 +26,7 @@ module model_bench;
   real   end_time = 0.0;
 
   real        anode [8];
+  logic       clk = 1'b0;
   logic       window = 1'b0;
   logic [4:0] code = '0;
   logic       reset = 1'b0;
@@ -32,8 +36,8 @@ module model_bench;
   ingate dut (
     .anode0(anode[0]), .anode1(anode[1]), .anode2(anode[2]), .anode3(anode[3]),
     .anode4(anode[4]), .anode5(anode[5]), .anode6(anode[6]), .anode7(anode[7]),
-    .vq(0.9), .vrst(vrst), .vref(vref), .vtrim_hi(0.17), .vtrim_lo(0.01), .nbias(0.0),
-    .window(window),
+    .vq(0.9), .vrst(vrst), .vref(vref), .vtrim_hi(vtrim_hi), .vtrim_lo(vtrim_lo), .vtransfer(0.5),
+    .nbias(0.0), .window(window), .clk(clk),
     .code0(code[0]), .code1(code[1]), .code2(code[2]), .code3(code[3]), .code4(code[4]),
     .rst0(reset), .rst1(reset), .rst2(reset), .rst3(reset),
     .rst4(reset), .rst5(reset), .rst6(reset), .rst7(reset), .rst_ref(reset),
@@ -55,7 +59,7 @@ module model_bench;
       fields = $fscanf(file, "%s", kind);
       if (fields != 1) break;
       if (kind == "supply") fields = $fscanf(file, "%f\n", supply);
-      else if (kind == "levels") fields = $fscanf(file, "%f %f\n", vrst, vref);
+      else if (kind == "levels") fields = $fscanf(file, "%f %f %f %f\n", vrst, vref, vtrim_hi, vtrim_lo);
       else if (kind == "code") begin
         fields = $fscanf(file, "%f %d\n", code_time[codes], code_value[codes]);
         codes++;
@@ -76,17 +80,20 @@ module model_bench;
     end
     $fclose(file);
     if (end_time <= 0.0) $fatal(1, "%s gives no end time", path);
+    if (vtrim_hi <= vtrim_lo) $fatal(1, "%s gives no trim levels", path);
     $display("schedule: %0d codes, %0d resets, %0d photons, %0d probes, %0.1f us", codes, resets,
              photons, probes, end_time / 1000.0);
   endtask
 
-  // run the windows
+  // run the clock, and a window from each of its falls
   initial begin
-    #(WINDOW_RISE);
+    #(CLOCK_RISE);
     forever begin
+      clk = 1'b1;
+      #(WINDOW_RISE - CLOCK_RISE) clk = 1'b0;
       window = 1'b1;
       #(WINDOW_LENGTH) window = 1'b0;
-      #(PERIOD - WINDOW_LENGTH);
+      #(PERIOD - WINDOW_RISE + CLOCK_RISE - WINDOW_LENGTH);
     end
   end
 

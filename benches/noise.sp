@@ -4,7 +4,9 @@ ingate noise: column output noise from .noise plus reset kT/C, an estimate
 .include parts/drive.spice
 Vrst_source vrst_source 0 {vrst} ac 1
 
-.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9 code=17
+.param code=17
+* The clock rests high, so the preset parks every bucket.
+Vclk clk_source 0 {vdd}
 
 * Pixel 0 is selected with its reset on, so the native switch's own noise
 * at the store is the reset kT/C. The estimate adds it in quadrature to the

@@ -3,8 +3,10 @@ ingate offset: slow ramp on the pixel side, repeated decisions, full loads
 .include parts/rig.spice
 .include parts/drive.spice
 
-.param vtrim_hi=0.17 vtrim_lo=0.01 vq=0.9 code=17
-.option method=trap trtol=1 klu reltol=1e-4 vntol=1e-7
+.param code=17
+* The clock rests high, so the preset parks every bucket.
+Vclk clk_source 0 {vdd}
+.option method=trap klu reltol=1e-4 vntol=1e-7
 
 * The pixel and the replica stay in reset, so their follower gates sit at
 * vrst and vref. vrst ramps 24 mV through vref while the comparator decides

@@ -5,14 +5,11 @@ module production_trim;
   import ingate_model_parameters::*;
 
   localparam real PERIOD = 50.0;
-  localparam real WINDOW_RISE = 25.05;
   localparam real WINDOW = 1.5;
-  localparam real LASER_DELAY = 25.85;
+  localparam real LASER_DELAY = 0.8;
   localparam real VDD = 1.8;
   localparam real VRST = 1.35;
   localparam real VREF = VRST - 0.16;
-  localparam real VTRIM_HI = 0.17;
-  localparam real VTRIM_LO = 0.01;
   localparam real AVALANCHE = 1.5;
   localparam real RECOVERY = 20.0;
   localparam int  PIXELS = 8;
@@ -30,6 +27,7 @@ module production_trim;
   real        col, ref_out;
   real        scale [PIXELS];
   real        offset_mv = 0.0;
+  real        vtrim_hi, vtrim_lo;
 
   controller trim (
     .clk, .rst_n, .start, .load(1'b0), .code_in(5'd0), .decision,
@@ -39,8 +37,8 @@ module production_trim;
   ingate column (
     .anode0(anode[0]), .anode1(anode[1]), .anode2(anode[2]), .anode3(anode[3]),
     .anode4(anode[4]), .anode5(anode[5]), .anode6(anode[6]), .anode7(anode[7]),
-    .vq(0.9), .vrst(VRST), .vref(VREF), .vtrim_hi(VTRIM_HI), .vtrim_lo(VTRIM_LO), .nbias(0.0),
-    .vdd(VDD), .vss(0.0), .window(window),
+    .vq(0.9), .vrst(VRST), .vref(VREF), .vtrim_hi(vtrim_hi), .vtrim_lo(vtrim_lo), .vtransfer(0.5),
+    .nbias(0.0), .vdd(VDD), .vss(0.0), .window(window), .clk(clk),
     .code0(code[0]), .code1(code[1]), .code2(code[2]), .code3(code[3]), .code4(code[4]),
     .rst0(rst[0]), .rst1(rst[1]), .rst2(rst[2]), .rst3(rst[3]),
     .rst4(rst[4]), .rst5(rst[5]), .rst6(rst[6]), .rst7(rst[7]), .rst_ref(rst_ref),
@@ -49,33 +47,26 @@ module production_trim;
     .win_en(win_en), .compare(compare), .col(col), .ref_out(ref_out), .decision(decision)
   );
 
-  // run the clock, the windows and the laser
+  // run the clock, a window from each of its falls, and the laser at mid-window
   always #(PERIOD / 2.0) clk = ~clk;
 
-  initial begin
-    #(WINDOW_RISE);
-    forever begin
-      window = 1'b1;
-      #(WINDOW) window = 1'b0;
-      #(PERIOD - WINDOW);
-    end
+  always @(negedge clk) begin
+    if (expose === 1'b1)
+      fork
+        laser();
+      join_none
+    window = 1'b1;
+    #(WINDOW) window = 1'b0;
   end
 
-  initial begin
+  task automatic laser();
     #(LASER_DELAY);
-    forever begin
-      if (expose === 1'b1) begin
-        foreach (anode[pixel]) anode[pixel] = AVALANCHE;
-        #(RECOVERY);
-        foreach (anode[pixel]) anode[pixel] = 0.0;
-        #(PERIOD - RECOVERY);
-      end else begin
-        #(PERIOD);
-      end
-    end
-  end
+    foreach (anode[pixel]) anode[pixel] = AVALANCHE;
+    #(RECOVERY);
+    foreach (anode[pixel]) anode[pixel] = 0.0;
+  endtask
 
-  // read the sample's pixel scales and comparator offset
+  // read the sample's pixel scales and comparator offset, and the rig's trim levels
   task automatic read_sample();
     string name;
     real   value;
@@ -86,6 +77,8 @@ module production_trim;
       scale[pixel] = value;
     end
     if (!$value$plusargs("offset=%f", offset_mv)) $fatal(1, "no +offset");
+    if (!$value$plusargs("vtrim_hi=%f", vtrim_hi) || !$value$plusargs("vtrim_lo=%f", vtrim_lo))
+      $fatal(1, "no +vtrim_hi and +vtrim_lo");
     column.pixel0.step_scale = scale[0];
     column.pixel1.step_scale = scale[1];
     column.pixel2.step_scale = scale[2];
@@ -101,9 +94,8 @@ module production_trim;
   function automatic real trimmed_step(input int pixel, input int k);
     real level, share, total;
 
-    level = LEVEL_SHIFT_V + LEVEL_GAIN * (VTRIM_HI - (VTRIM_HI - VTRIM_LO) * k / 32.0);
-    share = column.pixel0.gate(LASER_DELAY, WINDOW_RISE + WINDOW_OPEN_DELAY_NS,
-                               WINDOW_RISE + WINDOW + WINDOW_CLOSE_DELAY_NS);
+    level = LEVEL_SHIFT_V + LEVEL_GAIN * (vtrim_hi - (vtrim_hi - vtrim_lo) * k / 32.0);
+    share = column.pixel0.gate(LASER_DELAY, WINDOW_OPEN_DELAY_NS, WINDOW + WINDOW_CLOSE_DELAY_NS);
     total = 0.0;
     for (int n = 0; n < 8; n++) total += column.pixel0.step(n, level);
     return scale[pixel] * total / 8.0 * share;

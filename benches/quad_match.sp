@@ -13,6 +13,14 @@ Rq vq_source vq 1k
 Cq vq 0 10p
 Vcol_source col_source 0 0.6
 Rcol col_source col 1k
+Vtransfer_source transfer_source 0 1.04
+Rtransfer transfer_source transfer 1k
+Ctransfer transfer 0 1p
+
+* Preset is high for the first 22.4 ns of each period, so that it falls
+* 2.5 ns before the window opens at 25 ns.
+Vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 22.4n 50n)
+Rpreset clock_source preset 50
 
 * The window's low level comes straight from the bench, because the quad
 * is judged without the trim string and the window driver.
@@ -41,26 +49,26 @@ xspad2 anode2 trigger2 0 spad
 xspad3 anode3 trigger3 0 spad
 
 xquad anode0 anode1 anode2 anode3 vq win rst0 rst1 rst2 rst3
-+ sel0 sel1 sel2 sel3 vrst col vdd vss pixel_quad
++ sel0 sel1 sel2 sel3 vrst col preset transfer vdd vss pixel_quad
 
 .option method=trap trtol=1
 
 .control
 set num_threads=1
 save v(xquad.xpixel0.store) v(xquad.xpixel1.store) v(xquad.xpixel2.store) v(xquad.xpixel3.store)
-* Cap the step at 20 ps, because the 0.3 ns node2 pulse sets the count and
-* a 5 ns cap overstates the step by 4%.
+* Cap the step at 20 ps to follow the 0.3 ns node2 pulse that empties the
+* bucket. A 5 ns cap overstates the step by 0.7%.
 tran 1n 1.6u 0 20p
 
-* step of each pixel across the window
+* Read each step after the refill, which the next preset edge ends.
 meas tran before0 find v(xquad.xpixel0.store) at=1.52u
-meas tran after0 find v(xquad.xpixel0.store) at=1.545u
+meas tran after0 find v(xquad.xpixel0.store) at=1.555u
 meas tran before1 find v(xquad.xpixel1.store) at=1.52u
-meas tran after1 find v(xquad.xpixel1.store) at=1.545u
+meas tran after1 find v(xquad.xpixel1.store) at=1.555u
 meas tran before2 find v(xquad.xpixel2.store) at=1.52u
-meas tran after2 find v(xquad.xpixel2.store) at=1.545u
+meas tran after2 find v(xquad.xpixel2.store) at=1.555u
 meas tran before3 find v(xquad.xpixel3.store) at=1.52u
-meas tran after3 find v(xquad.xpixel3.store) at=1.545u
+meas tran after3 find v(xquad.xpixel3.store) at=1.555u
 let steps = vector(4)
 let steps[0] = (before0 - after0) * 1000
 let steps[1] = (before1 - after1) * 1000

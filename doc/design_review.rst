@@ -262,3 +262,68 @@ The change to the controller (integrated clock gates, synchronisers, the counter
      - low
      - The datasheet has you hold start, or load, high until trim_done. The controller ignores both once it has left idle.
      - Not covered by a simulation, because Icarus has no metastability. Worked by hand.
+
+Review after the specification was built
+----------------------------------------
+
+The landed column was rerun from a clean clone and its netlists and benches read, and runs were made with the project's own rig: the extracted quad with M5 drawn as series pieces or with BSIM4's transient non-quasi-static option on chosen devices, the mismatch bench without mismatch at a fixed code over temperature and supply, a dark hold with the windows running, and SPAD variants. Cases 41 to 44 come from these runs, 45 to 49 from working the plan of the third pixel by hand, and 50 from reading the datasheet. The third pixel answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 41
+     - The step rested on M5's channel, whose transit time (over 1 ns for 3.4 um) was several times the 0.35 ns plateau. At tt with vwl 0.11 V the extracted pixel gave 20.4 mV with the kit's quasi-static models, 58.3 mV with trnqsmod on M5 and 43.9 mV with it on every pulse-path device, and 1.4 mV with M5 drawn as two series halves.
+     - high
+     - The third pixel's packet settles within the pulse. M5 (LVT 4/0.35) is a switch that empties a MIM bucket to vwl, and the refill through M13 runs for 23.5 ns in subthreshold. Every pulse-path channel is at most 0.5 um long except M9, MC10 and M1, whose timing only has to end the pulse.
+     - ``qs_validity`` at every corner (the nqs bench switches every transistor on the anode, node2, node3, bucket and fill nets to a copy of its kit model with trnqsmod = 1).
+   * - 42
+     - A tester trims once. At tt and the fixed code 15 the plateau pixel's step was 15.7, 19.3 and 24.6 mV at 0, 27 and 70 C, and 25.4 and 14.7 mV at 1.7 and 1.9 V.
+     - high
+     - The packet is set by the bucket capacitor, vwl and a cut-off that a replica of M13 sets on the bench level vtransfer, with no level taken from vdd.
+     - ``fixed_code_hold`` (at most 10%) and the stretch row ``fixed_code_hold_5`` at every corner: the hold bench trims the code at 27 C and 1.8 V for the corner's process and holds it at 0 C, 70 C, 1.7 V and 1.9 V.
+   * - 43
+     - The step followed the SPAD's swing, series resistance, capacitance and avalanche length.
+     - high
+     - The bucket is emptied to vwl whatever node2's height or the pulse's length, as long as M5 settles. MC2 sits in its own p-well with its body on node2, which gives M5 the overdrive to settle the bucket at every corner.
+     - ``spad_spread`` at every corner: swing 50 mV lower and higher, half and twice the series resistance, 0.7 and 1.4 times the anode capacitance, twice and half the avalanche length.
+   * - 44
+     - A held, deselected store at ff_hot drifted 5.7 mV in 100 us with the windows running (0.65 mV parked), and the datasheet's hold change came from holds with the windows stopped.
+     - high
+     - M13 parts the store from the window line. The bucket and fill sit at vq between photons, with M13's gate about a threshold below them.
+     - ``dark_hold`` (at most 1 mV over 100 us with the windows and clock running) and ``dark_after_lit`` at every corner; the model's droop is fitted with the windows running.
+   * - 45
+     - In the charge-transfer candidate the refill through the transfer device never ends, so the step grows with the time to the next photon.
+     - high
+     - The refill ends at the clock's next rise, when the preset parks bucket and fill at vq, well above the cut-off. The preset is clk OR NOT win_en, so stopped windows keep every bucket parked.
+     - ``photon_spacing`` (50 ns, 10 us and 100 us, within 5%) and ``dark_after_lit``.
+   * - 46
+     - The transfer device's threshold falls about 1 mV/K, 29% of the step at 70 C for a 0.2 V level difference.
+     - high
+     - The transfer level is a diode-connected replica of 20 M13 fingers, each at about the current that ends a refill, on vtransfer.
+     - ``fixed_code_hold``.
+   * - 47
+     - While M5 holds the bucket at vwl, a transfer device with its gate up conducts a second packet in proportion to the pulse's length.
+     - high
+     - M14, with its gate on the window line, isolates the bucket from M13 while the window is open, so M13's DC gate level costs no second clocked line.
+     - ``spad_spread`` and ``qs_validity``.
+   * - 48
+     - A trim-range row that trims at 16 crossings costs about 64 CPU-minutes.
+     - medium
+     - The configuration ``signoff/crossings.toml`` runs the steps at codes 3 and 28 at the two crossings where the step lies highest and lowest, two transients each.
+     - ``trim_range_code3`` and ``trim_range_code28``; ``make crossed-corners`` for every crossing.
+   * - 49
+     - The supply row stood at 11.92 of 12 uA, and the converter mode adds about 0.7 uA.
+     - medium
+     - The project row ``supply_budget`` holds the supply at 11.5 uA at tt with the routed controller.
+     - ``supply_budget``
+   * - 50
+     - The datasheet's area section said that the column benches still simulated the schematic pixel.
+     - low
+     - Corrected.
+     - Reading the datasheet.

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 # parameters in the order of the values file
-NAMES = ("STEP_MV", "STEP_LEVEL_V", "STEP_PER_V", "STEP_DRIFT", "GATE_OPEN_NS", "GATE_OPEN_TAU_NS",
+NAMES = ("STEP_GAIN", "CUT_V", "STEP_DRIFT", "GATE_OPEN_NS", "GATE_OPEN_TAU_NS",
          "GATE_CLOSE_NS", "GATE_CLOSE_TAU_NS", "WINDOW_OPEN_DELAY_NS", "WINDOW_CLOSE_DELAY_NS", "LEVEL_GAIN",
          "LEVEL_SHIFT_V", "LEVEL_TAU_US", "LEVEL_LIFT_MV", "DROOP_MV_PER_US", "RELEASE_MV", "REFERENCE_RELEASE_MV",
          "FOLLOWER_GAIN", "FOLLOWER_SHIFT_V", "NOISE_MV", "OFFSET_MV")
@@ -42,15 +42,36 @@ def take(found, name):
     return value
 
 
-def step_against_level(levels, steps, level0):
-    """s0 and b of s = s0 (1 + b (level0 - level)), by least squares."""
+def bench_levels(text):
+    """vtrim_hi and vtrim_lo, in volts, from the .param lines of the bench rig's text."""
+    found = {}
+    for line in text.splitlines():
+        if re.match(r"(?i)^\s*\.param\b", line):
+            found.update((name.lower(), value) for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line))
+    levels = []
+    for name in ("vtrim_hi", "vtrim_lo"):
+        if name not in found:
+            raise FitError(f"the rig sets no {name}")
+        if not re.fullmatch(NUMBER, found[name]):
+            raise FitError(f"the rig's {name} is {found[name]!r}, not a number in volts")
+        levels.append(float(found[name]))
+    if levels[0] <= levels[1]:
+        raise FitError(f"the rig's vtrim_hi ({levels[0]} V) is not above its vtrim_lo ({levels[1]} V)")
+    return tuple(levels)
+
+
+def step_line(levels, steps):
+    """Gain and cut-off of s = gain (cut - level), by least squares, in the units of `steps`
+    over those of `levels` and in those of `levels`."""
     levels, steps = np.asarray(levels, float), np.asarray(steps, float)
-    if levels.size < 2 or np.ptp(levels) == 0:
+    if levels.size < 2 or levels.size != steps.size or np.ptp(levels) == 0:
         raise FitError("the step needs two window levels or more")
     if np.any(steps <= 0):
         raise FitError("a step is not a drop of the store")
-    slope, intercept = np.polyfit(level0 - levels, steps, 1)
-    return intercept, slope / intercept
+    slope, intercept = np.polyfit(levels, steps, 1)
+    if slope >= 0:
+        raise FitError("the step does not fall as the window level rises")
+    return -slope, intercept / -slope
 
 
 def drift(steps):
@@ -118,15 +139,20 @@ def settling(times, levels):
     return final, error * np.exp(times[0] / abs(constant)), abs(constant)
 
 
-def count_lift(times, levels, tau):
-    """Lift of a level by each count of a run of counts at `times`, each decaying with
-    time constant `tau`, from the level just before each count."""
+def count_lift(times, levels, counts, tau):
+    """Lift of a level by each count, from levels at `times` around `counts` (time, number of
+    counts), each lift decaying with time constant `tau`, over a straight trend."""
     times, levels = np.asarray(times, float), np.asarray(levels, float)
-    if times.size < 3:
-        raise FitError("the lift needs three counts or more")
-    held = np.array([np.sum(np.exp(-(time - times[:index]) / tau)) for index, time in enumerate(times)])
-    slope, _ = np.polyfit(held, levels, 1)
-    return slope
+    if times.size < 4 or times.size != levels.size:
+        raise FitError("the lift needs four levels or more")
+    held = np.array([sum(number * np.exp(-(time - counted) / tau) for counted, number in counts if counted < time)
+                     for time in times])
+    if np.count_nonzero(held) == 0 or np.count_nonzero(held) == held.size:
+        raise FitError("the lift needs levels both before and after the counts")
+    span = times - times[0]
+    solution, *_ = np.linalg.lstsq(np.column_stack([np.ones_like(span), span / np.ptp(span), held]), levels,
+                                   rcond=None)
+    return solution[2]
 
 
 def droop(times, levels):
@@ -136,6 +162,19 @@ def droop(times, levels):
         raise FitError("the dark hold needs two times or more")
     slope, _ = np.polyfit(times, levels, 1)
     return -slope
+
+
+def step_errors(transistor, model):
+    """The model's error against the transistors at each code, in percent of the transistors'
+    step, and the largest magnitude among them."""
+    if not transistor or set(transistor) != set(model):
+        raise FitError("the model and the transistors give steps at different codes")
+    errors = {}
+    for code in sorted(transistor):
+        if transistor[code] <= 0:
+            raise FitError(f"the transistors' step at code {code} is {transistor[code]:.4g} mV")
+        errors[code] = (model[code] - transistor[code]) / transistor[code] * 100
+    return errors, max(abs(error) for error in errors.values())
 
 
 def values_text(parameters):

@@ -17,10 +17,12 @@ module ingate #(
   input  real  vref,
   input  real  vtrim_hi,
   input  real  vtrim_lo,
+  input  real  vtransfer,
   input  real  nbias,
   input  real  vdd,
   input  real  vss,
   input  logic window,
+  input  logic clk,
   input  logic code0,
   input  logic code1,
   input  logic code2,
@@ -49,27 +51,31 @@ module ingate #(
   output real  ref_out,
   output logic decision
 );
-  real tap, vwl, win;
-  real follower0, follower1, follower2, follower3, follower4, follower5, follower6, follower7;
-  real counted0, counted1, counted2, counted3, counted4, counted5, counted6, counted7, counted;
+  real  tap, vwl, win;
+  logic preset;
+  real  follower0, follower1, follower2, follower3, follower4, follower5, follower6, follower7;
+  real  counted0, counted1, counted2, counted3, counted4, counted5, counted6, counted7, counted;
+
+  // bucket preset, high with the clock and while the windows are stopped
+  assign preset = clk === 1'b1 || win_en !== 1'b1;
 
   // pixels
-  pixel pixel0 (.anode(anode0), .win(win), .rst(rst0), .sel(sel0), .vrst(vrst), .vdd(vdd),
-                .follower(follower0), .counted(counted0));
-  pixel pixel1 (.anode(anode1), .win(win), .rst(rst1), .sel(sel1), .vrst(vrst), .vdd(vdd),
-                .follower(follower1), .counted(counted1));
-  pixel pixel2 (.anode(anode2), .win(win), .rst(rst2), .sel(sel2), .vrst(vrst), .vdd(vdd),
-                .follower(follower2), .counted(counted2));
-  pixel pixel3 (.anode(anode3), .win(win), .rst(rst3), .sel(sel3), .vrst(vrst), .vdd(vdd),
-                .follower(follower3), .counted(counted3));
-  pixel pixel4 (.anode(anode4), .win(win), .rst(rst4), .sel(sel4), .vrst(vrst), .vdd(vdd),
-                .follower(follower4), .counted(counted4));
-  pixel pixel5 (.anode(anode5), .win(win), .rst(rst5), .sel(sel5), .vrst(vrst), .vdd(vdd),
-                .follower(follower5), .counted(counted5));
-  pixel pixel6 (.anode(anode6), .win(win), .rst(rst6), .sel(sel6), .vrst(vrst), .vdd(vdd),
-                .follower(follower6), .counted(counted6));
-  pixel pixel7 (.anode(anode7), .win(win), .rst(rst7), .sel(sel7), .vrst(vrst), .vdd(vdd),
-                .follower(follower7), .counted(counted7));
+  pixel pixel0 (.anode(anode0), .win(win), .rst(rst0), .sel(sel0), .preset(preset), .vrst(vrst),
+                .vdd(vdd), .follower(follower0), .counted(counted0));
+  pixel pixel1 (.anode(anode1), .win(win), .rst(rst1), .sel(sel1), .preset(preset), .vrst(vrst),
+                .vdd(vdd), .follower(follower1), .counted(counted1));
+  pixel pixel2 (.anode(anode2), .win(win), .rst(rst2), .sel(sel2), .preset(preset), .vrst(vrst),
+                .vdd(vdd), .follower(follower2), .counted(counted2));
+  pixel pixel3 (.anode(anode3), .win(win), .rst(rst3), .sel(sel3), .preset(preset), .vrst(vrst),
+                .vdd(vdd), .follower(follower3), .counted(counted3));
+  pixel pixel4 (.anode(anode4), .win(win), .rst(rst4), .sel(sel4), .preset(preset), .vrst(vrst),
+                .vdd(vdd), .follower(follower4), .counted(counted4));
+  pixel pixel5 (.anode(anode5), .win(win), .rst(rst5), .sel(sel5), .preset(preset), .vrst(vrst),
+                .vdd(vdd), .follower(follower5), .counted(counted5));
+  pixel pixel6 (.anode(anode6), .win(win), .rst(rst6), .sel(sel6), .preset(preset), .vrst(vrst),
+                .vdd(vdd), .follower(follower6), .counted(counted6));
+  pixel pixel7 (.anode(anode7), .win(win), .rst(rst7), .sel(sel7), .preset(preset), .vrst(vrst),
+                .vdd(vdd), .follower(follower7), .counted(counted7));
 
   // readout
   column_sink #(.SEED(NOISE_SEED)) sink (

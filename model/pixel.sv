@@ -6,6 +6,7 @@ module pixel (
   input  real  win,
   input  logic rst,
   input  logic sel,
+  input  logic preset,
   input  real  vrst,
   input  real  vdd,
   output real  follower,
@@ -30,12 +31,19 @@ module pixel (
   logic    line_open = 1'b0;
   realtime opened = -FAR_NS;
   realtime closed = -FAR_NS;
+  realtime preset_rose = -FAR_NS;
   real     vwl = 0.0;
   real     anode_before = 0.0;
 
+  // bucket packet waiting for its refill
+  logic    waiting = 1'b0;
+  realtime packet_close = -FAR_NS;
+  real     packet_share = 0.0;
+  real     packet_level = 0.0;
+
   // step at count n and window level vwl, in mV
   function automatic real step(input int n, input real level);
-    return STEP_MV * (1.0 + STEP_PER_V * (STEP_LEVEL_V - level)) * (1.0 - STEP_DRIFT * n);
+    return STEP_GAIN * (CUT_V - level) * 1000.0 * (1.0 - STEP_DRIFT * n);
   endfunction
 
   // share of a step for a photon at t in the window from t_open to t_close
@@ -67,11 +75,13 @@ module pixel (
     if (line_open) vwl = win;
   end
 
-  // hold the store at vrst, then release
+  // Hold the store at vrst, then release. The reset takes the refill of a
+  // waiting packet, so the packet is dropped.
   always @(rst, vrst)
     if (rst === 1'b1) begin
       store = vrst;
       count = 0;
+      waiting = 1'b0;
       drooped = $realtime;
     end
 
@@ -108,14 +118,43 @@ module pixel (
       end
     end
 
-    // lower the store by the step's share
     share = gate(arrival, t_open, t_close);
     if (rst === 1'b1 || share < SHARE_FLOOR) return;
+
+    // The preset refills a bucket from vq while it is high, so the store gives
+    // nothing for a window that shuts then or whose refill has already ended.
+    if (preset === 1'b1 || preset_rose >= t_close) return;
+
+    // The bucket empties once a window, so a second photon in the same window
+    // adds only what the first left. With the clock stopped low, the refill of
+    // an earlier window has ended by the next one.
+    if (waiting && packet_close == t_close) begin
+      if (share <= packet_share) return;
+      shares += share - packet_share;
+    end else begin
+      land();
+      shares += share;
+    end
+    waiting = 1'b1;
+    packet_close = t_close;
+    packet_share = share;
+    packet_level = level;
+  endtask
+
+  // lower the store by a waiting packet
+  task automatic land();
+    if (!waiting) return;
+    waiting = 1'b0;
     droop();
-    store -= step_scale * step(count, level) * share / 1000.0;
-    shares += share;
+    store -= step_scale * step(count, packet_level) * packet_share / 1000.0;
     count++;
   endtask
+
+  // land the packet when the preset ends its refill
+  always @(posedge preset) begin
+    preset_rose = $realtime;
+    land();
+  end
 
   // count each avalanche unless the select keeper holds node2 low
   always @(anode) begin

@@ -17,7 +17,7 @@ from measure import model_fit  # noqa: E402
 
 PIXELS = 8
 MISMATCH_CODE = 17
-VTRIM_HI, VTRIM_LO = 0.17, 0.01
+RIG = ROOT / "benches" / "parts" / "rig.spice"
 WINDOW_RISE_NS, WINDOW_NS, PHOTON_NS = 25.05, 1.5, 25.85
 
 
@@ -43,13 +43,22 @@ def read_values(path):
     return found
 
 
-def model_step_mv(values, code):
+def trim_levels(path=RIG):
+    """The trim string's levels of the bench rig, which the model's fit took its taps from."""
+    try:
+        return model_fit.bench_levels(Path(path).read_text())
+    except (OSError, model_fit.FitError) as error:
+        raise TrimError(f"no trim levels from {path}: {error}") from None
+
+
+def model_step_mv(values, code, levels):
     """The model's first step at a code's settled level, for a photon at mid-window."""
-    level = values["LEVEL_SHIFT_V"] + values["LEVEL_GAIN"] * (VTRIM_HI - (VTRIM_HI - VTRIM_LO) * code / 32)
+    vtrim_hi, vtrim_lo = levels
+    level = values["LEVEL_SHIFT_V"] + values["LEVEL_GAIN"] * (vtrim_hi - (vtrim_hi - vtrim_lo) * code / 32)
     opening = WINDOW_RISE_NS + values["WINDOW_OPEN_DELAY_NS"] + values["GATE_OPEN_NS"]
     closing = WINDOW_RISE_NS + WINDOW_NS + values["WINDOW_CLOSE_DELAY_NS"] + values["GATE_CLOSE_NS"]
     share = model_fit.gate_share(PHOTON_NS, opening, values["GATE_OPEN_TAU_NS"], closing, values["GATE_CLOSE_TAU_NS"])
-    return values["STEP_MV"] * (1 + values["STEP_PER_V"] * (values["STEP_LEVEL_V"] - level)) * float(share)
+    return values["STEP_GAIN"] * (values["CUT_V"] - level) * 1e3 * float(share)
 
 
 def sample_steps(log):
@@ -80,12 +89,13 @@ def sample_logs(folder, bench, samples):
     return logs
 
 
-def trim_sample(folder, scales, offset_mv, iverilog, vvp):
+def trim_sample(folder, scales, offset_mv, levels, vvp):
     """Trimmed code and the steps after trim of one sample. The model's comparator takes
     the offset with the opposite sign, because it decides on col - ref_out + offset."""
     run = subprocess.run([vvp, "-n", str(folder / "production_trim.vvp"),
                           *(f"+scale{pixel}={scale:.6f}" for pixel, scale in enumerate(scales)),
-                          f"+offset={-offset_mv:.6f}"], cwd=folder, capture_output=True, text=True)
+                          f"+offset={-offset_mv:.6f}", f"+vtrim_hi={levels[0]:.6g}", f"+vtrim_lo={levels[1]:.6g}"],
+                         cwd=folder, capture_output=True, text=True)
     found = model_fit.printed_values(run.stdout)
     if run.returncode != 0 or "trimmed_code" not in found:
         raise TrimError(f"the model's trim failed: {run.stdout[-400:]}{run.stderr[-400:]}")
@@ -108,7 +118,7 @@ def compile_bench(folder, values):
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise TrimError(f"iverilog failed: {build.stdout}{build.stderr}")
-    return iverilog, vvp
+    return vvp
 
 
 def summary(codes, steps):
@@ -143,9 +153,10 @@ def main(arguments=None):
 
     try:
         values = read_values(options.values)
-        reference = model_step_mv(values, MISMATCH_CODE)
+        levels = trim_levels()
+        reference = model_step_mv(values, MISMATCH_CODE, levels)
         progress(f"model step at code {MISMATCH_CODE}: {reference:.3f} mV")
-        iverilog, vvp = compile_bench(folder, options.values)
+        vvp = compile_bench(folder, options.values)
         steps = [sample_steps(log) for log in sample_logs(options.mismatch, "mismatch", options.samples)]
         offsets = [sample_offset(log) for log in sample_logs(options.offset, "offset", options.samples)]
 
@@ -153,7 +164,7 @@ def main(arguments=None):
         codes, trimmed, rows = [], [], []
         for sample, (pixel_steps, offset) in enumerate(zip(steps, offsets), start=1):
             scales = [step / reference for step in pixel_steps]
-            code, after = trim_sample(folder, scales, offset, iverilog, vvp)
+            code, after = trim_sample(folder, scales, offset, levels, vvp)
             progress(f"sample {sample}: pixel 0 {pixel_steps[0]:.3f} mV at code {MISMATCH_CODE}, "
                      f"offset {offset:+.3f} mV, code {code}, steps after trim {min(after):.3f} to {max(after):.3f} mV")
             codes.append(code)

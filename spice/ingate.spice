@@ -1,16 +1,16 @@
 * ingate column
 
 .subckt ingate anode0 anode1 anode2 anode3 anode4 anode5 anode6 anode7
-+ vq vrst vref vtrim_hi vtrim_lo nbias window
++ vq vrst vref vtrim_hi vtrim_lo vtransfer nbias window clk
 + code0 code1 code2 code3 code4 rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst_ref
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 win_en compare
 + col ref_out decision vdd vss
 
 * pixels
 xquad0 anode0 anode1 anode2 anode3 vq win rst0_b rst1_b rst2_b rst3_b
-+ sel0_b sel1_b sel2_b sel3_b vrst col vdd vss pixel_quad
++ sel0_b sel1_b sel2_b sel3_b vrst col preset transfer vdd vss pixel_quad
 xquad1 anode4 anode5 anode6 anode7 vq win rst4_b rst5_b rst6_b rst7_b
-+ sel4_b sel5_b sel6_b sel7_b vrst col vdd vss pixel_quad
++ sel4_b sel5_b sel6_b sel7_b vrst col preset transfer vdd vss pixel_quad
 
 * readout
 xsink col ref_out nbias vss column_sink
@@ -22,6 +22,12 @@ xbias nbias pbias vdd vss bias
 xstring vtrim_hi vtrim_lo code4_b code3_b code2_b code1_b code0_b tap vdd vss trim_string
 xbuffer tap vwl pbias vdd vss level_buffer
 xdriver window win_en_b vwl win vdd vss window_driver
+
+* bucket transfer level and preset
+* The preset follows the clock while the windows run and stays high while
+* they are stopped. win_en changes only at a clock rise, so no refill is cut.
+xtransfer vtransfer pbias transfer vdd vss transfer_level
+xpreset clk win_en_b vss vss vdd vdd preset sky130_fd_sc_hd__nand2b_1
 
 * controller buffers
 xbuffer_code0 code0 vss vss vdd vdd code0_b sky130_fd_sc_hd__buf_1

@@ -25,3 +25,36 @@ def test_counts_and_holds():
         assert first + sources.WARM == photon
         previous_end = runs[cycle][0] + runs[cycle][1]
         assert (first - previous_end) * sources.PERIOD >= 100e-6
+
+
+def clock_level(points, time):
+    """Level of a PWL clock at a time, by straight lines between its points."""
+    points = list(points)
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def test_clock_runs_with_windows_and_rests_high():
+    print("clock low in every window's period, high through the holds", flush=True)
+    points = list(sources.clock_points(running=False))
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    first, count = sources.runs()[1]
+    for period in (first, first + count - 1):
+        assert clock_level(points, period * sources.PERIOD + 10e-9) == 1
+        assert clock_level(points, period * sources.PERIOD + 40e-9) == 0
+    previous_end = sources.runs()[0][0] + sources.runs()[0][1]
+    for hold in (previous_end + 10, first - 10):
+        assert clock_level(points, hold * sources.PERIOD + 40e-9) == 1
+
+
+def test_clock_falls_before_the_window():
+    print("the clock falls 2.5 ns before each window opens", flush=True)
+    windows = list(sources.window_points(running=False))
+    clock = list(sources.clock_points(running=False))
+    opening = [time for time, level in windows[0::4]]
+    falling = [time for time, level in clock[1::4]]
+    assert len(falling) == len(opening)
+    assert all(abs(open_time - fall - 2.5e-9) < 1e-15 for open_time, fall in zip(opening, falling))

@@ -15,12 +15,12 @@ PROBE = CASES / "model_probe.sv"
 TEST_VALUES = CASES / "model_values"
 
 # the round values of tests/cases/model_values
-STEP_MV = 20.0
-STEP_LEVEL_V = 0.12
-STEP_PER_V = 5.0
+STEP_GAIN = 0.05
+CUT_V = 0.5
 STEP_DRIFT = 0.01
 LEVEL_V = 0.02 + 0.5 * (0.2 - 0.16 * 8 / 32)
 RELEASE_MV = 8.0
+FIRST_MV = STEP_GAIN * (CUT_V - LEVEL_V) * 1000
 
 
 def sources():
@@ -58,24 +58,42 @@ def probe(tmp_path_factory):
     return run_probe(tmp_path_factory.mktemp("probe"), TEST_VALUES)
 
 
-def test_twenty_photons_in_an_open_window(probe):
-    print("20 photons in a window held open, vwl 0.1 V", flush=True)
-    first = STEP_MV * (1 + STEP_PER_V * (STEP_LEVEL_V - LEVEL_V))
-    expected = first * sum(1 - STEP_DRIFT * n for n in range(20))
+def mid_window_share():
+    middle = 0.75
+    return 1 / ((1 + math.exp(-(middle + 0.3) / 0.06)) * (1 + math.exp((middle - 1.5 + 0.25) / 0.08)))
+
+
+def test_twenty_windows(probe):
+    print("a photon at mid-window in each of 20 windows, vwl 0.1 V", flush=True)
+    expected = FIRST_MV * mid_window_share() * sum(1 - STEP_DRIFT * n for n in range(20))
     assert probe["window_level_v"] == pytest.approx(LEVEL_V, abs=1e-6)
-    assert probe["open_window_drop_mv"] == pytest.approx(expected, abs=0.05)
-    assert expected == pytest.approx(398.2)
+    assert FIRST_MV == pytest.approx(20.0)
+    assert probe["twenty_windows_drop_mv"] == pytest.approx(expected, abs=0.05)
+
+
+def test_charge_lands_at_the_clock_rise(probe):
+    print("the store as the window shuts and after the next clock rise", flush=True)
+    assert abs(probe["shut_drop_mv"]) < 1e-6
+    assert probe["risen_drop_mv"] == pytest.approx(FIRST_MV * mid_window_share(), abs=0.01)
+
+
+def test_one_count_a_window(probe):
+    print("two short avalanches in one window", flush=True)
+    first = 1 / ((1 + math.exp(-(0.25 + 0.3) / 0.06)) * (1 + math.exp((0.25 - 1.5 + 0.25) / 0.08)))
+    assert probe["two_in_a_window_drop_mv"] == pytest.approx(FIRST_MV * first, abs=0.01)
 
 
 def test_gate_mid_window_against_outside(probe):
     print("one photon mid-window, one 10 ns after the line shuts", flush=True)
-    middle = 0.75
-    share = 1 / ((1 + math.exp(-(middle + 0.3) / 0.06)) * (1 + math.exp((middle - 1.5 + 0.25) / 0.08)))
-    first = STEP_MV * (1 + STEP_PER_V * (STEP_LEVEL_V - LEVEL_V))
-    assert probe["mid_window_drop_mv"] == pytest.approx(first * share, abs=0.01)
+    assert probe["mid_window_drop_mv"] == pytest.approx(FIRST_MV * mid_window_share(), abs=0.01)
     assert abs(probe["outside_drop_mv"]) < 1e-6
     # the photon outside did not advance the count
-    assert probe["after_outside_drop_mv"] == pytest.approx(first * share, abs=0.01)
+    assert probe["after_outside_drop_mv"] == pytest.approx(FIRST_MV * mid_window_share(), abs=0.01)
+
+
+def test_parked_clock_counts_nothing(probe):
+    print("a photon in a window with the clock parked high", flush=True)
+    assert abs(probe["parked_drop_mv"]) < 1e-6
 
 
 def test_reset_restores_the_release_level(probe):

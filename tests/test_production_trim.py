@@ -44,16 +44,28 @@ def test_offset_sign_and_garble(script):
 
 def test_model_step(script):
     values = script.read_values(CASES / "model_values" / "ingate_model_values.svh")
-    first = script.model_step_mv(values, 17)
-    doubled = script.model_step_mv({**values, "STEP_MV": 2 * values["STEP_MV"]}, 17)
+    levels = (0.22, 0.01)
+    first = script.model_step_mv(values, 17, levels)
+    # the round values: 0.05 mV a millivolt below 0.5 V, vwl 0.02 V + 0.5 tap, mid-window share 0.99934
+    level = 0.02 + 0.5 * (0.22 - 0.21 * 17 / 32)
+    assert first == pytest.approx(0.05 * (0.5 - level) * 1e3 * 0.99934, rel=1e-4)
+    doubled = script.model_step_mv({**values, "STEP_GAIN": 2 * values["STEP_GAIN"]}, 17, levels)
     assert doubled == pytest.approx(2 * first)
-    lower = script.model_step_mv(values, 8)
+    lower = script.model_step_mv(values, 8, levels)
     assert lower < first
+
+
+def test_trim_levels(script, tmp_path):
+    rig = tmp_path / "rig.spice"
+    rig.write_text("* rig\n.param vtrim_hi=0.26 vtrim_lo=0.01 vq=0.9\n")
+    assert script.trim_levels(rig) == pytest.approx((0.26, 0.01))
+    with pytest.raises(script.TrimError):
+        script.trim_levels(tmp_path / "absent.spice")
 
 
 def test_values_need_every_parameter(script, tmp_path):
     path = tmp_path / "values.svh"
-    path.write_text("parameter real STEP_MV = 20.0;\n")
+    path.write_text("parameter real STEP_GAIN = 0.06;\n")
     with pytest.raises(script.TrimError):
         script.read_values(path)
     with pytest.raises(script.TrimError):

@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l19 lab=rst}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l20 lab=store}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l21 lab=vss}
 T {replica native switch, same release error} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MC6 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MC6 L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 270 -30 0 1 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l23 lab=store}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 270 0 0 1 {name=l25 lab=vss}
-T {replica counter, longer for the store wiring and M5 drain of the drawn pixel} 190 45 0 0 0.2 0.2 {}
+T {replica counter, as the pixel's store} 190 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M7 L=3 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,7 +1,6 @@
 * controller in co-simulation
 
 * input pins, straight into the bridges
-Rclk clk_source clk 50
 Vrst_n rst_n_source 0 pwl(0 0 120n 0 220n {vdd})
 Rrst_n rst_n_source rst_n 50
 Vstart start_source 0 pwl(0 0 220n 0 220.1n {vdd} 330n {vdd} 330.1n 0)

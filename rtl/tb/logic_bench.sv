@@ -10,8 +10,6 @@ module logic_bench;
   localparam real VDD = 1.8;
   localparam real VRST = 1.35;
   localparam real VREF = VRST - 0.16;
-  localparam real VTRIM_HI = 0.17;
-  localparam real VTRIM_LO = 0.01;
   localparam real AVALANCHE = 1.5;
   localparam real RECOVERY = 20.0;
   localparam real READ_DELAY = 20.0;
@@ -51,6 +49,7 @@ module logic_bench;
   logic       rst_ref, win_en, expose, compare, sample, trim_done;
   real        anode [PIXELS];
   real        col, ref_out;
+  real        vtrim_hi, vtrim_lo;
 
   int      failures = 0;
   int      clocks = 0;
@@ -82,8 +81,8 @@ module logic_bench;
   ingate column (
     .anode0(anode[0]), .anode1(anode[1]), .anode2(anode[2]), .anode3(anode[3]),
     .anode4(anode[4]), .anode5(anode[5]), .anode6(anode[6]), .anode7(anode[7]),
-    .vq(0.9), .vrst(VRST), .vref(VREF), .vtrim_hi(VTRIM_HI), .vtrim_lo(VTRIM_LO), .nbias(0.6),
-    .vdd(VDD), .vss(0.0), .window(window),
+    .vq(0.9), .vrst(VRST), .vref(VREF), .vtrim_hi(vtrim_hi), .vtrim_lo(vtrim_lo), .vtransfer(0.5),
+    .nbias(0.6), .vdd(VDD), .vss(0.0), .window(window), .clk(clk),
     .code0(code[0]), .code1(code[1]), .code2(code[2]), .code3(code[3]), .code4(code[4]),
     .rst0(rst[0]), .rst1(rst[1]), .rst2(rst[2]), .rst3(rst[3]),
     .rst4(rst[4]), .rst5(rst[5]), .rst6(rst[6]), .rst7(rst[7]), .rst_ref(rst_ref),
@@ -190,23 +189,22 @@ module logic_bench;
 
   // model step at code k and its mean over a trial's photons at mid-window
   function automatic real level_at(input int k);
-    return LEVEL_SHIFT_V + LEVEL_GAIN * (VTRIM_HI - (VTRIM_HI - VTRIM_LO) * k / 32.0);
+    return LEVEL_SHIFT_V + LEVEL_GAIN * (vtrim_hi - (vtrim_hi - vtrim_lo) * k / 32.0);
   endfunction
 
   function automatic real first_step(input int k, input real scale);
-    return scale * STEP_MV * (1.0 + STEP_PER_V * (STEP_LEVEL_V - level_at(k)));
+    return scale * STEP_GAIN * (CUT_V - level_at(k)) * 1000.0;
   endfunction
 
   // Each window's eight counts lift vwl, which the buffer takes back far more
   // slowly than a trial lasts, so a trial's photons see on average the lift of
   // (COUNT_WINDOWS - 1) / 2 windows.
   function automatic real trial_step(input int k, input real scale);
-    real lifted;
+    real lift;
 
-    lifted = 1.0 - STEP_PER_V * LEVEL_LIFT_MV / 1000.0 * PIXELS * (COUNT_WINDOWS - 1) / 2.0 /
-             (1.0 + STEP_PER_V * (STEP_LEVEL_V - level_at(k)));
-    return first_step(k, scale) * lifted * (1.0 - STEP_DRIFT * (COUNT_WINDOWS - 1) / 2.0) *
-           share(PERIOD + WINDOW / 2.0);
+    lift = LEVEL_LIFT_MV / 1000.0 * PIXELS * (COUNT_WINDOWS - 1) / 2.0;
+    return scale * STEP_GAIN * (CUT_V - level_at(k) - lift) * 1000.0 *
+           (1.0 - STEP_DRIFT * (COUNT_WINDOWS - 1) / 2.0) * share(PERIOD + WINDOW / 2.0);
   endfunction
 
   function automatic real distance(input int k, input real scale);
@@ -479,6 +477,11 @@ module logic_bench;
     $display("controller bench on the column model");
     foreach (anode[i]) anode[i] = 0.0;
 
+    // take the rig's trim levels, which the model's fit took its taps from
+    if (!$value$plusargs("vtrim_hi=%f", vtrim_hi) || !$value$plusargs("vtrim_lo=%f", vtrim_lo))
+      $fatal(1, "no +vtrim_hi and +vtrim_lo");
+    $display("trim levels %.3f and %.3f V", vtrim_hi, vtrim_lo);
+
     // trim, with start and load pulsed in its phases, then read frames
     $display("power-up, trim and readout");
     power_up(1.0, 1.0);
@@ -509,8 +512,8 @@ module logic_bench;
 
     // trim across the range, and at both ends of it
     $display("trims across the code range");
-    power_up(1.3, 1.0);
-    run_trim(1.3, 0, done);
+    power_up(1.15, 1.0);
+    run_trim(1.15, 0, done);
     power_up(0.55, 1.0);
     run_trim(0.55, 0, done);
     power_up(2.0, 1.0);

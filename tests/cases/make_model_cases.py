@@ -15,13 +15,14 @@ from measure.model_fit import gate_share  # noqa: E402
 
 # parameters of the synthetic column, in the model's units
 KNOWN = {
-    "STEP_MV": 20.0, "STEP_LEVEL_V": 0.11, "STEP_PER_V": 9.0, "STEP_DRIFT": 0.002,
-    "GATE_OPEN_NS": -0.1, "GATE_OPEN_TAU_NS": 0.03, "GATE_CLOSE_NS": -0.4, "GATE_CLOSE_TAU_NS": 0.08,
+    "STEP_GAIN": 0.06, "CUT_V": 0.45, "STEP_DRIFT": 0.002,
+    "GATE_OPEN_NS": 0.1, "GATE_OPEN_TAU_NS": 0.03, "GATE_CLOSE_NS": -0.3, "GATE_CLOSE_TAU_NS": 0.08,
     "WINDOW_OPEN_DELAY_NS": 0.14, "WINDOW_CLOSE_DELAY_NS": 0.15, "LEVEL_GAIN": 0.8, "LEVEL_SHIFT_V": 0.04,
-    "LEVEL_TAU_US": 1.1, "LEVEL_LIFT_MV": 0.05, "DROOP_MV_PER_US": 0.01, "RELEASE_MV": 10.0,
+    "LEVEL_TAU_US": 1.1, "LEVEL_LIFT_MV": 0.07, "DROOP_MV_PER_US": 0.004, "RELEASE_MV": 10.0,
     "REFERENCE_RELEASE_MV": 8.5, "FOLLOWER_GAIN": 0.85, "FOLLOWER_SHIFT_V": 0.4, "NOISE_MV": 0.43,
 }
 VRST, VREF, VDD = 1.35, 1.19, 1.8
+VTRIM_HI, VTRIM_LO = 0.22, 0.01
 COLUMN_NOISE_MV = 0.3
 
 
@@ -30,11 +31,13 @@ def bench():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     module.VRST, module.VREF = VRST, VREF
+    module.VTRIM_HI, module.VTRIM_LO = VTRIM_HI, VTRIM_LO
     return module
 
 
 class Column:
-    """The model's equations, stepped through a schedule's events in time order."""
+    """The model's equations, stepped through a schedule's events in time order. A count
+    lifts the level at its photon and reaches the store at the next clock rise."""
 
     def __init__(self, schedule, known, module):
         self.known, self.module = known, module
@@ -60,23 +63,33 @@ class Column:
 
     def run(self):
         """Store of every pixel at every probe."""
-        known = self.known
-        release = 2.005e-6
-        stores = np.full(8, VRST - known["RELEASE_MV"] * 1e-3)
+        known, clock = self.known, self.module.CLOCK
+        released = VRST - known["RELEASE_MV"] * 1e-3
+        stores = np.full(8, released)
+        release = np.zeros(8)
         counted = np.zeros(8)
         events = sorted([(time, "photon", pixel) for time, pixel in self.schedule.photons]
-                        + [(time, "probe", name) for name, (_, time) in self.schedule.probes.items()])
+                        + [(time, "probe", name) for name, (_, time) in self.schedule.probes.items()]
+                        + [(end, "reset", None) for _, end in self.schedule.resets])
+        landings = []
         found = {}
         for time, kind, what in events:
+            while landings and landings[0][0] <= time:
+                _, pixel, step = landings.pop(0)
+                stores[pixel] -= step
+            if kind == "reset":
+                stores[:], release[:], counted[:] = released, time, 0
+                continue
             if kind == "photon":
-                offset = time % self.module.CLOCK
+                offset = time % clock
                 share = float(gate_share(offset, self.line_open + known["GATE_OPEN_NS"] * 1e-9,
                                          known["GATE_OPEN_TAU_NS"] * 1e-9,
                                          self.line_close + known["GATE_CLOSE_NS"] * 1e-9,
                                          known["GATE_CLOSE_TAU_NS"] * 1e-9))
-                step = (known["STEP_MV"] * 1e-3 * (1 + known["STEP_PER_V"] * (known["STEP_LEVEL_V"] - self.level(time)))
+                step = (known["STEP_GAIN"] * (known["CUT_V"] - self.level(time))
                         * (1 - known["STEP_DRIFT"] * counted[what]))
-                stores[what] -= step * share
+                landings.append((np.ceil(time / clock) * clock + 0.05e-9, what, step * share))
+                landings.sort()
                 counted[what] += share
                 self.counts.append((time, share))
                 continue
@@ -87,7 +100,7 @@ class Column:
                 found[what] = VREF - known["REFERENCE_RELEASE_MV"] * 1e-3
             else:
                 pixel = self.module.STORES.index(node)
-                found[what] = stores[pixel] - known["DROOP_MV_PER_US"] * 1e3 * (time - release)
+                found[what] = stores[pixel] - known["DROOP_MV_PER_US"] * 1e3 * (time - release[pixel])
         start = self.schedule.edges_period * self.module.CLOCK + self.module.WINDOW_RISE + 0.05e-9
         found.update(window_rise=start, window_fall=start + 1.5e-9,
                      line_fall=start + known["WINDOW_OPEN_DELAY_NS"] * 1e-9,
@@ -110,10 +123,10 @@ def write(name, found):
 
 def main():
     module = bench()
-    write("model_fit_run.txt", Column(module.fit_schedule(), KNOWN, module).run())
-    write("model_fit_doubled.txt", Column(module.fit_schedule(), {**KNOWN, "STEP_MV": 40.0}, module).run())
+    write("model_fit_run.txt", Column(module.run_schedule(), KNOWN, module).run())
+    write("model_fit_doubled.txt", Column(module.run_schedule(), {**KNOWN, "STEP_GAIN": 0.12}, module).run())
     swapped = {**KNOWN, "GATE_OPEN_TAU_NS": KNOWN["GATE_CLOSE_TAU_NS"], "GATE_CLOSE_TAU_NS": KNOWN["GATE_OPEN_TAU_NS"]}
-    write("model_fit_swapped.txt", Column(module.fit_schedule(), swapped, module).run())
+    write("model_fit_swapped.txt", Column(module.run_schedule(), swapped, module).run())
     write("model_noise_run.txt", noise_values(KNOWN))
     text = (HERE / "model_fit_run.txt").read_text().splitlines()
     (HERE / "model_fit_truncated.txt").write_text("\n".join(text[: len(text) // 2]) + "\n")

@@ -10,8 +10,9 @@ module model_probe;
   localparam real PULSE = 20.0;
 
   real        anode [8];
+  logic       clk = 1'b1;
   logic       window = 1'b0;
-  logic       running = 1'b0;
+  logic       parked = 1'b0;
   logic [4:0] code = 5'd8;
   logic [7:0] rst = '0;
   logic [7:0] sel = '0;
@@ -20,13 +21,12 @@ module model_probe;
   logic       compare = 1'b0;
   real        col, ref_out;
   logic       decision;
-  realtime    rise;
 
   ingate column (
     .anode0(anode[0]), .anode1(anode[1]), .anode2(anode[2]), .anode3(anode[3]),
     .anode4(anode[4]), .anode5(anode[5]), .anode6(anode[6]), .anode7(anode[7]),
-    .vq(0.9), .vrst(VRST), .vref(VRST - 0.16), .vtrim_hi(0.2), .vtrim_lo(0.04), .nbias(0.6),
-    .vdd(1.8), .vss(0.0), .window(window),
+    .vq(0.9), .vrst(VRST), .vref(VRST - 0.16), .vtrim_hi(0.2), .vtrim_lo(0.04), .vtransfer(0.5),
+    .nbias(0.6), .vdd(1.8), .vss(0.0), .window(window), .clk(clk),
     .code0(code[0]), .code1(code[1]), .code2(code[2]), .code3(code[3]), .code4(code[4]),
     .rst0(rst[0]), .rst1(rst[1]), .rst2(rst[2]), .rst3(rst[3]),
     .rst4(rst[4]), .rst5(rst[5]), .rst6(rst[6]), .rst7(rst[7]), .rst_ref(rst_ref),
@@ -37,25 +37,28 @@ module model_probe;
 
   initial foreach (anode[i]) anode[i] = 0.0;
 
-  // run 1.5 ns windows every 50 ns
+  // run the clock with a 1.5 ns window from each fall, unless parked high
   always begin
-    #(PERIOD);
-    if (running) begin
-      rise = $realtime;
+    #(PERIOD / 2.0);
+    if (parked) begin
+      #(PERIOD / 2.0);
+    end else begin
+      clk = 1'b0;
       window = 1'b1;
       #(WINDOW) window = 1'b0;
+      #(PERIOD / 2.0 - WINDOW) clk = 1'b1;
     end
   end
 
-  task automatic avalanche(input int pixel);
+  task automatic avalanche(input int pixel, input real width);
     anode[pixel] = 1.5;
-    #(PULSE) anode[pixel] = 0.0;
+    #(width) anode[pixel] = 0.0;
   endtask
 
   // fire at the given time after the next window's rise
   task automatic photon(input int pixel, input real after_rise);
     @(posedge window);
-    #(after_rise) avalanche(pixel);
+    #(after_rise) avalanche(pixel, PULSE);
   endtask
 
   task automatic reset_pixel(input int pixel);
@@ -64,40 +67,49 @@ module model_probe;
     #100;
   endtask
 
-  // read a pixel's store between windows
+  // read a pixel's store through the column after a clock rise
   task automatic read(input int pixel, output real store);
-    @(posedge window);
-    #10 sel[pixel] = 1'b1;
+    @(posedge clk);
+    #5 sel[pixel] = 1'b1;
     #10 store = (col + FOLLOWER_SHIFT_V) / FOLLOWER_GAIN;
     sel[pixel] = 1'b0;
   endtask
 
-  real released, counted, mid, outside, after_outside, line_mid;
+  real released, counted, mid, outside, after_outside, line_mid, shut, risen, twice;
 
   initial begin
     $display("model probe");
+    line_mid = WINDOW_OPEN_DELAY_NS + (WINDOW + WINDOW_CLOSE_DELAY_NS - WINDOW_OPEN_DELAY_NS) / 2.0;
 
-    // count 20 photons in a window held open
-    window = 1'b1;
+    // count a photon at mid-window in each of 20 windows
     #20000 reset_pixel(0);
-    sel[0] = 1'b1;
-    #10 released = (col + FOLLOWER_SHIFT_V) / FOLLOWER_GAIN;
-    sel[0] = 1'b0;
-    repeat (20) begin
-      #80 avalanche(0);
-    end
-    #100 window = 1'b0;
-    #100 sel[0] = 1'b1;
-    #10 counted = (col + FOLLOWER_SHIFT_V) / FOLLOWER_GAIN;
-    sel[0] = 1'b0;
-    $display("open_window_drop_mv = %.6f", (released - counted) * 1000.0);
+    read(0, released);
+    repeat (20) photon(0, line_mid);
+    read(0, counted);
+    $display("twenty_windows_drop_mv = %.6f", (released - counted) * 1000.0);
     $display("window_level_v = %.6f", column.vwl);
 
+    // watch the charge land at the clock's rise
+    reset_pixel(3);
+    read(3, released);
+    photon(3, line_mid);
+    shut = column.pixel3.store;
+    @(posedge clk) #1 risen = column.pixel3.store;
+    $display("shut_drop_mv = %.6f", (released - shut) * 1000.0);
+    $display("risen_drop_mv = %.6f", (released - risen) * 1000.0);
+
+    // place two short avalanches in one window
+    reset_pixel(4);
+    read(4, released);
+    @(posedge window);
+    #(line_mid - 0.5) avalanche(4, 0.2);
+    #0.6 avalanche(4, 0.2);
+    read(4, twice);
+    $display("two_in_a_window_drop_mv = %.6f", (released - twice) * 1000.0);
+
     // place one photon mid-window and one well after the line closes
-    running = 1'b1;
-    #1000 reset_pixel(1);
+    reset_pixel(1);
     reset_pixel(2);
-    line_mid = WINDOW_OPEN_DELAY_NS + (WINDOW + WINDOW_CLOSE_DELAY_NS - WINDOW_OPEN_DELAY_NS) / 2.0;
     read(1, released);
     photon(1, line_mid);
     photon(2, WINDOW + WINDOW_CLOSE_DELAY_NS + 10.0);
@@ -108,6 +120,17 @@ module model_probe;
     $display("mid_window_drop_mv = %.6f", (released - mid) * 1000.0);
     $display("outside_drop_mv = %.6f", (released - outside) * 1000.0);
     $display("after_outside_drop_mv = %.6f", (released - after_outside) * 1000.0);
+
+    // park the clock high and open one window by hand
+    reset_pixel(5);
+    read(5, released);
+    parked = 1'b1;
+    #40 window = 1'b1;
+    #(line_mid) avalanche(5, 0.5);
+    #(WINDOW - line_mid - 0.5) window = 1'b0;
+    #100 parked = 1'b0;
+    read(5, counted);
+    $display("parked_drop_mv = %.6f", (released - counted) * 1000.0);
 
     // reset a pixel that holds counts
     repeat (3) photon(1, line_mid);
@@ -120,15 +143,15 @@ module model_probe;
     rst_ref = 1'b1;
     #100 rst[0] = 1'b0;
     rst_ref = 1'b0;
-    @(posedge window) #10 sel[0] = 1'b1;
-    #10 compare = 1'b1;
-    #10 compare = 1'b0;
+    @(posedge clk) #5 sel[0] = 1'b1;
+    #5 compare = 1'b1;
+    #5 compare = 1'b0;
     sel[0] = 1'b0;
     $display("decision_fresh = %0d", decision);
     repeat (12) photon(0, line_mid);
-    @(posedge window) #10 sel[0] = 1'b1;
-    #10 compare = 1'b1;
-    #10 compare = 1'b0;
+    @(posedge clk) #5 sel[0] = 1'b1;
+    #5 compare = 1'b1;
+    #5 compare = 1'b0;
     sel[0] = 1'b0;
     $display("decision_counted = %0d", decision);
 

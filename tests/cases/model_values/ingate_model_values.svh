@@ -1,7 +1,6 @@
 // Round values for the model's tests, with no noise, offset or droop
-parameter real STEP_MV = 20.0;
-parameter real STEP_LEVEL_V = 0.12;
-parameter real STEP_PER_V = 5.0;
+parameter real STEP_GAIN = 0.05;
+parameter real CUT_V = 0.5;
 parameter real STEP_DRIFT = 0.01;
 parameter real GATE_OPEN_NS = -0.3;
 parameter real GATE_OPEN_TAU_NS = 0.06;

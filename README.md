@@ -1,19 +1,22 @@
 # ingate
 
-ingate is a hard macro for a disposable fluorescence assay chip: one column of eight time-gated SPAD photon counters in SKY130. Each pixel turns an avalanche that falls inside a 1.5 ns window into a drop of 20 mV on an in-pixel storage node, so the count is held as charge. A 5-bit trim of the window's low level sets that step at every corner. The column runs from 1.7 to 1.9 V over 0 to 70 C, gates at 20 MHz and reads every pixel 10,000 times a second.
+ingate is a hard macro for a disposable fluorescence assay chip: one column of eight time-gated SPAD photon counters in SKY130. Each pixel turns an avalanche that falls inside a 1.5 ns window into a drop of 20 mV on an in-pixel storage node, so the count is held as charge. The drop is the charge of a small bucket capacitor between the window's low level and a replica-set cut-off, and a 5-bit trim of the window's low level sets it at every corner. The column runs from 1.7 to 1.9 V over 0 to 70 C, gates at 20 MHz and reads every pixel 10,000 times a second.
 
 ```
  SPAD x8 --anode--> pixel x8 (NMOS only, two pixel_quad) --col--> comparator --> controller
-                      ^ win            ^ rst, sel                  ^ ref_out      (SystemVerilog)
+                      ^ win      ^ rst, sel   ^ preset, transfer   ^ ref_out      (SystemVerilog)
  window --> window_driver <-- vwl <-- level_buffer <-- trim_string <-- code[4:0]
+ vtransfer --> transfer_level (replica of the transfer device) --transfer
+ clk, win_en --> preset gate --preset
  vref --> reference_follower (replica switch, store and column line) --ref_out
  ibias --> bias --> column_sink (column and reference), level_buffer tail
 ```
 
 | Block | Source | Contents |
 |---|---|---|
-| pixel | `xschem/pixel.sch` | quench M1, high-pass MC2 and M3 with the delayed drive of M9 and MC10 that holds node2 on a plateau, keeper M11, select keeper M12, gate M5, counter MC6, native reset M4, LVT follower M7, select M8 |
-| pixel_quad | `spice/pixel_quad.spice`, `layout/pixel_quad.tcl` | four pixels on one column line, drawn at a 25 um pitch beside the column lines |
+| pixel | `xschem/pixel.sch` | quench M1, high-pass MC2 (in its own p-well) and M3 with the delayed drive of M9 and MC10, keepers M11 and M12, gate switch M5, bucket C16, bucket gate M14, transfer M13, fill capacitor MC17, preset M15, store MC6, native reset M4, LVT follower M7, select M8 |
+| transfer_level | `xschem/transfer_level.sch` | PMOS source from the bias, diode-connected replica of the transfer device on vtransfer, decoupling |
+| pixel_quad | `spice/pixel_quad.spice`, `layout/pixel_quad.tcl` | four pixels on one column line, drawn at a 25 um pitch beside the column lines, MC2 in a deep n-well pocket, the bucket a MIM capacitor |
 | column_sink | `xschem/column_sink.sch`, `layout/column_sink.tcl` | matched long-channel sinks for the column and the reference, drawn as A B B A fingers between dummies |
 | reference_follower | `xschem/reference_follower.sch` | replica native switch, store and follower, replica column line |
 | comparator | `xschem/comparator.sch` | PMOS-input StrongARM with an output latch |
@@ -21,7 +24,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 | trim_string | `xschem/trim_string.sch` | 32 res_high_po segments, 5-level switch tree |
 | level_buffer | `xschem/level_buffer.sch` | PMOS-input five-transistor OTA follower, 45 pF MIM capacitor on vwl |
 | window_driver | `xschem/window_driver.sch` | enable gate and the inverter from vdd to vwl |
-| ingate | `spice/ingate.spice` | the column of two extracted quads, kit buffers on the controller's outputs, the reference line's load matched to the extracted column line |
+| ingate | `spice/ingate.spice` | the column of two extracted quads, the transfer level, the preset gate, kit buffers on the controller's outputs, the reference line's load matched to the extracted column line |
 | controller | `rtl/controller.sv`, `flow/` | trim, load and readout sequencer with kit clock gates and input synchronisers, run in ngspice through d_cosim and Verilator, and placed and routed by the OpenROAD flow |
 | model | `model/` | real-number SystemVerilog model of the column, one module a block, fitted at each corner by `benches/model.py` |
 

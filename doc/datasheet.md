@@ -1,22 +1,33 @@
 # ingate datasheet
 
-ingate is one column of eight time-gated SPAD photon counters. Each pixel lowers its storage node by one step of 20 mV for every avalanche that falls inside the 1.5 ns window. The step is set by the window's low level vwl, which a 5-bit trim string and a follower buffer produce, and the trim makes it 20 mV at every corner. The pixel is NMOS-only with one native device, the reset switch.
+ingate is one column of eight time-gated SPAD photon counters. Each pixel lowers its storage node by one step of 20 mV for every avalanche that falls inside the 1.5 ns window. The step is the charge of a small bucket capacitor between the window's low level vwl and a cut-off level that a replica sets, so it belongs to the pixel and not to the SPAD or to a transistor's channel. A 5-bit trim string and a follower buffer produce vwl, and the trim makes the step 20 mV at every corner. The pixel is NMOS-only with one native device, the reset switch.
 
 ## Pixel
 
-An avalanche lifts the anode by about 1.5 V in about 100 ps. MC2 (4 x 3 um) couples the edge onto node2, the gate of M5. M9 and MC10 delay the anode onto the gate of M3, and the delay is long enough that node2 holds a plateau near 0.85 V for about 0.35 ns before the wide M3 pulls it back to ground. M5 (1/3.4 um) has the window line on its source. While the window is open the line sits at vwl and M5 conducts in saturation over the plateau, so it takes a nearly fixed charge from the store. While it is shut the line is at vdd and M5 is off. The keeper M11, whose gate is on the window line, holds node2 at ground whenever the window is shut, and the select keeper M12 holds it at ground while the pixel is selected, so a selected pixel does not count.
+An avalanche lifts the anode by about 1.5 V in about 100 ps. MC2 (24/0.5 um in four fingers) couples the edge onto node2. MC2 sits in its own p-well, inside a deep n-well at vdd, with its body on node2, so its channel forms without a body effect and node2 rises to about 1 V. M9 and MC10 delay the anode onto the gate of M3, which pulls node2 back to ground after about 0.5 ns. While the window is open the window line sits at vwl, and the pulse turns M5 (LVT 4/0.35 um) fully on, which empties the bucket (C16, a 1.5 x 1.5 um MIM capacitor) to vwl. The bucket gate M14 has its gate on the window line, so it isolates the bucket while the window is open. When the window shuts, M14 turns on and the transfer device M13 refills the bucket and its fill node from the store, until they reach the cut-off, the transfer level less M13's own gate drive. The refill runs until the clock's next rise, when the preset M15 parks fill and bucket at vq, well above the cut-off, so nothing is drawn from the store until the next photon. A photon outside the window does nothing, because the keeper M11 holds node2 at ground while the window line is at vdd, and the select keeper M12 holds it at ground while the pixel is selected.
 
-The store (MC6 and M7's gate) is reset through the native M4 to vrst. M7 and M8 put it on the column line. M7's gate is most of the store, so the store moves by about 0.2 V when the pixel is selected. Reset and read are both done with the pixel selected, so the shift cancels. While the pixel is not selected, M7's source floats. M8 is 1 um long so that it leaks little at 70 C: a floating source that drifts down pulls the store with it through M7's gate (`doc/notes/pixel-follower-leak.md`).
+Each count thus takes the bucket's charge between vwl and the cut-off from the store, about 3.5 fC. A lower vwl gives a larger step, as the trim expects. The cut-off comes from the transfer level, which the column makes with a diode-connected replica of 20 transfer fingers, each run at about the current that ends a refill, on top of the bench level vtransfer. The replica's threshold and its drift of about -1 mV/K cancel in the pixel, so the step stays within a few percent over temperature and supply at a fixed code. The refill's length is set by the clock, not by the SPAD, so photons that come 50 ns or 100 us apart give the same step.
 
-The step follows the SPAD's own swing, because node2's plateau is the swing less MC2's threshold. At code 17, with both quads extracted (`make swing`, mismatch bench without mismatch, 2026-12-20):
+The store (MC6, 4 x 4 um, and M7's gate) is reset through the native M4 to vrst. M7 and M8 put it on the column line. M7's gate is part of the store, so the store moves when the pixel is selected. Reset and read are both done with the pixel selected, so the shift cancels. While the pixel is not selected, M7's source floats, and M8 is 1 um long so that it leaks little at 70 C (`doc/notes/pixel-follower-leak.md`).
 
-| Anode swing | 1.45 V | 1.5 V | 1.55 V |
-|---|---|---|---|
-| Step at tt (mV) | 15.49 | 21.02 | 27.58 |
-| Step at ss_cold (mV) | 12.44 | 18.17 | 25.25 |
-| Step at ff_hot (mV) | 18.83 | 24.02 | 29.98 |
+| Device | Kind | W / L (um) | Nets (d g s) | Role |
+|---|---|---|---|---|
+| M1 | LVT | 0.42 / 1 | anode vq vss | quench |
+| MC2 | LVT, own p-well | 24 / 0.5, 4 fingers | node2 anode node2 | high-pass capacitor |
+| M3 | LVT | 4 / 0.35 | node2 node3 vss | high-pass resistor, on the delayed anode |
+| M9, MC10 | LVT | 0.84 / 1, 1 / 1.5 | anode vdd node3, node3 | delay |
+| M11, M12 | 1.8 V | 1 / 0.15, 0.42 / 0.15 | node2 win vss, node2 sel vss | keepers |
+| M5 | LVT | 4 / 0.35 | bucket node2 win | gate switch |
+| C16 | MIM | 1.5 x 1.5 | bucket vss | bucket |
+| M14 | 1.8 V | 0.42 / 0.15 | fill win bucket | bucket gate |
+| M13 | 1.8 V | 1 / 0.5 | store transfer fill | transfer |
+| MC17 | 1.8 V | 0.42 / 0.5 | fill vrst fill | fill capacitor |
+| M15 | LVT | 0.42 / 0.35 | vq preset fill | preset |
+| MC6 | 1.8 V | 4 / 4 | store, plates on vss | store |
+| M4 | native 3.3 V | 0.42 / 0.5 | vrst rst store | reset |
+| M7, M8 | LVT, 1.8 V | 4 / 3 (2 fingers), 1 / 1 | vdd store follower, follower sel col | follower and select |
 
-The pixel's figures come from the kit's quasi-static models, which a 3.4 um M5 does not obey over a 0.35 ns plateau (`doc/design_review.rst`, case 25).
+The column adds the transfer level (`xschem/transfer_level.sch`: a 100 nA PMOS source from the bias block into the replica, whose source sits on vtransfer, and 1 pF of decoupling on the transfer line) and the preset line, which one kit gate drives as clk OR NOT win_en. While the windows are stopped the preset stays high and parks every bucket.
 
 ## Ports
 
@@ -27,17 +38,18 @@ The pixel's figures come from the kit's quasi-static models, which a 3.4 um M5 d
 | vq | analog in | 0.9 V | quench gate |
 | vrst | analog in | 1.35 V | reset level |
 | vref | analog in | vrst minus 160 mV | level sampled onto the reference follower |
-| vtrim_hi, vtrim_lo | analog in | 0.17 V, 0.01 V | ends of the trim string, 5 mV a code |
+| vtrim_hi, vtrim_lo | analog in | 0.26 V, 0.01 V | ends of the trim string, 8.1 mV a code |
+| vtransfer | analog in | 0.5 V | cut-off level of the buckets, through the replica |
 | ibias | current in | 0.5 uA | column bias, into nbias |
-| window | digital in | vdd swing | window pulse, 1.5 ns, 20 MHz. It must open at clk's falling edge |
-| clk, rst_n, start | digital in | vdd swing | controller clock (20 MHz), reset, trim start |
+| window | digital in | vdd swing | window pulse, 1.5 ns, 20 MHz. It must open at least 2 ns after clk's falling edge and shut at least 20 ns before clk's next rise |
+| clk, rst_n, start | digital in | vdd swing | controller clock (20 MHz, high for 22.5 ns), reset, trim start. clk also drives the buckets' preset |
 | load, code_in[4:0] | digital in | vdd swing | load a stored code after power-up, with no trim |
 | col | analog out | 0.3 to 1.0 V | selected pixel's follower |
 | ref_out | analog out | near vref minus a follower's Vgs | reference follower |
 | code[4:0], trim_done, sample | digital out | vdd swing | trim result, end of trim, read marks |
 | expose | digital out | vdd swing | trigger for the test laser |
 
-The controller changes its outputs on clk's rising edge, 25 ns from the window, so no select or reset edge falls inside a window. rst_n is asserted at once and released through a two-flop synchroniser, and start and load each pass two flops, so the trim begins two clocks after the rising edge that samples start. Hold start, or load, high until trim_done, because a pulse of one clock can fall in both flops' setup windows and be lost, and the controller ignores both once it has left idle. code_in is read when load leaves its synchroniser, two to three clocks after load rises, so you set code_in before load and hold it until trim_done. The window line at the pixels follows the window input by the delay below, so you place the window input that much early.
+The controller changes its outputs on clk's rising edge, 25 ns from the window, so no select or reset edge falls inside a window. The buckets' preset follows clk, so clk must fall at least 2 ns before the window opens, because a preset edge inside the window's opening moves the step by up to 8%. Each bucket refills from the window's close to clk's next rise, and the trim must use the same window position as operation. Keep clk running, or stopped high, whenever the pixels hold counts: while clk rests low the refill of a bucket continues and the store keeps falling. rst_n is asserted at once and released through a two-flop synchroniser, and start and load each pass two flops, so the trim begins two clocks after the rising edge that samples start. Hold start, or load, high until trim_done, because a pulse of one clock can fall in both flops' setup windows and be lost, and the controller ignores both once it has left idle. code_in is read when load leaves its synchroniser, two to three clocks after load rises, so you set code_in before load and hold it until trim_done. The window line at the pixels follows the window input by the delay below, so you place the window input that much early.
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -202,16 +214,16 @@ The pixel quad and the column sink pair are drawn in Magic, and the controller i
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| Two pixel quads, 36.5 by 100 um each | 7,300 | drawn |
+| Two pixel quads, 35.3 by 100 um each | 7,050 | drawn |
 | Column sink pair, 10.3 by 8.3 um | 85 | drawn |
 | Controller, die of the routed block | 5,580 | routed |
 | Level buffer's 45 pF MIM capacitor, at about 2 fF/um2 | 22,500 | estimate |
 | Comparator, 100 by 1 um input pair and latch | 600 | estimate |
 | Trim string, 32 res_high_po of 0.35 by 10 um, switch tree and code inverters | 800 | estimate |
-| Reference follower, OTA, window driver, bias and 25 kit buffers | 600 | estimate |
+| Reference follower, OTA, window driver, bias, transfer level with its 1 pF, and 26 kit cells | 800 | estimate |
 | Column, with 20% more on the undrawn blocks for their wiring | about 42,000 | estimate |
 
-The MIM capacitor is more than half of the column. It lies between metal3 and metal4, so part of it can be placed over the controller and the analog blocks. The pixel's gates add up to 35.6 um2 (W times L over its twelve devices).
+The MIM capacitor is more than half of the column. It lies between metal3 and metal4, so part of it can be placed over the controller and the analog blocks. The pixel's gates add up to 47.9 um2 (W times L over its sixteen transistors), and its bucket is a 2.6 um2 MIM capacitor above them.
 
 ![Layout of the column sink pair](plots/column_sink_layout.png)
 
@@ -224,35 +236,21 @@ Each sink is two W=0.5 L=8 fingers, placed A B B A from bottom to top between tw
 | Wiring capacitance (Magic, C only) | col 0.71 fF, ref_out 0.40 fF, 4.6 fF in all |
 | sink_match, both drains at 0.8 V | below 1e-10 % at tt, ss_cold and ff_hot (limit 1%) |
 
-The pixel quad takes 36.5 by 100 um, four pixels at a 25 um pitch. Each pixel's transistors and their wiring fill a band of 26.5 by 12.4 um (328 um2, well over the 150 um2 budget) at the bottom of its pitch, and the column lines run in a 10.0 um strip beside the bands. The rest of each pitch, 26.5 by 12.6 um (334 um2), is left for the SPAD, whose anode lands on a 1 by 1 um metal2 pad (anode0 to anode3) at the lower left corner of that area.
+The pixel quad takes 35.3 by 100 um, four pixels at a 25 um pitch. Each pixel's transistors and their wiring fill a band of 24.4 by 17.7 um (430 um2) at the bottom of its pitch, and the column lines run in a strip beside the bands. The rest of each pitch, 7.4 um high, is left for the SPAD, whose anode lands on a 1 by 1 um metal2 pad (anode0 to anode3).
 
 ![Layout of the pixel quad](plots/pixel_quad_layout.png)
 
-The four pixels are one drawing, repeated without a flip. In each band the pulse path (M1, M9, MC10, M3, MC2, M11, M12, M5) forms the upper row and the store side (M7, MC6, M8, M4) the lower row, with a routing channel on metal1 above, between and below them. MC2, M3 and M7 are drawn as two fingers of 2 um. The lower row sits under M5 at the right of the band, so that the store track stays short. Node2, node3 and store each stay on one track of the middle channel, because every femtofarad on node2 costs about 6 mV of its peak and 5% of the step, and the anode runs between an empty track and vss, away from the follower and store (doc/notes/quad-node2-load.md). Three pairs of nets share tracks end to end (anode and win, node3 and col, follower and vrst). M11's gate faces the middle channel, so that win has no track in the top channel. Dummy gates on vss stand beside M5 and on both sides of M7 and MC6. Every band ends in a substrate tie at its top and bottom, and the bands are 12.6 um apart with the SPAD area between them, so the quad has no dummy pixel at its ends. Pixel 3 has its own SPAD area above it inside the quad, and pixel 0 needs about 12.6 um clear below the quad, which a second quad's SPAD area gives when two quads are stacked. The 14 column lines are metal2 at a 0.46 um pitch, with a vss shield beyond sel3. They are 0.32 um wide, except win at 0.14 um. Win has two empty slots each side and col one, because each femtofarad on win raises vwl by about 1 mV. Each pixel's rst and sel tracks run under all four rst or sel lines, so that every pixel couples to its neighbours' lines alike.
+The four pixels are one drawing, repeated without a flip. MC2 sits in its own p-well inside a deep n-well pocket (7.0 by 9.5 um over its n-well ring), tapped to node2. Every device wider than 2 um is in the upper row, and M1, M9 and MC10 sit in the lower row under MC2. Bucket and fill are joined by metal1 bars across their own contacts in the upper row, and M14, MC17 and M13 share one fill diffusion, because each femtofarad on fill takes about 2.3 mV off the step. A vss track runs between the window line and the bucket and fill wiring, because the window's closing edge otherwise pushes charge into them (doc/notes/quad-window-beside-bucket.md). The bucket capacitor C16 is a MIM capacitor over M5's drain. The column lines are metal2, with preset beside the vss shield and transfer next to vrst, and win and col keep their empty slots.
 
-`make layout` draws the quad from `layout/pixel_quad.tcl`, and `make netlists` builds its LVS schematic, `build/netlist/pixel_quad.spice`, from the pixel's netlist and `spice/pixel_quad.spice`. Every device's W, L and finger count is in the table at the top of the script, and the placement and routing follow from it. When the pixel's sizes change, that table is edited to match `xschem/pixel.sch`. The row and track lists below it change when a device moves to the other row, a net gains a terminal, or a longer device runs two nets on a shared track into each other, which the script reports by name. `signoff/pixel_quad.toml` signs the quad off on its own. The column benches still simulate the schematic pixel, because the column's step with both quads extracted is 10.6 mV at code 18 against 19.2 mV for the schematic, and 16.1 mV at code 31 (doc/notes/quad-node2-load.md).
+`make layout` draws the quad from `layout/pixel_quad.tcl`, and `make netlists` builds its LVS schematic, `build/netlist/pixel_quad.spice`, from the pixel's netlist and `spice/pixel_quad.spice`. Every device's W, L and finger count is in the tables at the top of the script, and the placement and routing follow from them. `signoff/pixel_quad.toml` signs the quad off on its own, and every column bench simulates both quads extracted.
 
-| Check | Result |
+Magic writes the whole diffusion of a net on the source of a device whose source and drain are both on that net. MC17's source on fill is written with 0.615 um2 and 5.78 um instead of its own 0.079 um2 and 0.80 um, so the extracted quad carries about 0.5 fF more on fill than the drawing, and every bench on the extracted quads gives a step 10 to 13% below the drawn one (doc/notes/quad-mos-capacitor-junctions.md). The trim takes it up, and the figures of this datasheet are those of the extracted quads.
+
+| Net | Wiring capacitance a pixel, to the substrate and all other nets |
 |---|---|
-| DRC (KLayout deck and Magic) | no violation |
-| LVS (netgen) | 48 devices and 18 ports match |
-| Wiring capacitance (Magic, C only) | 299 fF in all |
-| quad_step_match, one photon a pixel, vwl 0.11 V | 0.004% at tt, 0.000% at ss_cold and ff_hot (limit 2%), where the four pixels extract alike and only the solver's steps differ |
-| Step in the same bench, extracted, vwl 0.11 V | 20.51 mV at tt, 13.97 mV at ss_cold, 26.31 mV at ff_hot |
-| Step at vwl 0.145 V, extracted / schematic (2026-12-19) | 14.41 / 21.62 mV at tt, 9.04 / 15.87 mV at ss_cold, 19.76 / 27.67 mV at ff_hot |
+| node2 | 7.91 fF (4.4 fF of it the p-well over the deep n-well) |
+| bucket | 0.99 fF |
+| fill | 0.59 fF |
+| store | 6.53 fF |
 
-| Net | Wiring capacitance, to the substrate and all other nets |
-|---|---|
-| col | 23.8 fF |
-| win | 20.2 fF |
-| vq | 40.9 fF |
-| vrst | 17.1 fF |
-| vdd | 58.4 fF |
-| sel0 to sel3 | 30.1 fF each |
-| rst0 | 21.6 fF |
-| rst1 to rst3 | 26.9 fF each |
-| node2 | 3.9 fF a pixel |
-| node3 | 2.5 fF a pixel |
-| store | 4.8 fF a pixel |
-
-The wiring figures come from the extracted quad of the CI run of commit 6e01c78 (the layout of f7bcf2c), summed over every capacitor that Magic writes on the net.
+The wiring figures come from the extracted quad of the drawing of this commit, summed over every capacitor that Magic writes on the net.

@@ -73,3 +73,21 @@ The kept pixel meets the specification's 6% at tt over the 30 fixed-seed samples
 ## Extracted quads
 
 With both quads extracted, the trim range lowered to 0.17 to 0.01 V and the fixed-code decks at code 17, the 30-sample run at tt gave 3.33% (clean-clone CI run of commit f026e9f). The drawn node2 load lowers the plateau, and the lower vwl gives M5 the same overdrive back, so the sigma stays where the schematic put it. At code 17 and tt (`make swing`, 2026-12-20) the step is 15.49, 21.02 and 27.58 mV for swings of 1.45, 1.5 and 1.55 V, -26% and +31%.
+
+## The third pixel
+
+The plateau pixel's step rested on M5's channel over a 0.35 ns plateau, which the quasi-static models cannot be trusted to give (its step with BSIM4's transient NQS option on every pulse-path device was 43.9 mV against 20.4 mV), and it moved with temperature, supply and the SPAD. The third pixel takes a packet that settles. M5 (LVT 4/0.35) empties a bucket capacitor to vwl during the pulse, the window's closing edge turns M14 on, and the transfer device M13 refills bucket and fill from the store to a cut-off set by a replica of M13 in the column, until the clock's next rise parks them at vq through M15. The step is the bucket's charge between vwl and the cut-off, so a lower vwl still gives a larger step and the controller's search is unchanged.
+
+Every attempt below ran at a fixed window level (vwl 0.09 to 0.11 V, an ideal source through 50 Ohm) in a scratch deck of one pixel with the real window driver, unless it names the column's mismatch bench (`signoff sim ... mismatch --corner tt --samples 3`, the first three fixed seeds, schematic quads). Area is the sum of W x L over the pixel's transistors.
+
+| Attempt | Packet | Area | Sigma, seeds 1 to 3 | What it showed |
+|---|---|---|---|---|
+| 1 | bucket MOS 0.5 x 0.5 (gate on vrst), store MC6 2 x 1, M5 1/0.35, MC2 8/0.5, preset to vq | about 22 um2 | not run | 14.7 mV, and the store lost 13 mV in 100 us in the dark: the window edge kicked the small fill node down to 0.62 V, where M13 conducts |
+| 2 | store MC6 4 x 4, bucket MOS 1 x 1, MOS capacitor on fill, M5 2/0.35 | about 40 um2 | not run | M5 could not empty the larger bucket within the pulse: no step |
+| 3 | M5 4/0.35, MC2 24/0.5 in four fingers | 47 um2 | not run | 30 mV at every corner, 0 to 70 C within 2.6%, NQS 5% (hand-set junction areas); with the schematic's junction areas node2 fell to 0.75 V and M5 stopped emptying the bucket above vwl 0.07 V |
+| 4 | MC2 in an isolated p-well, body on node2 | 47 um2 | not run | step straight in vwl up to 0.19 V at every corner; NQS on every pulse-path device +3.2%, +2.3%, +3.9% at tt, ss_cold, ff_hot; swing 1.45 / 1.55 V within 1%; 0 and 70 C within 0.5%, 1.7 and 1.9 V +4.6% and -1.3% |
+| 5 | as 4, bucket MOS 1 x 0.33, in the column at code 17 | 46 um2 | 1.17%, 3.41%, 1.98% (mean 2.19%) | eight lit against one 0.3 to 0.9%; fixed code at tt: 0 and 70 C within 0.1%, 1.7 V +6.0%, 1.9 V -2.0% |
+| 6 | as 5, clock high 22.5 ns instead of 25 ns | 46 um2 | not rerun | the preset fell in the same instant as the window opened, and the order of the two edges moved the step by up to 8%; with the preset falling 2.5 ns earlier a mid-window photon gives 100.0%, 99.4% and 99.8% of a full step |
+| 7 | bucket MIM 1.5 x 1.5, M15 LVT 0.42/0.35 | 45 um2 | see the kept design | Magic wrote the whole diffusion of the bucket on the MOS bucket capacitor, which overstated the drawn step by about 16%, and the bucket's gate on vrst coupled every lit pixel into the others; a standard M15 could not lift fill to vq from a 1.7 V gate at ss_cold, so a photon 50 ns after another counted 4.8% more |
+
+A MIM capacitor on fill as well made the column's transient about ten times slower (3 us of the column bench in 296 s against 35 s), as did a MOS capacitor with its gate on fill. Fill keeps a MOS capacitor with its channel on fill and its gate on vrst.
