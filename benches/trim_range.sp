@@ -25,7 +25,11 @@ foreach code 3 28
     let total = total + before - after
   end
   let step_mv = total / 8 * 1000
-  echo "code${code}_step_mv = $&step_mv"
+  if $code eq 3
+    echo "code3_step_mv = $&step_mv"
+  else
+    echo "code28_step_mv = $&step_mv"
+  end
 end
 .endc
 .end

@@ -44,7 +44,7 @@ set terminals {
 # MIM capacitors from xschem/pixel.sch, W and L in um, with the nets of their
 # top and bottom plates and the device whose contact takes the top plate
 set capacitors {
-    C16   1.8   1.8   bucket  vss  M5
+    C16   1.9   1.9   bucket  vss  M5
 }
 
 # devices in a p-well of their own, with the net that taps it

@@ -12,13 +12,13 @@ FLAT = 1.4e-9
 PHOTON_DELAY = 25.85e-9
 PHOTON_EDGE = 20e-12
 PHOTON_FLAT = 0.56e-9
-WARM = 170
+WARM = 220
 AFTER = 3
-CYCLE = 2200
+CYCLE = 2250
 CYCLES = 3
 PIXELS = 8
 PRELOAD = 3
-END = 439e-6
+END = 449e-6
 OUT = Path(__file__).resolve().parent.parent / "benches" / "parts" / "flatness_sources.spice"
 
 

@@ -80,10 +80,10 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l37 lab=node2}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l38 lab=win}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l39 lab=vss}
 T {gate switch, empties the bucket to vwl} -60 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=C16 model=cap_mim_m3_1 W=1.8 L=1.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 300 0 0 {name=C16 model=cap_mim_m3_1 W=1.9 L=1.9 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 270 0 1 {name=l40 lab=bucket}
 C {devices/lab_pin.sym} 250 330 0 1 {name=l41 lab=vss}
-T {bucket, 6.5 fF, sets the step} 190 345 0 0 0.2 0.2 {}
+T {bucket, 7.2 fF, sets the step} 190 345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

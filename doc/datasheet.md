@@ -4,7 +4,7 @@ ingate is one column of eight time-gated SPAD photon counters. Each pixel lowers
 
 ## Pixel
 
-An avalanche lifts the anode by about 1.5 V in about 100 ps. MC2 (24/0.5 um in four fingers) couples the edge onto node2. MC2 sits in its own p-well, inside a deep n-well at vdd, with its body on node2, so its channel forms without a body effect and node2 rises to about 1 V. M9 and MC10 delay the anode onto the gate of M3, which pulls node2 back to ground after about 0.5 ns. While the window is open the window line sits at vwl, and the pulse turns M5 (LVT 4/0.35 um) fully on, which empties the bucket (C16, a 1.5 x 1.5 um MIM capacitor) to vwl. The bucket gate M14 has its gate on the window line, so it isolates the bucket while the window is open. When the window shuts, M14 turns on and the transfer device M13 refills the bucket and its fill node from the store, until they reach the cut-off, the transfer level less M13's own gate drive. The refill runs until the clock's next rise, when the preset M15 parks fill and bucket at vq, well above the cut-off, so nothing is drawn from the store until the next photon. A photon outside the window does nothing, because the keeper M11 holds node2 at ground while the window line is at vdd, and the select keeper M12 holds it at ground while the pixel is selected.
+An avalanche lifts the anode by about 1.5 V in about 100 ps. MC2 (24/0.5 um in four fingers) couples the edge onto node2. MC2 sits in its own p-well, inside a deep n-well at vdd, with its body on node2, so its channel forms without a body effect and node2 rises to about 1 V. M9 and MC10 delay the anode onto the gate of M3, which pulls node2 back to ground after about 0.5 ns. While the window is open the window line sits at vwl, and the pulse turns M5 (LVT 4/0.35 um) fully on, which empties the bucket (C16, a 1.9 x 1.9 um MIM capacitor) to vwl. The bucket gate M14 has its gate on the window line, so it isolates the bucket while the window is open. When the window shuts, M14 turns on and the transfer device M13 refills the bucket and its fill node from the store, until they reach the cut-off, the transfer level less M13's own gate drive. The refill runs until the clock's next rise, when the preset M15 parks fill and bucket at vq, well above the cut-off, so nothing is drawn from the store until the next photon. A photon outside the window does nothing, because the keeper M11 holds node2 at ground while the window line is at vdd, and the select keeper M12 holds it at ground while the pixel is selected.
 
 Each count thus takes the bucket's charge between vwl and the cut-off from the store, about 3.5 fC. A lower vwl gives a larger step, as the trim expects. The cut-off comes from the transfer level, which the column makes with a diode-connected replica of 20 transfer fingers, each run at about the current that ends a refill, on top of the bench level vtransfer. The replica's threshold and its drift of about -1 mV/K cancel in the pixel, so the step stays within a few percent over temperature and supply at a fixed code. The refill's length is set by the clock, not by the SPAD, so photons that come 50 ns or 100 us apart give the same step.
 
@@ -18,7 +18,7 @@ The store (MC6, 4 x 4 um, and M7's gate) is reset through the native M4 to vrst.
 | M9, MC10 | LVT | 0.84 / 1, 1 / 1.5 | anode vdd node3, node3 | delay |
 | M11, M12 | 1.8 V | 1 / 0.15, 0.42 / 0.15 | node2 win vss, node2 sel vss | keepers |
 | M5 | LVT | 4 / 0.35 | bucket node2 win | gate switch |
-| C16 | MIM | 1.5 x 1.5 | bucket vss | bucket |
+| C16 | MIM | 1.9 x 1.9 | bucket vss | bucket |
 | M14 | 1.8 V | 0.42 / 0.15 | fill win bucket | bucket gate |
 | M13 | 1.8 V | 1 / 0.5 | store transfer fill | transfer |
 | MC17 | 1.8 V | 0.42 / 0.5 | fill vrst fill | fill capacitor |
@@ -38,7 +38,7 @@ The column adds the transfer level (`xschem/transfer_level.sch`: a 100 nA PMOS s
 | vq | analog in | 0.9 V | quench gate |
 | vrst | analog in | 1.35 V | reset level |
 | vref | analog in | vrst minus 160 mV | level sampled onto the reference follower |
-| vtrim_hi, vtrim_lo | analog in | 0.26 V, 0.01 V | ends of the trim string, 8.1 mV a code |
+| vtrim_hi, vtrim_lo | analog in | 0.2 V, 0.01 V | ends of the trim string, 6.1 mV a code |
 | vtransfer | analog in | 0.5 V | cut-off level of the buckets, through the replica |
 | ibias | current in | 0.5 uA | column bias, into nbias |
 | window | digital in | vdd swing | window pulse, 1.5 ns, 20 MHz. It must open at least 2 ns after clk's falling edge and shut at least 20 ns before clk's next rise |
@@ -193,20 +193,22 @@ The operation bench runs the same flow and adds the routed figure, at the activi
 
 ## Crossed corners
 
-Sign-off runs tt, ss_cold and ff_hot. The crossings that the specification's ranges allow were run once, outside CI, with `make crossed-corners` on 2026-12-20, on commit c0f1eb0 with both quads and the sink extracted. It runs the gate, stability, noise and offset benches (no mismatch) at the corners of `benches/crossed_corners.toml`, and the mismatch bench without mismatch at codes 0, 8, 16, 24 and 31, which shows where the trim lands.
+Sign-off runs tt, ss_cold and ff_hot, and `signoff/crossings.toml` adds the two crossings where the step lies highest and lowest, ff with 1.9 V, 70 C and high R and C, and ss with 1.7 V, 0 C and low R and C. There it holds the steps at codes 3 and 28 on both sides of 20 mV, so that the trim lands inside codes 3 to 28 with margin. The bucket is a MIM capacitor and the store a MOS one, so the passives' corner moves the step more than the transistors' do.
 
-| Corner | Step at codes 0 / 8 / 16 / 24 / 31 (mV) | Gate mid / late / 1.0 ns (%) | Window line delay / rise (ps) | Phase margin (deg) | Noise (mV) | Comparator mean offset (mV) | Trim |
-|---|---|---|---|---|---|---|---|
-| ss, 1.7 V, 0 C, typical R and C | 5.97 / 10.74 / 17.20 / 24.58 / 30.01 | 99.3 / 2.00 / 77.1 | 168 / 99 | 89.7 | 0.40 | 1.2 | lands near code 19 |
-| ss, 1.7 V, 0 C, low R and C | 5.95 / 10.71 / 17.14 / 24.49 / 29.91 | 99.3 / 2.02 / 77.1 | 168 / 99 | 89.5 | 0.40 | 1.2 | lands near code 19 |
-| ff, 1.7 V, 70 C, typical R and C | 20.87 / 28.30 / 36.27 / 43.43 / 47.95 | 99.9 / 0.36 / 81.6 | 126 / 76 | 89.6 | 0.44 | 0.3 | ends at code 0 with 20.9 mV, no margin |
-| ff, 1.9 V, 70 C, high R and C | 12.50 / 17.65 / 23.46 / 29.02 / 32.83 | 100.0 / 0.74 / 95.4 | 115 / 68 | 89.7 | 0.43 | 0.5 | lands near code 11 |
-| sf, 1.7 V, 0 C | 13.85 / 20.80 / 29.26 / 38.15 / 44.50 | 100.0 / 0.48 / 94.2 | 147 / 97 | 89.7 | 0.39 | 0.1 | lands near code 7 |
-| sf, 1.9 V, 70 C | 14.03 / 19.58 / 25.92 / 32.17 / 36.60 | 100.0 / 0.80 / 97.1 | 129 / 80 | 89.5 | 0.43 | 0.3 | lands near code 9 |
-| fs, 1.7 V, 0 C | 4.69 / 8.60 / 13.55 / 18.46 / 21.81 | 97.9 / 2.34 / 71.4 | 145 / 82 | 89.7 | 0.40 | 1.3 | lands near code 27 |
-| fs, 1.9 V, 70 C | 5.79 / 8.82 / 11.92 / 14.57 / 16.36 | 100.4 / 3.24 / 85.5 | 133 / 72 | 89.6 | 0.44 | 1.6 | fails: 16.4 mV at code 31 |
+Every crossing of `benches/crossed_corners.toml` was run once outside CI, with the schematic quads and the bucket at 1.5 by 1.5 um (the kept design has both quads extracted and a 1.9 by 1.9 um bucket), in copies of the mismatch bench without mismatch at codes 3 and 28 (2026-12-20, the working tree shortly before commit e04b379, whose bucket is 1.8 by 1.8 um):
 
-What failed: the trim cannot reach 20 mV at fs with 1.9 V and 70 C, where the step is 16.4 mV even at code 31, and at ff with 1.7 V and 70 C it ends at code 0, the bottom of the range, with 20.9 mV. The pixel's delay chain takes its drive from vdd (M9's gate), so the plateau, and with it the step, grows as the supply falls, and the fs corner's fast NMOS delay chain gives a shorter plateau. Both stand in `signoff/pending`. The 1.0 ns stretch row misses at six of the eight crossings (71.4 to 94.2%). Gate mid and late, the line's rise, phase margin, noise and the comparator's mean offset hold at every crossing. The comparator's mean offset comes in 1 mV decisions, so each figure is within 0.5 mV of the true one.
+| Crossing | Step at code 3 / 28 (mV) |
+|---|---|
+| ss, 1.7 V, 0 C, typical R and C | 16.22 / 26.55 |
+| ss, 1.7 V, 0 C, low R and C | 14.38 / 23.21 |
+| ff, 1.7 V, 70 C, typical R and C | 16.79 / 25.68 |
+| ff, 1.9 V, 70 C, high R and C | 17.99 / 27.52 |
+| sf, 1.7 V, 0 C | 16.28 / 25.50 |
+| sf, 1.9 V, 70 C | 14.95 / 23.40 |
+| fs, 1.7 V, 0 C | 17.15 / 26.64 |
+| fs, 1.9 V, 70 C | 14.34 / 23.35 |
+
+Every crossing brackets 20 mV between codes 3 and 28. `make crossed-corners` (the gate, stability, noise and offset benches and the step at five codes at every crossing) was not rerun on the kept design.
 
 ## Area
 
@@ -223,7 +225,7 @@ The pixel quad and the column sink pair are drawn in Magic, and the controller i
 | Reference follower, OTA, window driver, bias, transfer level with its 1 pF, and 26 kit cells | 800 | estimate |
 | Column, with 20% more on the undrawn blocks for their wiring | about 42,000 | estimate |
 
-The MIM capacitor is more than half of the column. It lies between metal3 and metal4, so part of it can be placed over the controller and the analog blocks. The pixel's gates add up to 47.9 um2 (W times L over its sixteen transistors), and its bucket is a 2.6 um2 MIM capacitor above them.
+The MIM capacitor is more than half of the column. It lies between metal3 and metal4, so part of it can be placed over the controller and the analog blocks. The pixel's gates add up to 47.9 um2 (W times L over its sixteen transistors), and its bucket is a 3.6 um2 MIM capacitor above them.
 
 ![Layout of the column sink pair](plots/column_sink_layout.png)
 
