@@ -327,3 +327,103 @@ The landed column was rerun from a clean clone and its netlists and benches read
      - low
      - Corrected.
      - Reading the datasheet.
+
+Review of the third pixel
+-------------------------
+
+A reviewer with no part in the third pixel worked its plan and its schematic through concrete cases with the project's rig, on the drawn quads (the bucket at 1.9 x 1.9 um) unless a case names the schematic, and reported the faults below with their failing cases. What the reviewer ran and what it only reasoned is kept with each case. Cases 51 to 59 are faults and 60 to 67 the points it found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 51
+     - At the codes the trim uses, vwl is 0.2 to 0.23 V and M5 does not finish emptying the bucket. At tt and code 11 a SPAD swing 50 mV lower gives -4.1% and twice the series resistance -82%; at ss_cold and code 4 they give -34% and -98%, against -1.2% and -3.5% at code 16, where the spad_spread bench looks. Fill's charge above the cut-off puts the packet's zero near vwl 0.3 V, so the codes in use sit on the steep part. Step sigma at ss_cold and code 4 is 5.2% over four samples.
+     - high
+     - Open. The next attempt budgets M5's discharge within 1% of vwl before the pulse ends, with the slowest SPAD at ss_cold, and keeps the trimmed vwl well below the packet's zero (a smaller bucket or wider M5, less charge on fill).
+     - ``spad_spread`` (open in ``signoff/pending``); the bench should move to each corner's trimmed code.
+   * - 52
+     - The column draws about 16.8 uA at tt with the routed controller (12.85 uA from vdd, 0.71 uA from the bench levels, 3.28 uA controller). The window line and driver take 5.89 uA against a 1.5 uA budget and the preset line 3.28 uA, with 41.5 fF of drawn wire a quad, 12 fF of it beside sel3.
+     - high
+     - Open. Lighten the window line (narrower M5 once case 51 is settled, M11 at 0.42 um, win spaced from vq), route preset away from sel3 on a narrow line, and cut the controller's current.
+     - ``supply_current`` and ``supply_budget`` (open).
+   * - 53
+     - vwl sits above its tap by 62 mV at tt and code 16 and by 102 mV at ff_hot and code 31 on the drawn quads, because the level buffer sinks the line's charge with a 2 uA tail. With 68 fF more on the line, ff_hot's step topped out at 10.9 mV.
+     - medium
+     - The bucket and the string were set from the extracted column (doc/notes/column-extracted-window-level.md). The line's charge must come down with case 52.
+     - ``trim_step`` and the crossings' ``trim_range`` rows.
+   * - 54
+     - The MIM bucket against the MOS store widens the corner spread (about +-20% for the MIM alone), so the trim lands between codes 4 and 24, with 4% and 4.5% of margin at the range's edges at ss_cold and ff_hot. With the earlier 1.5 um bucket the schematic's sf, 1.9 V, 70 C, low-cap corner could not trim.
+     - medium
+     - Open. A bucket of the store's kind (a MOS capacitor in inversion in its own p-well, which would also avoid the extraction error of doc/notes/quad-mos-capacitor-junctions.md) is the next attempt. The crossing rows take the passives' corners.
+     - ``trim_range_code3`` and ``trim_range_code28`` at the two crossings with high and low R and C.
+   * - 55
+     - At fs, 1.7 V, 0 C with high caps, one code near the trimmed code moves the step by 7.2%, so half an LSB is 3.6% against the 3% budget.
+     - medium
+     - As case 51.
+     - ``make code-sweep`` (not rerun on this pixel).
+   * - 56
+     - The clock's duty cycle, the window's phase and the clock's idle level set the step: a 50% clock gives +3.9%, a window 5, 15 or 20 ns later -5.9%, -21.8% or -39.4%, and a clock stopped low lets the store fall 1.13 counts in 10 us.
+     - medium
+     - The datasheet's ports state the clock's high time, the window's place and that the clock must rest high. The refill could be timed from the window line instead.
+     - Not covered by a bench.
+   * - 57
+     - The quench bias vq sets the packet, about -1.2% per 10 mV, because fill parks at vq.
+     - medium
+     - The datasheet gives vq as a level that sets the step. Parking fill at a level derived from the transfer level is the next attempt.
+     - Not covered by a bench.
+   * - 58
+     - The drawn quad gives 20 to 24% less step than its schematic at the same vwl, so trim levels set on the schematic do not hold.
+     - medium
+     - The trim levels and the bucket come from runs on the extracted column.
+     - ``trim_step``, ``trim_range``.
+   * - 59
+     - With eight pixels lit the window line rises 35.6 mV at tt and 28.4 mV at ss_cold against the 1 mV budget, and eight against one is 1.06% at ss_cold and code 4.
+     - low
+     - The budget gives way to the eight_against_one row, which should run at the trimmed code.
+     - ``eight_against_one`` (open at ff_hot).
+   * - 60
+     - Sound: the select keeper blocks a photon while the pixel is selected (-0.10 mV against 26.57 mV at ss_cold), at the cost of 4.1% dead time.
+     - 
+     - 
+     - The readout's dead time in the datasheet.
+   * - 61
+     - Sound: at ff_hot fill's lowest dark level is 0.793 V against a 0.458 V cut-off, and a dark store drifts about 0.47 mV in 100 us.
+     - 
+     - 
+     - ``dark_hold``, ``dark_after_lit``.
+   * - 62
+     - Sound: a dark store moves -1.1 mV in each window and +0.27 mV while the preset is high, reversibly, so reads must keep a fixed phase outside the windows.
+     - 
+     - 
+     - The benches read with the clock high.
+   * - 63
+     - Sound: the preset couples about 2.4 mV edges onto the 1 pF transfer line, about 0.3% of the step, constant.
+     - 
+     - 
+     - ``fixed_code_hold``.
+   * - 64
+     - Sound: after a 1 us supply ramp the transfer level is within 5 mV at 6.8 us and vwl within 1 mV by about 8 us, with no second operating point, so start must wait for the supply.
+     - 
+     - 
+     - ``function_tt``.
+   * - 65
+     - Sound: photon pairs 50 ns apart at ss_cold change the step by +0.4%, and a clock resting high lets the store move only 0.11 mV in 10 us.
+     - 
+     - 
+     - ``photon_spacing``.
+   * - 66
+     - Sound: step sigma is 3.26% at tt and code 11 over eight samples.
+     - 
+     - 
+     - ``step_sigma``.
+   * - 67
+     - Sound, by hand only: transit times of 10 to 20 ps in the pulse path, and headroom at ss_cold for M15, M14, M13 and the transfer level's source.
+     - 
+     - 
+     - ``qs_validity``.

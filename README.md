@@ -32,52 +32,47 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from the clean-clone CI run of commit d2d9d2b on 2026-12-20 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The trimmed code and the split of the supply current are printed by the column and operation benches of the same run. The run ended SIGNOFF PASS for ingate, pixel_quad and column_sink, and every planted fault was caught.
+Figures from the clean-clone CI run of commit 0ab6b66 on 2026-12-21 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. In that run, which shared the machine with other runs, the column bench at ff_hot and the operation bench met their time limits of 40 and 45 minutes, which the committed configuration raises to 60 and 90 minutes. The ff_hot figures of the column come from the same bench on the same tree outside CI (30 minutes on a loaded machine), and the operation bench's rows have no figure from that run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim_step, mean of eight steps after trim | 19 to 21 mV | 20.39 | 20.11 | 20.37 |
-| trimmed code | none (0 to 31) | 15 | 18 | 10 |
+| trim_step, mean of eight steps after trim | 19 to 21 mV | 20.84 | 20.75 | 20.95 |
+| trimmed code | none (0 to 31) | 15 | 6 | 28 |
 | function, count errors over eight pixels | 0 | 0 | 0 | 0 |
-| step_flatness, 16 steps after 100 us holds | at most 10% | 1.40 | 1.51 | 2.97 |
-| gate_mid, mid-window photon | at least 90% | 100.05 | 99.32 | 100.01 |
-| gate_late, photon 1 ns after the window | at most 5% | 1.30 | 1.99 | 0.74 |
+| step_flatness, 16 steps after 100 us holds | at most 10% | 0.15 | 0.37 | 1.32 |
+| gate_mid, mid-window photon | at least 90% | 97.50 | 98.44 | 97.89 |
+| gate_late, photon 1 ns after the window | at most 5% | 0.02 | 0.02 | 0.02 |
 | step_sigma, mean over 30 samples | at most 6% | 3.33 | | |
-| offset_sigma, 30 samples (mean 0.97 mV) | at most 4 mV | 2.67 | | |
-| noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.41 | 0.40 | 0.43 |
-| supply_current, with the routed controller | at most 12 uA | 11.92 (8.64 analog, 3.28 controller) | | |
-| function_tt, reads after power-up and trim | 0 | 0 | | |
+| offset_sigma, 30 samples (mean -3.67 mV) | at most 4 mV | 3.08 | | |
+| noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.30 | 0.29 | 0.33 |
+| supply_current, with the routed controller | at most 12 uA | about 16.8 (open, a run outside CI) | | |
+| function_tt, reads after power-up and trim | 0 | no figure (time limit) | | |
 | buffer_phase_margin | at least 60 deg | 89.6 | 89.8 | 89.4 |
-| model_agreement, model against transistors at codes 8, 16 and 24 | at most 5% | 2.68 | 1.79 | 2.32 |
+| model_agreement, model against transistors at codes 8, 16 and 24 | at most 5% | 2.81 | 3.41 | 1.80 |
 | logic_bench, failures of the controller's benches on the model | 0 | 0 | | |
 | flow_setup_slack, routed controller, slow and fast with 5% derate | at least 0 ns | 7.18 | | |
 | flow_hold_slack, the same | at least 0 ns | 0.091 | | |
 | flow_violations, routing and antenna | 0 | 0 | | |
-| stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 90.3 (missed) | 77.1 (missed) | 95.5 |
-| stretch: step_flatness_24 | at most 10% | 2.04 | 2.34 | 9.79 |
-| project: gate_line_rise, the window line's closing edge | at most 150 ps | 80 | 99 | 68 |
-| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.07 / 0.11 / 0.06 | 0.07 / - / 0.10 | 0.04 / - / 0.05 |
-| pixel_quad: quad_step_match, four extracted pixels | at most 2% | 0.004 | 0.000 | 0.000 |
+| stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 97.7 | 91.6 (missed) | 99.0 |
+| stretch: step_flatness_24 | at most 10% | 1.70 | 2.33 | 1.63 |
+| project: qs_validity, NQS on the pulse path | at most 10% | 0.79 | 0.72 | 3.15 |
+| project: fixed_code_hold, 0 to 70 C and 1.7 to 1.9 V at one code | at most 10% | 9.50 | 31.7 (open) | 5.48 |
+| project: spad_spread, SPAD variants | at most 10% | 21.2 (open) | 3.33 | 14.9 (open) |
+| project: photon_spacing, 50 ns, 10 us and 100 us | at most 5% | 0.08 | 0.18 | 0.13 |
+| project: dark_after_lit, in counts | under 0.05 | 0.009 | 0.009 | 0.032 |
+| project: dark_hold, 100 us with the windows running | at most 1 mV | 0.20 | 0.26 | 0.48 |
+| project: eight_against_one | at most 1% | 0.95 | 0.11 | 1.16 (open) |
+| project: supply_budget, with the routed controller | at most 11.5 uA | about 16.8 (open) | | |
+| project: gate_line_rise, the window line's closing edge | at most 150 ps | 140 | 180 (open) | 110 |
+| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.06 / 0.17 / 0.05 | 0.07 / - / 0.07 | 0.05 / - / 0.05 |
+| crossings: trim_range_code3, at ff, 1.9 V, 70 C, high R and C / ss, 1.7 V, 0 C, low R and C | at most 20 mV | 16.84 / 14.62 | | |
+| crossings: trim_range_code28, the same | at least 20 mV | 28.49 / 24.39 | | |
+| pixel_quad: quad_step_match, four extracted pixels | at most 2% | 0.000 | 0.003 | 0.003 |
 | column_sink: sink_match, two extracted sinks | at most 1% | below 1e-10 | below 1e-10 | below 1e-10 |
 
-The decks with a fixed code use code 17, which gives 21.0 mV at tt, 18.2 mV at ss_cold and 24.0 mV at ff_hot. The logic and flow rows are commands that no analog corner bears on, so signoff prints them at tt. The two stretch rows gate nothing. The planted faults were caught by the rows they aim at: driver_pullup_narrow by gate_line_rise (621 to 1040 ps), string_pins_swapped by model_agreement (5.44 to 10.52%) and pixel_advance_early by logic_bench (88 failures). The open items are listed in `signoff/pending`, each with its reason.
+The decks with a fixed code use code 16 or 17. The logic and flow rows are commands that no analog corner bears on, so signoff prints them at tt. The stretch rows gate nothing. Of the planted faults, string_high_pins_swapped was caught by model_agreement (17.1 to 22.7%), pixel_advance_early by logic_bench (84 failures) and sink_finger_open by the sink's LVS. string_pins_swapped was not caught (2.85% at most, a listed miss), and driver_pullup_narrow cannot be judged while gate_line_rise fails without it. The open items are listed in `signoff/pending`, each with its reason, and the run ended SIGNOFF PASS for column_sink, crossings and pixel_quad and SIGNOFF FAIL for ingate, on the rows that `signoff/pending` of the commit after it lists as open, on the two time-outs above, and on the two faults that it lists.
 
-The CI run took 2372 s of wall time and 144.9 CPU-minutes on 8 cores, against the budget of 200. Earlier runs of the same sign-off varied by about 20% from run to run with the machine. No bench run came near 30 minutes, and every bench's time limit is at least twice its longest run. The CPU of each bench in that run, summed over its runs, is:
-
-| Bench | Runs | CPU (min) | Longest run (min) |
-|---|---|---|---|
-| column | 3 | 34.7 | 11.9 |
-| mismatch | 30 | 26.6 | 1.1 |
-| operation, with its own controller flow | 1 | 19.7 | 19.7 |
-| model | 3 | 15.6 | 5.7 |
-| offset | 30 | 14.4 | 0.5 |
-| flatness | 3 | 9.8 | 3.4 |
-| gate | 3 | 2.7 | 0.9 |
-| flow | 1 | 2.4 | 2.4 |
-| planted faults: the model bench, the gate bench and the logic bench again | 7 | 14.9 | 4.3 |
-| logic, noise, stability, and the pixel_quad and column_sink configurations | | under 2 | |
-
-The figures are the spans of each run's folder in that CI run, with eight runs sharing the cores, so they run high against a run on an idle core. The rest of the CPU time went to building, pytest and signoff's own checks.
+The CI run took 4853 s of wall time and 327.9 CPU-minutes on 8 cores, far over the budget of 200 CPU-minutes, and the column bench took about 30 minutes a corner and the operation bench over 45, over the 30 minutes that a bench run may take. The third pixel's clocked preset keeps every pixel active in every period, so the column, operation and spacing benches cost two to three times what they did, and the new rows add the hold, nqs and spacing benches. On a 2-core machine this sign-off would not land within 120 minutes. Cutting it is the next work: the column bench's readout and the spacing bench's 100 us of running windows dominate. Other runs shared the machine for most of that run, so its wall time and per-bench figures run high.
 
 ## Set-up and use
 

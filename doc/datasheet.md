@@ -35,7 +35,7 @@ The column adds the transfer level (`xschem/transfer_level.sch`: a 100 nA PMOS s
 |---|---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V, 0 V | everything |
 | anode0 to anode7 | analog in | 0 to 1.5 V | SPAD anodes |
-| vq | analog in | 0.9 V | quench gate |
+| vq | analog in | 0.9 V | quench gate and the buckets' parked level, which sets the step by about -1.2% per 10 mV |
 | vrst | analog in | 1.35 V | reset level |
 | vref | analog in | vrst minus 160 mV | level sampled onto the reference follower |
 | vtrim_hi, vtrim_lo | analog in | 0.2 V, 0.01 V | ends of the trim string, 6.1 mV a code |
@@ -49,7 +49,7 @@ The column adds the transfer level (`xschem/transfer_level.sch`: a 100 nA PMOS s
 | code[4:0], trim_done, sample | digital out | vdd swing | trim result, end of trim, read marks |
 | expose | digital out | vdd swing | trigger for the test laser |
 
-The controller changes its outputs on clk's rising edge, 25 ns from the window, so no select or reset edge falls inside a window. The buckets' preset follows clk, so clk must fall at least 2 ns before the window opens, because a preset edge inside the window's opening moves the step by up to 8%. Each bucket refills from the window's close to clk's next rise, and the trim must use the same window position as operation. Keep clk running, or stopped high, whenever the pixels hold counts: while clk rests low the refill of a bucket continues and the store keeps falling. rst_n is asserted at once and released through a two-flop synchroniser, and start and load each pass two flops, so the trim begins two clocks after the rising edge that samples start. Hold start, or load, high until trim_done, because a pulse of one clock can fall in both flops' setup windows and be lost, and the controller ignores both once it has left idle. code_in is read when load leaves its synchroniser, two to three clocks after load rises, so you set code_in before load and hold it until trim_done. The window line at the pixels follows the window input by the delay below, so you place the window input that much early.
+The controller changes its outputs on clk's rising edge, 25 ns from the window, so no select or reset edge falls inside a window. The buckets' preset follows clk, so clk must fall at least 2 ns before the window opens, because a preset edge inside the window's opening moves the step by up to 8%. Each bucket refills from the window's close to clk's next rise, and the trim must use the same window position as operation. Keep clk running, or stopped high, whenever the pixels hold counts: while clk rests low the refill of a bucket continues and the store falls about a count in 10 us. Keep clk high for at most 45% of its period (a 50% clock moves the step by about 4%) and the window at a fixed place, because the step falls about 1.2% for each nanosecond that the window moves later. Raise start only once the supply is up, because the transfer level settles about 7 us after it. rst_n is asserted at once and released through a two-flop synchroniser, and start and load each pass two flops, so the trim begins two clocks after the rising edge that samples start. Hold start, or load, high until trim_done, because a pulse of one clock can fall in both flops' setup windows and be lost, and the controller ignores both once it has left idle. code_in is read when load leaves its synchroniser, two to three clocks after load rises, so you set code_in before load and hold it until trim_done. The window line at the pixels follows the window input by the delay below, so you place the window input that much early.
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -66,15 +66,16 @@ The windows run continuously, and vwl depends on it. After any stop of the windo
 
 because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A selected pixel does not count, so each pixel is blind from the first clock of its slot to its reset sample, 83 clocks of every 2000 (4.15% dead time per frame). A photon in the last window before the pixel is selected is counted and has settled 2 us later at the read.
 
-A held count changes a little between its reset sample and its signal sample, and each sample carries read noise. Both come from the model bench's fit at each corner (below), on the extracted quads.
+A held count changes a little between its reset sample and its signal sample, and each sample carries read noise. The dark store over 100 us with the windows and the clock running comes from the spacing bench, and the read noise from the model bench's fit, both in the clean-clone CI run of commit 0ab6b66 on the extracted quads.
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Dark store over a 100 us hold, as reads see it (mV) | +1.68 | +1.51 | +0.81 |
-| The same, in counts | +0.08 | +0.08 | +0.04 |
-| Read noise at the follower gate, .noise plus reset kT/C, estimate (mV rms) | 0.44 | 0.43 | 0.46 |
+| Largest change of a dark, deselected store over 100 us, windows running (mV) | 0.20 | 0.26 | 0.48 |
+| The same, in counts | 0.010 | 0.013 | 0.024 |
+| The model's droop rate, fitted over a 20 us dark hold with the windows running (mV/us) | -0.0203 | -0.0076 | -0.0084 |
+| Read noise at the follower gate, .noise plus reset kT/C, estimate (mV rms) | 0.34 | 0.33 | 0.36 |
 
-A positive hold change means that the dark store reads higher after the hold, so a count reads low by that share. While a pixel is deselected, M7's source floats and the store creeps with it, and the next select takes most of that back (`doc/notes/model-dark-hold.md`). The read noise is an estimate from .noise, because ngspice's devices are silent in transient, and a count, the difference of two reads, carries it twice.
+The model's droop rate comes from a 20 us hold, because a 100 us hold with the windows running costs over 10 CPU-minutes a corner, and over 100 us it overstates the drift that the spacing bench measures. While a pixel is deselected, M7's source floats and the store creeps with it, and the next select takes most of that back (`doc/notes/model-dark-hold.md`). The read noise is an estimate from .noise, because ngspice's devices are silent in transient, and a count, the difference of two reads, carries it twice.
 
 ## Production trim
 
@@ -102,33 +103,57 @@ The trim was run on the real-number model over the 30 fixed-seed mismatch sample
 
 ![Trimmed code over the mismatch samples](plots/trimmed_codes.png)
 
-The code spread comes from pixel 0's step mismatch and the comparator's offset. The step spread after trim is mostly the pixel-to-pixel mismatch of the step (3.3%, the step_sigma row), which the trim of a single pixel does not remove. The figures come from `make production-trim` on the design of commit cac329d, which runs the mismatch and offset benches at tt, the model bench at tt for the fit, and then `scripts/production_trim.py`. `scripts/plots.py --trim build/production_trim/samples.txt` makes the histogram.
+These figures are of the plateau pixel, and the production trim has not been rerun on the third pixel's drawn quads. The code spread comes from pixel 0's step mismatch and the comparator's offset. The step spread after trim is mostly the pixel-to-pixel mismatch of the step (3.3%, the step_sigma row), which the trim of a single pixel does not remove. The figures come from `make production-trim` on the design of commit cac329d, which runs the mismatch and offset benches at tt, the model bench at tt for the fit, and then `scripts/production_trim.py`. `scripts/plots.py --trim build/production_trim/samples.txt` makes the histogram.
 
 ## Results
 
-The results table in the README gives every row of the specification at each corner, with both quads and the sink pair extracted. The trim lands on code 15 at tt, 18 at ss_cold and 10 at ff_hot, which leaves 13 codes of margin at the high end and 10 at the low end at these corners (see "Crossed corners" for the rest of the range).
+The results table in the README gives every row of the specification at each corner, with both quads and the sink pair extracted. The trim lands on code 15 at tt, 6 at ss_cold and 28 at ff_hot, inside codes 3 to 28 but with no margin left at ff_hot (see "Crossed corners" for the range at the crossings).
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Step after trim, mean of eight (mV) | 20.39 | 20.11 | 20.37 |
-| Trimmed code | 15 | 18 | 10 |
-| vwl at the trimmed code (mV) | 113 | 97 | 143 |
-| Reset release drop, store / replica (mV) | 8.47 / 8.32 | 6.50 / 6.95 | 10.20 / 9.80 |
-| Anode 45 ns after an avalanche (mV) | 0.052 | 0.035 | -0.003 |
-| First 16 steps after 100 us holds, spread about their mean (%) | 1.40 | 1.51 | 2.97 |
-| First 24 steps, the stretch row (%) | 2.04 | 2.34 | 9.79 |
+| Step after trim, mean of eight (mV) | 20.84 | 20.75 | 20.95 |
+| Trimmed code | 15 | 6 | 28 |
+| vwl at the trimmed code (mV) | 175 | 217 | 131 |
+| Reset release drop, store / replica (mV) | 2.51 / 2.80 | 2.07 / 2.35 | 2.97 / 3.30 |
+| Anode 45 ns after an avalanche (mV) | 0.022 | -0.024 | 0.000 |
+| First 16 steps after 100 us holds, spread about their mean (%) | 0.15 | 0.37 | 1.32 |
+| First 24 steps, the stretch row (%) | 1.70 | 2.33 | 1.63 |
 
-The figures come from the clean-clone CI run of commit d2d9d2b (column, gate and flatness benches). The flatness bench runs at the fixed code 17, which gives 24 mV steps at ff_hot, so its last steps take the store toward the end of M5's saturation.
-
-![Step against code](plots/step_against_code.png)
+The figures come from the clean-clone CI run of commit 0ab6b66 (column, gate and flatness benches), except at ff_hot, where the column bench met its 40-minute limit in that run and the figures come from the same bench on the same tree outside CI (`signoff sim signoff/ingate.toml column --corner ff_hot`, 30 minutes on a loaded machine). The comparator's mean offset with the follower pair, over the 30 samples of the offset bench, is -3.67 mV, which puts the trimmed step about 2% above 20 mV.
 
 ![Share of a full step against photon delay](plots/gate_profile.png)
 
 ![Storage node of the flatness bench](plots/staircase.png)
 
-`scripts/plots.py` makes the three plots: the step against code from `make code-sweep` on 2026-12-20 (the design of commit 6e01c78), and the gate profile at code 17 and pixel 0's storage node in the flatness bench at tt from the CI run of commit 6e01c78, whose gate and flatness figures equal those of f7bcf2c. The spikes on the storage node are the window line's coupling while the windows run before each photon.
+`scripts/plots.py` makes both plots from the gate bench at every corner and pixel 0's storage node in the flatness bench at tt, of the same CI run. The step against code has not been swept on the third pixel's drawn quads (`make code-sweep`), so its plot is gone with the plateau pixel.
 
-The hold change of a dark count on the drawn pixel is in the readout section above, from the model bench's dark hold at each corner. The first pixel, on schematics, lost 1.85 mV in 100 us of dark windows at ff_hot.
+## The step as the pixel's own
+
+A tester trims once, at one temperature and supply, and SPADs differ from pixel to pixel, so the step must hold at a fixed code over the specification's range and for any SPAD. Project rows hold it, each from a short bench at every corner.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| qs_validity, step change with BSIM4's transient NQS option on every pulse-path transistor | at most 10% | 0.79 | 0.72 | 3.15 |
+| fixed_code_hold, largest change at 0 C, 70 C, 1.7 V or 1.9 V at the code trimmed at 27 C and 1.8 V | at most 10% (stretch 5%) | 9.50 | 31.7 (open) | 5.48 |
+| spad_spread, largest change for a SPAD variant | at most 10% | 21.2 (open) | 3.33 | 14.9 (open) |
+| photon_spacing, second photons 50 ns, 10 us and 100 us after the first | at most 5% | 0.08 | 0.18 | 0.13 |
+| dark_after_lit, change in the 100 us after a count, in counts | under 0.05 | 0.009 | 0.009 | 0.032 |
+| dark_hold, a dark deselected store over 100 us with the windows running | at most 1 mV | 0.20 mV | 0.26 mV | 0.48 mV |
+| eight_against_one, seven pixels among eight lit against one alone | at most 1% | 0.95 | 0.11 | 1.16 (open) |
+
+The hold bench trims the code at 27 C and 1.8 V for each corner's process and holds it:
+
+| Process | Held code | 27 C, 1.8 V | 1.7 V | 1.9 V | 0 C | 70 C |
+|---|---|---|---|---|---|---|
+| tt | 12 | 20.29 mV | 21.02 | 18.36 | 20.66 | 19.30 |
+| ss | 9 | 20.02 mV | 21.94 | 13.67 | 19.50 | 19.19 |
+| ff | 19 | 20.44 mV | 21.31 | 19.81 | 20.81 | 19.32 |
+
+Temperature moves the step by at most 5.5%, and the supply by up to 9.5% at tt and 31.7% at ss's 1.9 V, where the trimmed window level lies near 0.22 V and M5 barely empties the bucket (doc/design_review.rst, case 51).
+
+The SPAD variants are a swing 50 mV lower and higher than 1.5 V, half and twice the 800 Ohm series resistance, 0.7 and 1.4 times the 50 fF anode capacitance, and twice and half the 0.56 ns avalanche. Every variant stays within 6.4% (half the avalanche length at ff_hot gives 106.3%) except twice the series resistance, which gives 78.8% of the nominal step at tt, 97.8% at ss_cold and 85.1% at ff_hot, because its anode rises too slowly for M5 to empty the bucket before the pulse ends.
+
+The figures come from the clean-clone CI run of commit 0ab6b66 on 2026-12-21, with both quads extracted.
 
 ## Model
 
