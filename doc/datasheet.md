@@ -164,39 +164,37 @@ The figures come from the clean-clone CI run of commit 0ab6b66 on 2026-12-21, wi
 | trim_string | tap = vtrim_hi - (vtrim_hi - vtrim_lo) k / 32 |
 | level_buffer | vwl approaches LEVEL_SHIFT_V + LEVEL_GAIN tap with time constant LEVEL_TAU_US, and each counted photon lifts it by LEVEL_LIFT_MV |
 | window_driver | the line opens WINDOW_OPEN_DELAY_NS after the window input rises and shuts WINDOW_CLOSE_DELAY_NS after it falls |
-| pixel, step | s(n, vwl) = STEP_MV (1 + STEP_PER_V (STEP_LEVEL_V - vwl)) (1 - STEP_DRIFT n) |
+| pixel, step | s(n, vwl) = 1000 STEP_GAIN (CUT_V - vwl) (1 - STEP_DRIFT n) in mV, with vwl and CUT_V in volts, landing on the store at the next rise of the preset (clk high, or win_en low) |
 | pixel, gate | g(t) = 1 / ((1 + exp(-(t - t_open - GATE_OPEN_NS) / GATE_OPEN_TAU_NS)) (1 + exp((t - t_close - GATE_CLOSE_NS) / GATE_CLOSE_TAU_NS))) |
-| pixel, hold | the store moves by DROOP_MV_PER_US while held, and reset release leaves vrst - RELEASE_MV |
+| pixel, hold | the store moves by DROOP_MV_PER_US while held, fitted over a 20 us dark hold with the windows and the clock running, and reset release leaves vrst - RELEASE_MV |
 | reference_follower | release leaves vref - REFERENCE_RELEASE_MV |
 | column_sink | col = FOLLOWER_GAIN store - FOLLOWER_SHIFT_V, plus a seeded Gaussian draw of NOISE_MV at each sample and compare |
 | comparator | decision = col - ref_out + FOLLOWER_GAIN OFFSET_MV > 0 |
 
-The model bench (`benches/model.py`, the model_agreement row) fits every parameter at each corner from its own transistor runs of the column, with both quads extracted. Its fit run has single photons at codes 4, 12, 20 and 28, each in its own pixel and window, a staircase of 12 photons in one pixel, the gate profile from photons stepped across both edges of the window, the settling of vwl after each code change and a dark pixel read across a 100 us hold. A .noise run gives the read noise. The bench then runs the trim's own count, eight windows with all eight pixels lit after a reset, at codes 8, 16 and 24 in a separate transistor run, runs the same stimulus on the model, and prints the largest difference of the mean step as step_error_pct. The photon time t in the gate equation is the SPAD trigger's start, and t_open and t_close are the line's 50% edges.
+The model bench (`benches/model.py`, the model_agreement row) fits every parameter at each corner from one transistor run of the column with both quads extracted and the clock and the windows running throughout, and a .noise run. The fit part counts one pixel in four windows at each of codes 4, 12, 20 and 28, a staircase of 12 counts, photons stepped across both window edges, and two windows with seven pixels lit for the lift of vwl, and reads a dark pixel 2 us after its release and again 20 us later. The same run then counts the trim's eight lit windows after a reset at codes 24, 16 and 8, the model runs the same stimulus, and the largest difference of the mean step is step_error_pct. `model/README.md` gives the fit in full.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| STEP_MV at STEP_LEVEL_V | 20.51 mV at 112.0 mV | 17.73 mV at 109.0 mV | 23.41 mV at 121.6 mV |
-| STEP_PER_V | 9.52 | 11.32 | 7.98 |
-| STEP_DRIFT | 0.00151 | 0.00147 | 0.00115 |
-| LEVEL_GAIN, LEVEL_SHIFT_V | 0.815, 37.0 mV | 0.839, 31.3 mV | 0.746, 53.4 mV |
-| LEVEL_TAU_US | 1.38 | 1.55 | 1.26 |
-| LEVEL_LIFT_MV | 0.064 | 0.084 | 0.047 |
-| WINDOW_OPEN_DELAY_NS, WINDOW_CLOSE_DELAY_NS | 0.140, 0.151 | 0.178, 0.190 | 0.115, 0.125 |
-| GATE_OPEN_NS, GATE_OPEN_TAU_NS | -0.104, 0.030 | -0.114, 0.032 | -0.098, 0.030 |
-| GATE_CLOSE_NS, GATE_CLOSE_TAU_NS | -0.412, 0.078 | -0.495, 0.099 | -0.365, 0.070 |
-| DROOP_MV_PER_US | -0.0168 | -0.0151 | -0.0081 |
-| RELEASE_MV, REFERENCE_RELEASE_MV | 11.00, 8.49 | 9.22, 7.14 | 13.08, 10.00 |
+| STEP_GAIN, CUT_V | 0.0787, 0.455 V | 0.0975, 0.437 V | 0.0656, 0.448 V |
+| STEP_DRIFT | 0.00065 | 0.00052 | 0.00083 |
+| LEVEL_GAIN, LEVEL_SHIFT_V | 0.895, 71.7 mV | 0.915, 60.9 mV | 0.810, 94.5 mV |
+| LEVEL_TAU_US | 2.15 | 2.36 | 1.90 |
+| LEVEL_LIFT_MV | 0.231 | 0.247 | 0.219 |
+| WINDOW_OPEN_DELAY_NS, WINDOW_CLOSE_DELAY_NS | 0.153, 0.176 | 0.194, 0.222 | 0.128, 0.142 |
+| GATE_OPEN_NS, GATE_OPEN_TAU_NS | -0.059, 0.003 | -0.068, 0.003 | -0.067, 0.0005 |
+| GATE_CLOSE_NS, GATE_CLOSE_TAU_NS | -0.369, 0.062 | -0.469, 0.085 | -0.315, 0.047 |
+| DROOP_MV_PER_US | -0.0203 | -0.0076 | -0.0084 |
 | FOLLOWER_GAIN, FOLLOWER_SHIFT_V | 0.851, 0.398 V | 0.834, 0.411 V | 0.860, 0.367 V |
-| NOISE_MV | 0.436 | 0.427 | 0.463 |
+| NOISE_MV | 0.339 | 0.328 | 0.364 |
 
 | Step with all eight pixels lit (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Code 8, transistors / model | 13.71 / 14.07 | 10.67 / 10.86 | 17.37 / 17.77 |
-| Code 16, transistors / model | 19.61 / 20.02 | 16.59 / 16.87 | 22.85 / 23.08 |
-| Code 24, transistors / model | 26.21 / 26.32 | 23.79 / 23.42 | 28.37 / 28.62 |
-| step_error_pct (limit 5%) | 2.68 | 1.79 | 2.32 |
+| Code 8, transistors / model | 18.72 / 19.25 | 22.17 / 22.86 | 14.62 / 14.89 |
+| Code 16, transistors / model | 22.41 / 22.55 | 26.39 / 27.01 | 17.33 / 17.39 |
+| Code 24, transistors / model | 24.96 / 25.63 | 29.79 / 30.81 | 19.43 / 19.77 |
+| step_error_pct (limit 5%) | 2.81 | 3.41 | 1.80 |
 
-The model runs 1 to 3% high at codes 8 and 16, because the fit's single photons do not see the window line rise while eight pixels count in one window (`signoff/pending`, row window-line). The fit takes no comparator run, so the nominal model's OFFSET_MV is 0, and the production trim sets each sample's offset. The figures are from the model bench in the clean-clone CI run of commit d2d9d2b, which gave the same figures as `signoff sim signoff/ingate.toml model --corner tt,ss_cold,ff_hot` on the design of commit 9a3dbb6. `model/values/ingate_model_values.svh` holds the tt fit for the logic bench.
+The figures come from the clean-clone CI run of commit 0ab6b66. The model's straight line in vwl does not follow the step above about 0.25 V of vwl, where M5 no longer empties the bucket, which is why the trim string's top stays at 0.2 V.
 
 ## Controller
 
