@@ -39,7 +39,6 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    vdd = float(os.environ["SIGNOFF_VDD"])
 
     # headers of the corner's process at each temperature
     headers = {}
@@ -70,7 +69,6 @@ def main():
                         ("step_0c_mv", cold), ("step_70c_mv", hot)):
         print(f"{name} = {value:.4f}")
     print(f"hold_change_pct = {change:.4f}")
-    print(f"corner supply {vdd:g} V", file=sys.stderr)
     return 0
 
 

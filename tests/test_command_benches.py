@@ -1,0 +1,96 @@
+"""Tests of the hold and NQS command benches' own measures"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from benches import hold, nqs  # noqa: E402
+from measure import ngspice  # noqa: E402
+
+MODELS = """* kit
+.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
+Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l}
+.model nshort_model.1 nmos
++ level = 54 trnqsmod = 0 acnqsmod = 0
+.model nshort_model.2 nmos
++ level = 54 trnqsmod = 0
+.ends sky130_fd_pr__nfet_01v8
+.subckt  sky130_fd_pr__pfet_01v8  d g s b  mult=1
+.model pshort_model.1 pmos
++ trnqsmod = 0
+.ends
+"""
+
+NETLIST = """.subckt pixel_quad anode0 win vss
+X0 xpixel0_node2 anode0 xpixel0_node2 xpixel0_node2 sky130_fd_pr__nfet_01v8_lvt ad=1 w=24
+X1 xpixel0_store vss vss vss sky130_fd_pr__nfet_01v8 w=4
+X2 xpixel0_bucket xpixel0_node2 win vss sky130_fd_pr__nfet_01v8_lvt
++ w=4 l=0.35
+X3 xpixel0_store xpixel0_transfer xpixel0_fill vss sky130_fd_pr__nfet_01v8 w=1
+X4 vrst rst xpixel0_store vss sky130_fd_pr__nfet_03v3_nvt w=0.42
+.ends
+"""
+
+
+def test_trimmed_code_interpolates_in_either_order():
+    print("code for 20 mV from two search codes", flush=True)
+    assert hold.trimmed_code((8, 16.0), (24, 24.0)) == 16
+    assert hold.trimmed_code((24, 24.0), (8, 16.0)) == 16
+    assert hold.trimmed_code((8, 19.0), (24, 23.0)) == 12
+    assert hold.trimmed_code((8, 30.0), (24, 40.0)) == 0
+    assert hold.trimmed_code((8, 5.0), (24, 6.0)) == 31
+    with pytest.raises(ngspice.RunError):
+        hold.trimmed_code((8, 20.0), (24, 20.0))
+
+
+def test_largest_change_picks_the_worst_of_either_sign():
+    print("largest change from the nominal step", flush=True)
+    assert hold.largest_change_pct(20.0, (21.0, 18.0)) == pytest.approx(10.0)
+    assert hold.largest_change_pct(20.0, (18.0, 21.0)) == pytest.approx(10.0)
+    assert hold.largest_change_pct(20.0, (40.0,)) == pytest.approx(100.0)
+    with pytest.raises(ngspice.RunError):
+        hold.largest_change_pct(0.0, (1.0,))
+
+
+def test_header_at_replaces_temperature_and_supply():
+    print("header copies at another temperature and supply", flush=True)
+    header = ".include x.spice\n.temp 27\n.param vdd=1.7\n.param vrst=1.35\n"
+    text = ngspice.header_at(header, temp=70, vdd=1.8)
+    assert ".temp 70\n" in text and ".param vdd=1.8\n" in text and ".param vrst=1.35" in text
+    with pytest.raises(ngspice.RunError):
+        ngspice.header_at(".param vdd=1.8\n", temp=0)
+    with pytest.raises(ngspice.RunError):
+        ngspice.header_at(".temp 27\n", vdd=1.9)
+
+
+def test_nqs_models_rename_and_switch_on():
+    print("NQS copies of the kit's subcircuits", flush=True)
+    text = nqs.nqs_models(MODELS, devices=("nfet_01v8",))
+    assert ".subckt  sky130_fd_pr__nfet_01v8_nqs " in text
+    assert "nshort_model_nqs.1" in text and "nshort_model_nqs.2" in text
+    assert "trnqsmod = 0" not in text and text.count("trnqsmod = 1") == 2
+    assert "acnqsmod = 0" in text
+    assert "pfet" not in text
+    with pytest.raises(ngspice.RunError):
+        nqs.nqs_models(MODELS, devices=("nfet_01v8_lvt",))
+
+
+def test_pulse_path_devices_only_are_switched():
+    print("pulse-path transistors take the NQS copy", flush=True)
+    text, switched = nqs.pulse_path_netlist(NETLIST)
+    assert switched == 3
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+    assert "sky130_fd_pr__nfet_01v8_lvt_nqs" in lines["X0"]
+    assert "sky130_fd_pr__nfet_01v8_lvt_nqs" in lines["X2"] and "l=0.35" in lines["X2"]
+    assert "sky130_fd_pr__nfet_01v8_nqs" in lines["X3"]
+    assert "_nqs" not in lines["X1"] and "_nqs" not in lines["X4"]
+
+
+def test_models_path_needs_exactly_one_include():
+    print("the kit's transistor models from the header", flush=True)
+    assert nqs.models_path('.include "/kit/models_fet.spice"\n') == Path("/kit/models_fet.spice")
+    with pytest.raises(ngspice.RunError):
+        nqs.models_path(".include /kit/models_bjt.spice\n")
