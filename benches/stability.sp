@@ -39,8 +39,8 @@ cline win 0 45f
 .control
 * vwl is both the output and the feedback gate inside level_buffer, so the loop is opened
 * arithmetically: T = H/(1-H) with H = vwl/tap, exact while the common-mode gain is small.
-* vmid 0.12, 0.26 and 0.56 put vwl near 0.06, 0.2 and 0.5 V with the windows idle.
-foreach level 0.12 0.26 0.56
+* vmid 0.155, 0.275 and 0.575 put vwl near 0.06, 0.2 and 0.5 V with the windows idle.
+foreach level 0.155 0.275 0.575
   foreach state 0 1
     alterparam vmid = $level
     alterparam open = $state

@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l37 lab=vwl}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l38 lab=mirror}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l40 lab=vss}
-T {1:3, sinks window charge} 470 -10 0 0 0.3 0.3 {}
+T {1:7, stiff against the window charge} 470 -10 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN3 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -95,7 +95,39 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l45 lab=vwl}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l46 lab=mirror}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -30 0 1 {name=l49 lab=vwl}
-C {devices/lab_pin.sym} 1500 30 0 1 {name=l50 lab=vss}
-T {45 pF, 3 mV window ripple} 1540 -10 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MN5 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1320 -30 0 1 {name=l51 lab=vwl}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l52 lab=mirror}
+C {devices/lab_pin.sym} 1320 30 0 1 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 1320 0 0 1 {name=l54 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN6 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l55 lab=vwl}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l56 lab=mirror}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l58 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=MN7 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1920 -30 0 1 {name=l59 lab=vwl}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l60 lab=mirror}
+C {devices/lab_pin.sym} 1920 30 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 1920 0 0 1 {name=l62 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MN8 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2220 -30 0 1 {name=l63 lab=vwl}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l64 lab=mirror}
+C {devices/lab_pin.sym} 2220 30 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 2220 0 0 1 {name=l66 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 -30 0 1 {name=l49 lab=vwl}
+C {devices/lab_pin.sym} 2600 30 0 1 {name=l50 lab=vss}
+T {45 pF, 3 mV window ripple} 2640 -10 0 0 0.3 0.3 {}

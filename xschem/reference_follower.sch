@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 230 0 0 0 {name=l23 lab=store}
 C {devices/lab_pin.sym} 270 30 0 1 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 270 0 0 1 {name=l25 lab=vss}
 T {replica counter, as the pixel's store} 190 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M7 L=3 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M7a L=3 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -35,7 +35,16 @@ C {devices/lab_pin.sym} 520 -30 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l27 lab=store}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l28 lab=follower}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l29 lab=vss}
-T {replica follower, two fingers as drawn in the pixel} 440 45 0 0 0.2 0.2 {}
+T {replica follower, two 2 um devices as extracted from the pixel} 440 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M7b L=3 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l63 lab=store}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l64 lab=follower}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l65 lab=vss}
+
 C {sky130_fd_pr/nfet_01v8.sym} 750 0 0 0 {name=M8 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

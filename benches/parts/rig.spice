@@ -4,7 +4,7 @@
 .include spad.spice
 
 * supply and bench levels
-.param vtrim_hi=0.2 vtrim_lo=0.01 vq=0.9 vtransfer=0.5
+.param vtrim_hi=0.2 vtrim_lo=0.01 vq=0.9 vtransfer=0.45
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 Rrst vrst_source vrst 1k

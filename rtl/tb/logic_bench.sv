@@ -81,7 +81,7 @@ module logic_bench;
   ingate column (
     .anode0(anode[0]), .anode1(anode[1]), .anode2(anode[2]), .anode3(anode[3]),
     .anode4(anode[4]), .anode5(anode[5]), .anode6(anode[6]), .anode7(anode[7]),
-    .vq(0.9), .vrst(VRST), .vref(VREF), .vtrim_hi(vtrim_hi), .vtrim_lo(vtrim_lo), .vtransfer(0.5),
+    .vq(0.9), .vrst(VRST), .vref(VREF), .vtrim_hi(vtrim_hi), .vtrim_lo(vtrim_lo), .vtransfer(0.45),
     .nbias(0.6), .vdd(VDD), .vss(0.0), .window(window), .clk(clk),
     .code0(code[0]), .code1(code[1]), .code2(code[2]), .code3(code[3]), .code4(code[4]),
     .rst0(rst[0]), .rst1(rst[1]), .rst2(rst[2]), .rst3(rst[3]),
