@@ -1,7 +1,7 @@
 * every pixel counts once, at mid-window in the period that the bench names lit
 
 * Windows and the clock run from the start, so vwl settles before the
-* photons at 8.5 us.
+* photons.
 Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 22.4n 50n)
 Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)
 Vreset reset_source 0 pwl(0 {vdd} 2.005u {vdd} 2.0051u 0)
