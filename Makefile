@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/pixel_quad.spice
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlists layout lock column test code-sweep swing crossed-corners flatness-running production-trim clean
+.PHONY: all netlists layout lock column test code-sweep swing crossed-corners flatness-running production-trim held-code clean
 
 all: netlists layout cosim
 
@@ -82,6 +82,13 @@ production-trim: all
 	python3 scripts/production_trim.py --mismatch $(PRODUCTION) --offset $(PRODUCTION) \
 	  --values $(PRODUCTION)_model/spec/model/tt/ingate_model_values.svh --out build/production_trim \
 	  | tee -a build/production.log
+
+# held code over supply and temperature, and the trim at ss, 1.9 V, 0 C, outside CI
+held-code: all
+	signoff sim benches/held_code.toml held --corner tt,ss_cold,ff_hot -j 3 \
+	  --out build/signoff/held_code | tee build/held_code.log
+	signoff sim benches/held_code.toml lone --corner ss_1v9_0c \
+	  --out build/signoff/trim_crossing | tee -a build/held_code.log
 
 # tests and sign-off, as CI runs them
 test: all

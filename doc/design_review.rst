@@ -427,3 +427,13 @@ A reviewer with no part in the third pixel worked its plan and its schematic thr
      - 
      - 
      - ``qs_validity``.
+   * - 68
+     - Trimmed once at 27 C and 1.8 V, the held code's step leaves 19 to 21 mV over 1.7 to 1.9 V and 0 to 70 C.
+     - high
+     - Open. The level buffer's mirror is 1:7 and vtransfer 0.45 V.
+     - ``held_code_step`` (``make held-code``).
+   * - 69
+     - Trimmed at ss, 1.9 V, 0 C, every lit pixel's charge lifted vwl through a trial, so a lone pixel stepped above 21 mV.
+     - high
+     - The 1:7 mirror holds vwl.
+     - ``trim_crossing_step`` (``make held-code``).

@@ -1,4 +1,4 @@
-"""Tests of the hold and NQS command benches' own measures"""
+"""Tests of the hold, held-code and NQS command benches' own measures"""
 
 import sys
 from pathlib import Path
@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from benches import hold, nqs  # noqa: E402
+from benches import held, hold, nqs  # noqa: E402
 from measure import ngspice  # noqa: E402
 
 MODELS = """* kit
@@ -94,3 +94,47 @@ def test_models_path_needs_exactly_one_include():
     assert nqs.models_path('.include "/kit/models_fet.spice"\n') == Path("/kit/models_fet.spice")
     with pytest.raises(ngspice.RunError):
         nqs.models_path(".include /kit/models_bjt.spice\n")
+
+
+def test_held_step_is_the_one_furthest_from_target():
+    print("held step furthest from 20 mV", flush=True)
+    assert held.furthest({"a": 21.5, "b": 19.0}) == 21.5
+    assert held.furthest({"b": 19.0, "a": 21.5}) == 21.5
+    assert held.furthest({"a": 20.2, "b": 18.0, "c": 21.9}) == 18.0
+    assert held.furthest({"a": 40.0, "b": 20.0}) == 40.0
+    with pytest.raises(ngspice.RunError):
+        held.furthest({})
+
+
+def test_trimmed_code_needs_trim_done_on_time():
+    print("code read after the controller's trim", flush=True)
+    assert held.trimmed_code({"trim_done_time": 42.25e-6, "code": 12.0}, 42.25e-6) == 12
+    assert held.trimmed_code({"trim_done_time": 42.27e-6, "code": 0.0}, 42.25e-6) == 0
+    with pytest.raises(ngspice.RunError):
+        held.trimmed_code({"code": 12.0}, 42.25e-6)
+    with pytest.raises(ngspice.RunError):
+        held.trimmed_code({"trim_done_time": 84.5e-6, "code": 12.0}, 42.25e-6)
+    with pytest.raises(ngspice.RunError):
+        held.trimmed_code({"trim_done_time": 42.25e-6, "code": 12.5}, 42.25e-6)
+    with pytest.raises(ngspice.RunError):
+        held.trimmed_code({"trim_done_time": 42.25e-6, "code": 32.0}, 42.25e-6)
+
+
+def test_held_conditions_parse_and_name():
+    print("temperatures and supplies of the held code", flush=True)
+    assert held.condition("0,1.9") == (0.0, 1.9)
+    assert held.condition("70,1.7") == (70.0, 1.7)
+    assert held.tag(0.0, 1.9) == "0c_1v9" and held.tag(70.0, 1.7) == "70c_1v7"
+    for garbled in ("0", "0;1.9", "cold,1.9", "0,1.9,3"):
+        with pytest.raises(Exception):
+            held.condition(garbled)
+
+
+def test_decks_carry_the_code_and_the_trim_end():
+    print("held-code decks", flush=True)
+    text = held.lone_deck(Path("h.spice"), "n.spice", 12)
+    assert ".param code=12 lit=100" in text and "lone_pixel.spice" in text
+    assert "let step = (store_before - store_after) / 8 * 1000" in text
+    trim = held.trim_deck(Path("h.spice"), "n.spice", Path("c.spice"))
+    assert "meas tran trim_done_time when v(trim_done)=0.85 rise=1" in trim
+    assert trim.count("Btrigger") == 8
