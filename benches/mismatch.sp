@@ -4,7 +4,7 @@ ingate mismatch: eight pixels, one photon each, at one code
 Vrst_source vrst_source 0 {vrst}
 .include parts/drive.spice
 
-.param code=17 lit=100
+.param code=17 lit=120
 .option method=trap klu
 .include parts/lit_window.spice
 
@@ -12,36 +12,36 @@ Vrst_source vrst_source 0 {vrst}
 set num_threads=1
 save i(vsupply) v(xdut.vwl) v(xdut.xquad0.xpixel0_store) v(xdut.xquad0.xpixel1_store) v(xdut.xquad0.xpixel2_store) v(xdut.xquad0.xpixel3_store)
 + v(xdut.xquad1.xpixel0_store) v(xdut.xquad1.xpixel1_store) v(xdut.xquad1.xpixel2_store) v(xdut.xquad1.xpixel3_store)
-tran 1n 5.1u 0 5n
+tran 1n 6.1u 0 5n
 
 * supply current with windows running, before the photons
-meas tran supply_avg avg i(vsupply) from=4u to=5u
+meas tran supply_avg avg i(vsupply) from=5u to=6u
 let windows_idd_ua = -supply_avg * 1e6
 print windows_idd_ua
 
 * vwl over the last microsecond before the photons
-meas tran vwl_before avg v(xdut.vwl) from=3.95u to=4u
-meas tran vwl_after avg v(xdut.vwl) from=4.95u to=5u
+meas tran vwl_before avg v(xdut.vwl) from=4.95u to=5u
+meas tran vwl_after avg v(xdut.vwl) from=5.95u to=6u
 let vwl_move_mv = abs(vwl_after - vwl_before) * 1000
 print vwl_move_mv
 
 * step of each pixel across the window
-meas tran before0 find v(xdut.xquad0.xpixel0_store) at=5.02u
-meas tran after0 find v(xdut.xquad0.xpixel0_store) at=5.055u
-meas tran before1 find v(xdut.xquad0.xpixel1_store) at=5.02u
-meas tran after1 find v(xdut.xquad0.xpixel1_store) at=5.055u
-meas tran before2 find v(xdut.xquad0.xpixel2_store) at=5.02u
-meas tran after2 find v(xdut.xquad0.xpixel2_store) at=5.055u
-meas tran before3 find v(xdut.xquad0.xpixel3_store) at=5.02u
-meas tran after3 find v(xdut.xquad0.xpixel3_store) at=5.055u
-meas tran before4 find v(xdut.xquad1.xpixel0_store) at=5.02u
-meas tran after4 find v(xdut.xquad1.xpixel0_store) at=5.055u
-meas tran before5 find v(xdut.xquad1.xpixel1_store) at=5.02u
-meas tran after5 find v(xdut.xquad1.xpixel1_store) at=5.055u
-meas tran before6 find v(xdut.xquad1.xpixel2_store) at=5.02u
-meas tran after6 find v(xdut.xquad1.xpixel2_store) at=5.055u
-meas tran before7 find v(xdut.xquad1.xpixel3_store) at=5.02u
-meas tran after7 find v(xdut.xquad1.xpixel3_store) at=5.055u
+meas tran before0 find v(xdut.xquad0.xpixel0_store) at=6.02u
+meas tran after0 find v(xdut.xquad0.xpixel0_store) at=6.055u
+meas tran before1 find v(xdut.xquad0.xpixel1_store) at=6.02u
+meas tran after1 find v(xdut.xquad0.xpixel1_store) at=6.055u
+meas tran before2 find v(xdut.xquad0.xpixel2_store) at=6.02u
+meas tran after2 find v(xdut.xquad0.xpixel2_store) at=6.055u
+meas tran before3 find v(xdut.xquad0.xpixel3_store) at=6.02u
+meas tran after3 find v(xdut.xquad0.xpixel3_store) at=6.055u
+meas tran before4 find v(xdut.xquad1.xpixel0_store) at=6.02u
+meas tran after4 find v(xdut.xquad1.xpixel0_store) at=6.055u
+meas tran before5 find v(xdut.xquad1.xpixel1_store) at=6.02u
+meas tran after5 find v(xdut.xquad1.xpixel1_store) at=6.055u
+meas tran before6 find v(xdut.xquad1.xpixel2_store) at=6.02u
+meas tran after6 find v(xdut.xquad1.xpixel2_store) at=6.055u
+meas tran before7 find v(xdut.xquad1.xpixel3_store) at=6.02u
+meas tran after7 find v(xdut.xquad1.xpixel3_store) at=6.055u
 let steps = vector(8)
 let steps[0] = (before0 - after0) * 1000
 let steps[1] = (before1 - after1) * 1000
