@@ -1,6 +1,6 @@
 # ingate
 
-ingate is a hard macro for a disposable fluorescence assay chip: one column of eight time-gated SPAD photon counters in SKY130. Each pixel turns an avalanche that falls inside a 1.5 ns window into a drop of 20 mV on an in-pixel storage node, so the count is held as charge. The drop is the charge of a small bucket capacitor between the window's low level and a replica-set cut-off, and a 5-bit trim of the window's low level sets it at every corner. The column runs from 1.7 to 1.9 V over 0 to 70 C, gates at 20 MHz and reads every pixel 10,000 times a second.
+ingate is a hard macro for a disposable fluorescence assay chip: one column of eight time-gated SPAD photon counters in SKY130. Each pixel turns an avalanche that falls inside a 1.5 ns window into a drop of 20 mV on an in-pixel storage node, so the count is held as charge. The drop is the charge of a small bucket capacitor between the window's low level and a replica-set cut-off, and a 5-bit trim of the window's low level, run at a corner's own supply and temperature, sets it there. The column runs from 1.7 to 1.9 V over 0 to 70 C, gates at 20 MHz and reads every pixel 10,000 times a second.
 
 ```
  SPAD x8 --anode--> pixel x8 (NMOS only, two pixel_quad) --col--> comparator --> controller
@@ -22,7 +22,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 | comparator | `xschem/comparator.sch` | PMOS-input StrongARM with an output latch |
 | bias | `xschem/bias.sch` | diode for ibias, mirror to the OTA tail |
 | trim_string | `xschem/trim_string.sch` | 32 res_high_po segments, 5-level switch tree |
-| level_buffer | `xschem/level_buffer.sch` | PMOS-input five-transistor OTA follower, 45 pF MIM capacitor on vwl |
+| level_buffer | `xschem/level_buffer.sch` | PMOS-input five-transistor OTA follower with a 1:7 output mirror that sinks the window line's charge, 45 pF MIM capacitor on vwl |
 | window_driver | `xschem/window_driver.sch` | enable gate and the inverter from vdd to vwl |
 | ingate | `spice/ingate.spice` | the column of two extracted quads, the transfer level, the preset gate, kit buffers on the controller's outputs, the reference line's load matched to the extracted column line |
 | controller | `rtl/controller.sv`, `flow/` | trim, load and readout sequencer with kit clock gates and input synchronisers, run in ngspice through d_cosim and Verilator, and placed and routed by the OpenROAD flow |
@@ -32,47 +32,48 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from the clean-clone CI run of commit 0ab6b66 on 2026-12-21 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. In that run, which shared the machine with other runs, the column bench at ff_hot and the operation bench met their time limits of 40 and 45 minutes, which the committed configuration raises to 60 and 90 minutes. The ff_hot figures of the column come from the same bench on the same tree outside CI (30 minutes on a loaded machine), and the operation bench's rows have no figure from that run.
+Figures from the clean-clone CI run of commit 019bed9 on 2026-12-21 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. That run was stopped in the planted faults of `signoff/ingate.toml`, after every row of its table had been judged, so it printed no verdict for ingate, no figures for pixel_quad and no CPU time. In it the operation bench met its 90-minute limit, so its rows have no figure, and mismatch_vwl_settled failed with the photons after 5 us of windows; commit e4a0188 starts them after 6 us and gives the operation bench 150 minutes. The held-code rows come from `make held-code` on commit 019bed9, outside CI.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim_step, mean of eight steps after trim | 19 to 21 mV | 20.84 | 20.75 | 20.95 |
-| trimmed code | none (0 to 31) | 15 | 6 | 28 |
+| trim_step, mean of eight steps after a trim at the corner's own supply and temperature | 19 to 21 mV | 20.50 | 20.10 | 20.93 |
+| trimmed code | none (0 to 31) | 12 | 3 | 27 |
 | function, count errors over eight pixels | 0 | 0 | 0 | 0 |
-| step_flatness, 16 steps after 100 us holds | at most 10% | 0.15 | 0.37 | 1.32 |
-| gate_mid, mid-window photon | at least 90% | 97.50 | 98.44 | 97.89 |
-| gate_late, photon 1 ns after the window | at most 5% | 0.02 | 0.02 | 0.02 |
-| step_sigma, mean over 30 samples | at most 6% | 3.33 | | |
-| offset_sigma, 30 samples (mean -3.67 mV) | at most 4 mV | 3.08 | | |
+| step_flatness, 16 steps after 100 us holds | at most 10% | 0.19 | 0.46 | 1.32 |
+| gate_mid, mid-window photon | at least 90% | 97.63 | 99.16 | 97.87 |
+| gate_late, photon 1 ns after the window | at most 5% | 0.017 | 0.025 | 0.010 |
+| step_sigma, mean over 30 samples | at most 6% | 3.28 | | |
+| offset_sigma, 30 samples (mean -3.71 mV) | at most 4 mV | 2.98 | | |
 | noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.30 | 0.29 | 0.33 |
-| supply_current, with the routed controller | at most 12 uA | about 16.8 (open, a run outside CI) | | |
+| supply_current, with the routed controller | at most 12 uA | no figure (time limit); about 16.8 in a run outside CI (open) | | |
 | function_tt, reads after power-up and trim | 0 | no figure (time limit) | | |
-| buffer_phase_margin | at least 60 deg | 89.6 | 89.8 | 89.4 |
-| model_agreement, model against transistors at codes 8, 16 and 24 | at most 5% | 2.81 | 3.41 | 1.80 |
+| buffer_phase_margin | at least 60 deg | 84.1 | 85.1 | 82.8 |
+| model_agreement, model against transistors at codes 8, 16 and 24 | at most 5% | 1.30 | 2.45 | 2.24 |
 | logic_bench, failures of the controller's benches on the model | 0 | 0 | | |
 | flow_setup_slack, routed controller, slow and fast with 5% derate | at least 0 ns | 7.18 | | |
 | flow_hold_slack, the same | at least 0 ns | 0.091 | | |
 | flow_violations, routing and antenna | 0 | 0 | | |
-| stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 97.7 | 91.6 (missed) | 99.0 |
-| stretch: step_flatness_24 | at most 10% | 1.70 | 2.33 | 1.63 |
-| project: qs_validity, NQS on the pulse path | at most 10% | 0.79 | 0.72 | 3.15 |
-| project: fixed_code_hold, 0 to 70 C and 1.7 to 1.9 V at one code | at most 10% | 9.50 | 31.7 (open) | 5.48 |
-| project: spad_spread, SPAD variants | at most 10% | 21.2 (open) | 3.33 | 14.9 (open) |
-| project: photon_spacing, 50 ns, 10 us and 100 us | at most 5% | 0.08 | 0.18 | 0.13 |
-| project: dark_after_lit, in counts | under 0.05 | 0.009 | 0.009 | 0.032 |
-| project: dark_hold, 100 us with the windows running | at most 1 mV | 0.20 | 0.26 | 0.48 |
-| project: eight_against_one | at most 1% | 0.95 | 0.11 | 1.16 (open) |
-| project: supply_budget, with the routed controller | at most 11.5 uA | about 16.8 (open) | | |
-| project: gate_line_rise, the window line's closing edge | at most 150 ps | 140 | 180 (open) | 110 |
-| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.06 / 0.17 / 0.05 | 0.07 / - / 0.07 | 0.05 / - / 0.05 |
-| crossings: trim_range_code3, at ff, 1.9 V, 70 C, high R and C / ss, 1.7 V, 0 C, low R and C | at most 20 mV | 16.84 / 14.62 | | |
-| crossings: trim_range_code28, the same | at least 20 mV | 28.49 / 24.39 | | |
-| pixel_quad: quad_step_match, four extracted pixels | at most 2% | 0.000 | 0.003 | 0.003 |
+| stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 96.3 | 73.2 (missed) | 99.7 |
+| stretch: step_flatness_24 | at most 10% | 1.27 | 2.68 | 1.64 |
+| project: qs_validity, NQS on the pulse path | at most 10% | 2.54 | 1.09 | 0.34 |
+| project: fixed_code_hold, 0 to 70 C and 1.7 to 1.9 V at one code, one at a time | at most 10% | 4.98 | 7.04 | 6.69 |
+| project: spad_spread, SPAD variants | at most 10% | 2.58 | 3.79 | 1.64 |
+| project: photon_spacing, 50 ns, 10 us and 100 us | at most 5% | 0.19 | 0.12 | 0.32 |
+| project: dark_after_lit, in counts | under 0.05 | 0.005 | 0.005 | 0.021 |
+| project: dark_hold, 100 us with the windows running | at most 1 mV | 0.11 | 0.17 | 0.31 |
+| project: eight_against_one | at most 1% | 0.39 | 0.30 | 0.20 |
+| project: supply_budget, with the routed controller | at most 11.5 uA | no figure (time limit); about 16.8 (open) | | |
+| project: gate_line_rise, the window line's closing edge | at most 150 ps | 144 | 183 (open) | 116 |
+| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.033 / 0.253 (missed at 5 us) / 0.000 | 0.089 / - / 0.000 | 0.009 / - / 0.000 |
+| held_code: held_code_step, a lone pixel at the code trimmed at 27 C and 1.8 V, worst of the four crossings of 1.7 and 1.9 V with 0 and 70 C | 19 to 21 mV | 21.55 (code 12, open) | 22.14 (ss, code 7, open) | 21.64 (ff, code 19, open) |
+| held_code: trim_crossing_step, a lone pixel after a trim at ss, 1.9 V, 0 C | 19 to 21 mV | | 20.74 (code 9) | |
+| crossings: trim_range_code3, at ff, 1.9 V, 70 C, high R and C / ss, 1.7 V, 0 C, low R and C | at most 20 mV | 19.94 / 14.97 | | |
+| crossings: trim_range_code28, the same | at least 20 mV | 29.66 / 23.22 | | |
 | column_sink: sink_match, two extracted sinks | at most 1% | below 1e-10 | below 1e-10 | below 1e-10 |
 
-The decks with a fixed code use code 16 or 17. The logic and flow rows are commands that no analog corner bears on, so signoff prints them at tt. The stretch rows gate nothing. Of the planted faults, string_high_pins_swapped was caught by model_agreement (17.1 to 22.7%), pixel_advance_early by logic_bench (84 failures) and sink_finger_open by the sink's LVS. string_pins_swapped was not caught (2.85% at most, a listed miss), and driver_pullup_narrow cannot be judged while gate_line_rise fails without it. The open items are listed in `signoff/pending`, each with its reason, and the run ended SIGNOFF PASS for column_sink, crossings and pixel_quad and SIGNOFF FAIL for ingate, on the rows that `signoff/pending` of the commit after it lists as open, on the two time-outs above, and on the two faults that it lists.
+The trim_step row trims at each corner's own supply and temperature. A code trimmed once at 27 C and 1.8 V and stored, as the production trim does, leaves 19 to 21 mV at 0 C and 1.7 V at every process and at 70 C and 1.9 V at ss (the held_code_step row), which fails the specification's trim_step row there. The held code's rows are in `benches/held_code.toml`, outside CI, because its three controller trims cost over an hour of CPU. The decks with a fixed code use code 16 or 17. The logic and flow rows are commands that no analog corner bears on, so signoff prints them at tt. The stretch rows gate nothing. The open items are listed in `signoff/pending`, each with its reason.
 
-The CI run took 4853 s of wall time and 327.9 CPU-minutes on 8 cores, far over the budget of 200 CPU-minutes, and the column bench took about 30 minutes a corner and the operation bench over 45, over the 30 minutes that a bench run may take. The third pixel's clocked preset keeps every pixel active in every period, so the column, operation and spacing benches cost two to three times what they did, and the new rows add the hold, nqs and spacing benches. On a 2-core machine this sign-off would not land within 120 minutes. Cutting it is the next work: the column bench's readout and the spacing bench's 100 us of running windows dominate. Other runs shared the machine for most of that run, so its wall time and per-bench figures run high.
+The last CI run with a printed time, of commit 0ab6b66, took 4853 s of wall time and 327.9 CPU-minutes on 8 cores, far over the budget of 200 CPU-minutes, and the column and operation benches each take over an hour a corner, over the 30 minutes that a bench run may take. On a 2-core machine this sign-off would not land within 120 minutes. Cutting it is the next work: the column and operation benches' 232 us of power-up, trim and readout, and the spacing bench's 100 us of running windows, dominate.
 
 ## Set-up and use
 
@@ -94,4 +95,5 @@ Both build the netlists of the leaf cells, the drawn layouts (`make layout`, whi
 | `make swing` | the step at code 17 for an anode swing 50 mV below and above 1.5 V, at every corner |
 | `make crossed-corners` | the gate, stability, noise and offset benches at the crossings of process, supply, temperature and passives, and the step at five codes across the trim range |
 | `make flatness-running` | the flatness bench at ff_hot with the windows running through the holds |
+| `make held-code` | the controller's trim at 27 C and 1.8 V for each process and a lone pixel's step at that code at the four crossings of 1.7 and 1.9 V with 0 and 70 C (held_code_step), and the trim at ss, 1.9 V, 0 C with a lone pixel's step after it (trim_crossing_step), from `benches/held_code.toml` |
 | `make production-trim` | the trim on the model over the 30 mismatch samples at tt, with the spread of the trimmed code and of the step after trim |

@@ -1,12 +1,12 @@
 # ingate datasheet
 
-ingate is one column of eight time-gated SPAD photon counters. Each pixel lowers its storage node by one step of 20 mV for every avalanche that falls inside the 1.5 ns window. The step is the charge of a small bucket capacitor between the window's low level vwl and a cut-off level that a replica sets, so it belongs to the pixel and not to the SPAD or to a transistor's channel. A 5-bit trim string and a follower buffer produce vwl, and the trim makes the step 20 mV at every corner. The pixel is NMOS-only with one native device, the reset switch.
+ingate is one column of eight time-gated SPAD photon counters. Each pixel lowers its storage node by one step of 20 mV for every avalanche that falls inside the 1.5 ns window. The step is the charge of a small bucket capacitor between the window's low level vwl and a cut-off level that a replica sets, so it belongs to the pixel and not to the SPAD or to a transistor's channel. A 5-bit trim string and a follower buffer produce vwl, and a trim run at a corner's own supply and temperature makes the step 20 mV there. The pixel is NMOS-only with one native device, the reset switch.
 
 ## Pixel
 
 An avalanche lifts the anode by about 1.5 V in about 100 ps. MC2 (24/0.5 um in four fingers) couples the edge onto node2. MC2 sits in its own p-well, inside a deep n-well at vdd, with its body on node2, so its channel forms without a body effect and node2 rises to about 1 V. M9 and MC10 delay the anode onto the gate of M3, which pulls node2 back to ground after about 0.5 ns. While the window is open the window line sits at vwl, and the pulse turns M5 (LVT 4/0.35 um) fully on, which empties the bucket (C16, a 1.9 x 1.9 um MIM capacitor) to vwl. The bucket gate M14 has its gate on the window line, so it isolates the bucket while the window is open. When the window shuts, M14 turns on and the transfer device M13 refills the bucket and its fill node from the store, until they reach the cut-off, the transfer level less M13's own gate drive. The refill runs until the clock's next rise, when the preset M15 parks fill and bucket at vq, well above the cut-off, so nothing is drawn from the store until the next photon. A photon outside the window does nothing, because the keeper M11 holds node2 at ground while the window line is at vdd, and the select keeper M12 holds it at ground while the pixel is selected.
 
-Each count thus takes the bucket's charge between vwl and the cut-off from the store, about 3.5 fC. A lower vwl gives a larger step, as the trim expects. The cut-off comes from the transfer level, which the column makes with a diode-connected replica of 20 transfer fingers, each run at about the current that ends a refill, on top of the bench level vtransfer. The replica's threshold and its drift of about -1 mV/K cancel in the pixel, so the step stays within a few percent over temperature and supply at a fixed code. The refill's length is set by the clock, not by the SPAD, so photons that come 50 ns or 100 us apart give the same step.
+Each count thus takes the bucket's charge between vwl and the cut-off from the store, about 3.5 fC. A lower vwl gives a larger step, as the trim expects. The cut-off comes from the transfer level, which the column makes with a diode-connected replica of 20 transfer fingers, each run at about the current that ends a refill, on top of the bench level vtransfer. The replica's threshold and its drift of about -1 mV/K cancel in the pixel. The refill's length is set by the clock, not by the SPAD, so photons that come 50 ns or 100 us apart give the same step.
 
 The store (MC6, 4 x 4 um, and M7's gate) is reset through the native M4 to vrst. M7 and M8 put it on the column line. M7's gate is part of the store, so the store moves when the pixel is selected. Reset and read are both done with the pixel selected, so the shift cancels. While the pixel is not selected, M7's source floats, and M8 is 1 um long so that it leaks little at 70 C (`doc/notes/pixel-follower-leak.md`).
 
@@ -39,7 +39,7 @@ The column adds the transfer level (`xschem/transfer_level.sch`: a 100 nA PMOS s
 | vrst | analog in | 1.35 V | reset level |
 | vref | analog in | vrst minus 160 mV | level sampled onto the reference follower |
 | vtrim_hi, vtrim_lo | analog in | 0.2 V, 0.01 V | ends of the trim string, 6.1 mV a code |
-| vtransfer | analog in | 0.5 V | cut-off level of the buckets, through the replica |
+| vtransfer | analog in | 0.45 V | cut-off level of the buckets, through the replica |
 | ibias | current in | 0.5 uA | column bias, into nbias |
 | window | digital in | vdd swing | window pulse, 1.5 ns, 20 MHz. It must open at least 2 ns after clk's falling edge and shut at least 20 ns before clk's next rise |
 | clk, rst_n, start | digital in | vdd swing | controller clock (20 MHz, high for 22.5 ns), reset, trim start. clk also drives the buckets' preset |
@@ -53,10 +53,10 @@ The controller changes its outputs on clk's rising edge, 25 ns from the window, 
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Window line delay behind the window input (ps) | 136 | 168 | 115 |
-| Window line fall / rise, 10 to 90% (ps) | 39 / 80 | 44 / 99 | 35 / 68 |
+| Window line delay behind the window input (ps) | 143 | 174 | 122 |
+| Window line fall / rise, 10 to 90% (ps) | 62 / 144 | 75 / 183 | 50 / 116 |
 
-The delays come from the gate bench in the clean-clone CI run of commit d2d9d2b, with both quads extracted and the window driver's schematic.
+The delays and edges come from the gate bench in the clean-clone CI run of commit 019bed9, with both quads extracted and the window driver's schematic. The rise at ss_cold fails the project's gate_line_rise row (at most 150 ps), which stays open.
 
 ## Readout
 
@@ -64,16 +64,16 @@ The windows run continuously, and vwl depends on it. After any stop of the windo
 
     count = 8 (col_reset - col_signal) / (col_reset - ref_out)
 
-because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A selected pixel does not count, so each pixel is blind from the first clock of its slot to its reset sample, 83 clocks of every 2000 (4.15% dead time per frame). A photon in the last window before the pixel is selected is counted and has settled 2 us later at the read.
+because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A selected pixel does not count, so each pixel is blind from the first clock of its slot to its reset sample, 83 clocks of every 2000 (4.15% dead time per frame). A photon in the last window before the pixel is selected is counted and has settled 2 us later at the read. The first signal sample of each pixel after trim_done, or after a load, carries no count, because no reset sample of that pixel comes before it. The global reset at the end of the trim or the load runs without select, so that sample does not read as a count against its own slot's reset sample either, and you discard it.
 
-A held count changes a little between its reset sample and its signal sample, and each sample carries read noise. The dark store over 100 us with the windows and the clock running comes from the spacing bench, and the read noise from the model bench's fit, both in the clean-clone CI run of commit 0ab6b66 on the extracted quads.
+A held count changes a little between its reset sample and its signal sample, and each sample carries read noise. The dark store over 100 us with the windows and the clock running comes from the spacing bench, and the read noise from the model bench's fit, both in the clean-clone CI run of commit 019bed9 on the extracted quads.
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest change of a dark, deselected store over 100 us, windows running (mV) | 0.20 | 0.26 | 0.48 |
-| The same, in counts | 0.010 | 0.013 | 0.024 |
-| The model's droop rate, fitted over a 20 us dark hold with the windows running (mV/us) | -0.0203 | -0.0076 | -0.0084 |
-| Read noise at the follower gate, .noise plus reset kT/C, estimate (mV rms) | 0.34 | 0.33 | 0.36 |
+| Largest change of a dark, deselected store over 100 us, windows running (mV) | 0.11 | 0.17 | 0.31 |
+| The same, in counts | 0.006 | 0.008 | 0.015 |
+| The model's droop rate, fitted over a 20 us dark hold with the windows running (mV/us) | -0.0229 | -0.0078 | -0.0065 |
+| Read noise at the follower gate, .noise plus reset kT/C, estimate (mV rms) | 0.34 | 0.33 | 0.37 |
 
 The model's droop rate comes from a 20 us hold, because a 100 us hold with the windows running costs over 10 CPU-minutes a corner, and over 100 us it overstates the drift that the spacing bench measures. While a pixel is deselected, M7's source floats and the store creeps with it, and the next select takes most of that back (`doc/notes/model-dark-hold.md`). The read noise is an estimate from .noise, because ngspice's devices are silent in transient, and a count, the difference of two reads, carries it twice.
 
@@ -86,7 +86,19 @@ You run the trim once, on a tester, with a laser that the `expose` output trigge
 3. While `expose` is high, fire the laser once in every window, at mid-window, so that every pixel counts one photon a window.
 4. Wait for `trim_done` (840 clocks after the edge that samples start, 42.0 us at 20 MHz, or 686 clocks when the search keeps code 31) and read `code[4:0]`. Store the code.
 
-The controller tries each bit from the most significant one. A trial settles vwl at the trial code, resets all pixels, counts eight windows and compares pixel 0 with ref_out in a 16-clock compare, with the windows running throughout. The settles are 152, 112, 88, 72 and 64 clocks for bits 4 to 0, because each bit moves the code by half as much as the one before and vwl settles with a time constant near 1.3 us. A sixth trial counts four photons at k and four at k+1 and picks the nearer code, with 64-clock settles. At every later power-up, apply the stored code on `code_in`, raise `load`, and hold both until `trim_done`. The controller settles 152 clocks, resets every pixel and starts the readout.
+The controller tries each bit from the most significant one. A trial settles vwl at the trial code, resets all pixels, counts eight windows and compares pixel 0 with ref_out in a 16-clock compare, with the windows running throughout. The settles are 152, 112, 88, 72 and 64 clocks for bits 4 to 0, because each bit moves the code by half as much as the one before. vwl settles with a time constant near 0.74 us at tt (LEVEL_TAU_US of the model's fit), so these settles, chosen for a slower level buffer, leave margin. A sixth trial counts four photons at k and four at k+1 and picks the nearer code, with 64-clock settles. At every later power-up, apply the stored code on `code_in`, raise `load`, and hold both until `trim_done`. The controller settles 152 clocks, resets every pixel and starts the readout.
+
+### Held code
+
+A trim run at one supply and temperature sets the step there. The stored code does not hold it over the whole range: with the code that the controller trims at 27 C and 1.8 V, a pixel that counts alone steps, in mV:
+
+| Process, held code | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V |
+|---|---|---|---|---|
+| tt, 12 | 21.55 | 20.13 | 20.67 | 19.20 |
+| ss, 7 | 22.14 | 19.69 | 20.40 | 18.87 |
+| ff, 19 | 21.64 | 19.12 | 20.73 | 19.10 |
+
+The step thus leaves 19 to 21 mV at 0 C and 1.7 V at every process, and at 70 C and 1.9 V at ss, which fails the specification's trim_step row there (the held_code_step row, open in `signoff/pending`). The figures come from `make held-code` on commit 019bed9 (a pixel reset with select on and counting eight photons alone at mid-window, the mean of its eight steps at the storage node).
 
 ### Spread over parts
 
@@ -107,25 +119,25 @@ These figures are of the plateau pixel, and the production trim has not been rer
 
 ## Results
 
-The results table in the README gives every row of the specification at each corner, with both quads and the sink pair extracted. The trim lands on code 15 at tt, 6 at ss_cold and 28 at ff_hot, inside codes 3 to 28 but with no margin left at ff_hot (see "Crossed corners" for the range at the crossings).
+The results table in the README gives every row of the specification at each corner, with both quads and the sink pair extracted. The trim lands on code 12 at tt, 3 at ss_cold and 27 at ff_hot, inside codes 3 to 28 but with no margin left at ss_cold (see "Crossed corners" for the range at the crossings).
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Step after trim, mean of eight (mV) | 20.84 | 20.75 | 20.95 |
-| Trimmed code | 15 | 6 | 28 |
-| vwl at the trimmed code (mV) | 175 | 217 | 131 |
-| Reset release drop, store / replica (mV) | 2.51 / 2.80 | 2.07 / 2.35 | 2.97 / 3.30 |
-| Anode 45 ns after an avalanche (mV) | 0.022 | -0.024 | 0.000 |
-| First 16 steps after 100 us holds, spread about their mean (%) | 0.15 | 0.37 | 1.32 |
-| First 24 steps, the stretch row (%) | 1.70 | 2.33 | 1.63 |
+| Step after trim, mean of eight (mV) | 20.50 | 20.10 | 20.93 |
+| Trimmed code | 12 | 3 | 27 |
+| vwl at the trimmed code (mV) | 107 | 156 | 55 |
+| Reset release drop, store / replica (mV) | 2.51 / 2.80 | 2.07 / 2.35 | 2.96 / 3.30 |
+| Anode 45 ns after an avalanche (mV) | -0.001 | 0.030 | 0.000 |
+| First 16 steps after 100 us holds, spread about their mean (%) | 0.19 | 0.46 | 1.32 |
+| First 24 steps, the stretch row (%) | 1.27 | 2.68 | 1.64 |
 
-The figures come from the clean-clone CI run of commit 0ab6b66 (column, gate and flatness benches), except at ff_hot, where the column bench met its 40-minute limit in that run and the figures come from the same bench on the same tree outside CI (`signoff sim signoff/ingate.toml column --corner ff_hot`, 30 minutes on a loaded machine). The comparator's mean offset with the follower pair, over the 30 samples of the offset bench, is -3.67 mV, which puts the trimmed step about 2% above 20 mV.
+The figures come from the clean-clone CI run of commit 019bed9 (column, gate and flatness benches). The comparator's mean offset with the follower pair, over the 30 samples of the offset bench of that run, is -3.71 mV, which puts the trimmed step about 2% above 20 mV.
 
 ![Share of a full step against photon delay](plots/gate_profile.png)
 
 ![Storage node of the flatness bench](plots/staircase.png)
 
-`scripts/plots.py` makes both plots from the gate bench at every corner and pixel 0's storage node in the flatness bench at tt, of the same CI run. The step against code has not been swept on the third pixel's drawn quads (`make code-sweep`), so its plot is gone with the plateau pixel.
+`scripts/plots.py` makes both plots from the gate bench at every corner and pixel 0's storage node in the flatness bench at tt, of the CI run of commit 019bed9. The step against code has not been swept on the third pixel's drawn quads (`make code-sweep`), so its plot is gone with the plateau pixel.
 
 ## The step as the pixel's own
 
@@ -133,27 +145,27 @@ A tester trims once, at one temperature and supply, and SPADs differ from pixel 
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| qs_validity, step change with BSIM4's transient NQS option on every pulse-path transistor | at most 10% | 0.79 | 0.72 | 3.15 |
-| fixed_code_hold, largest change at 0 C, 70 C, 1.7 V or 1.9 V at the code trimmed at 27 C and 1.8 V | at most 10% (stretch 5%) | 9.50 | 31.7 (open) | 5.48 |
-| spad_spread, largest change for a SPAD variant | at most 10% | 21.2 (open) | 3.33 | 14.9 (open) |
-| photon_spacing, second photons 50 ns, 10 us and 100 us after the first | at most 5% | 0.08 | 0.18 | 0.13 |
-| dark_after_lit, change in the 100 us after a count, in counts | under 0.05 | 0.009 | 0.009 | 0.032 |
-| dark_hold, a dark deselected store over 100 us with the windows running | at most 1 mV | 0.20 mV | 0.26 mV | 0.48 mV |
-| eight_against_one, seven pixels among eight lit against one alone | at most 1% | 0.95 | 0.11 | 1.16 (open) |
+| qs_validity, step change with BSIM4's transient NQS option on every pulse-path transistor | at most 10% | 2.54 | 1.09 | 0.34 |
+| fixed_code_hold, largest change at 0 C, 70 C, 1.7 V or 1.9 V at the code trimmed at 27 C and 1.8 V | at most 10% (stretch 5%) | 4.98 | 7.04 | 6.69 |
+| spad_spread, largest change for a SPAD variant | at most 10% | 2.58 | 3.79 | 1.64 |
+| photon_spacing, second photons 50 ns, 10 us and 100 us after the first | at most 5% | 0.19 | 0.12 | 0.32 |
+| dark_after_lit, change in the 100 us after a count, in counts | under 0.05 | 0.005 | 0.005 | 0.021 |
+| dark_hold, a dark deselected store over 100 us with the windows running | at most 1 mV | 0.11 mV | 0.17 mV | 0.31 mV |
+| eight_against_one, seven pixels among eight lit against one alone | at most 1% | 0.39 | 0.30 | 0.20 |
 
-The hold bench trims the code at 27 C and 1.8 V for each corner's process and holds it:
+The hold bench finds the code for 20 mV at 27 C and 1.8 V for each corner's process, from the all-lit step at codes 8 and 24, and holds it (the held-code table under "Production trim" holds the controller's own code instead):
 
 | Process | Held code | 27 C, 1.8 V | 1.7 V | 1.9 V | 0 C | 70 C |
 |---|---|---|---|---|---|---|
-| tt | 12 | 20.29 mV | 21.02 | 18.36 | 20.66 | 19.30 |
-| ss | 9 | 20.02 mV | 21.94 | 13.67 | 19.50 | 19.19 |
-| ff | 19 | 20.44 mV | 21.31 | 19.81 | 20.81 | 19.32 |
+| tt | 10 | 19.86 mV | 20.85 | 19.54 | 20.41 | 19.45 |
+| ss | 6 | 19.97 mV | 21.38 | 19.48 | 20.21 | 19.53 |
+| ff | 17 | 20.48 mV | 21.19 | 19.11 | 20.18 | 19.90 |
 
-Temperature moves the step by at most 5.5%, and the supply by up to 9.5% at tt and 31.7% at ss's 1.9 V, where the trimmed window level lies near 0.22 V and M5 barely empties the bucket (doc/design_review.rst, case 51).
+Temperature moves the step by at most 2.8%, and the supply by up to 7.0%, at ss and 1.7 V. Each of these moves one condition at a time; at the crossings of supply and temperature the held step leaves 19 to 21 mV (see "Held code").
 
-The SPAD variants are a swing 50 mV lower and higher than 1.5 V, half and twice the 800 Ohm series resistance, 0.7 and 1.4 times the 50 fF anode capacitance, and twice and half the 0.56 ns avalanche. Every variant stays within 6.4% (half the avalanche length at ff_hot gives 106.3%) except twice the series resistance, which gives 78.8% of the nominal step at tt, 97.8% at ss_cold and 85.1% at ff_hot, because its anode rises too slowly for M5 to empty the bucket before the pulse ends.
+The SPAD variants are a swing 50 mV lower and higher than 1.5 V, half and twice the 800 Ohm series resistance, 0.7 and 1.4 times the 50 fF anode capacitance, and twice and half the 0.56 ns avalanche. Every variant stays within 3.8% of the nominal SPAD's step: twice the avalanche length at ss_cold gives 96.2%, half of it at tt 102.6%, and twice the series resistance 98.5%, 99.5% and 99.4% at tt, ss_cold and ff_hot.
 
-The figures come from the clean-clone CI run of commit 0ab6b66 on 2026-12-21, with both quads extracted.
+The figures come from the clean-clone CI run of commit 019bed9 on 2026-12-21, with both quads extracted.
 
 ## Model
 
@@ -175,26 +187,26 @@ The model bench (`benches/model.py`, the model_agreement row) fits every paramet
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| STEP_GAIN, CUT_V | 0.0787, 0.455 V | 0.0975, 0.437 V | 0.0656, 0.448 V |
-| STEP_DRIFT | 0.00065 | 0.00052 | 0.00083 |
-| LEVEL_GAIN, LEVEL_SHIFT_V | 0.895, 71.7 mV | 0.915, 60.9 mV | 0.810, 94.5 mV |
-| LEVEL_TAU_US | 2.15 | 2.36 | 1.90 |
-| LEVEL_LIFT_MV | 0.231 | 0.247 | 0.219 |
-| WINDOW_OPEN_DELAY_NS, WINDOW_CLOSE_DELAY_NS | 0.153, 0.176 | 0.194, 0.222 | 0.128, 0.142 |
-| GATE_OPEN_NS, GATE_OPEN_TAU_NS | -0.059, 0.003 | -0.068, 0.003 | -0.067, 0.0005 |
-| GATE_CLOSE_NS, GATE_CLOSE_TAU_NS | -0.369, 0.062 | -0.469, 0.085 | -0.315, 0.047 |
-| DROOP_MV_PER_US | -0.0203 | -0.0076 | -0.0084 |
-| FOLLOWER_GAIN, FOLLOWER_SHIFT_V | 0.851, 0.398 V | 0.834, 0.411 V | 0.860, 0.367 V |
-| NOISE_MV | 0.339 | 0.328 | 0.364 |
+| STEP_GAIN, CUT_V | 0.0814, 0.371 V | 0.0948, 0.376 V | 0.0747, 0.340 V |
+| STEP_DRIFT | 0.00061 | 0.00043 | 0.00072 |
+| LEVEL_GAIN, LEVEL_SHIFT_V | 0.751, 11.3 mV | 0.775, 7.3 mV | 0.696, 20.7 mV |
+| LEVEL_TAU_US | 0.74 | 0.83 | 0.66 |
+| LEVEL_LIFT_MV | 0.237 | 0.252 | 0.229 |
+| WINDOW_OPEN_DELAY_NS, WINDOW_CLOSE_DELAY_NS | 0.148, 0.178 | 0.189, 0.225 | 0.124, 0.144 |
+| GATE_OPEN_NS, GATE_OPEN_TAU_NS | -0.089, 0.004 | -0.096, 0.003 | -0.089, 0.002 |
+| GATE_CLOSE_NS, GATE_CLOSE_TAU_NS | -0.439, 0.066 | -0.566, 0.081 | -0.369, 0.053 |
+| DROOP_MV_PER_US | -0.0229 | -0.0078 | -0.0065 |
+| FOLLOWER_GAIN, FOLLOWER_SHIFT_V | 0.851, 0.398 V | 0.837, 0.416 V | 0.856, 0.362 V |
+| NOISE_MV | 0.339 | 0.327 | 0.366 |
 
 | Step with all eight pixels lit (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Code 8, transistors / model | 18.72 / 19.25 | 22.17 / 22.86 | 14.62 / 14.89 |
-| Code 16, transistors / model | 22.41 / 22.55 | 26.39 / 27.01 | 17.33 / 17.39 |
-| Code 24, transistors / model | 24.96 / 25.63 | 29.79 / 30.81 | 19.43 / 19.77 |
-| step_error_pct (limit 5%) | 2.81 | 3.41 | 1.80 |
+| Code 8, transistors / model | 19.52 / 19.48 | 22.87 / 22.86 | 15.61 / 15.48 |
+| Code 16, transistors / model | 22.66 / 22.37 | 26.96 / 26.30 | 18.16 / 17.95 |
+| Code 24, transistors / model | 25.12 / 25.26 | 29.73 / 29.73 | 19.96 / 20.41 |
+| step_error_pct (limit 5%) | 1.30 | 2.45 | 2.24 |
 
-The figures come from the clean-clone CI run of commit 0ab6b66. The model's straight line in vwl does not follow the step above about 0.25 V of vwl, where M5 no longer empties the bucket, which is why the trim string's top stays at 0.2 V.
+The figures come from the clean-clone CI run of commit 019bed9. With the windows running, vwl moves by only 0.70 to 0.78 of the tap's step (LEVEL_GAIN), so a code moves vwl by about 4.6 mV at tt.
 
 ## Controller
 
@@ -210,9 +222,9 @@ The controller (`rtl/controller.sv`) runs the trim, the load and the readout. It
 | Die area | 5,579 um2 (core 5,107 um2, cells 3,262 um2) |
 | Current at the operation bench's activity, synthesized | 2.85 uA |
 | Current at the same activity, routed, with its wiring | 3.28 uA |
-| Column at tt with the routed controller, the supply_current row | 8.64 + 3.28 = 11.92 uA (limit 12 uA) |
+| Column at tt with the routed controller, the supply_current row | about 16.8 uA (limit 12 uA, open) |
 
-The operation bench runs the same flow and adds the routed figure, at the activity of its own run, to the current that ngspice measures, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The figures are from the flow and operation benches in the clean-clone CI run of commit d2d9d2b, and the die area from that run's flow.
+The operation bench runs the same flow and adds the routed figure, at the activity of its own run, to the current that ngspice measures, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks and violations are from the flow bench in the clean-clone CI run of commit 019bed9, and the die area and the controller's currents from the flow and operation benches in the CI run of commit d2d9d2b. The column's current is from a run of the operation bench's deck at code 16 outside CI, on the design before the 1:7 level buffer and the 0.45 V vtransfer; the operation bench had no figure in the CI run of commit 019bed9, where it met its 90-minute limit. `signoff/pending` gives the parts of the 16.8 uA.
 
 ## Crossed corners
 
@@ -231,7 +243,9 @@ Every crossing of `benches/crossed_corners.toml` was run once outside CI, with t
 | fs, 1.7 V, 0 C | 17.15 / 26.64 |
 | fs, 1.9 V, 70 C | 14.34 / 23.35 |
 
-Every crossing brackets 20 mV between codes 3 and 28. `make crossed-corners` (the gate, stability, noise and offset benches and the step at five codes at every crossing) was not rerun on the kept design.
+Every crossing brackets 20 mV between codes 3 and 28. `make crossed-corners` (the gate, stability, noise and offset benches and the step at five codes at every crossing) was not rerun on the present design.
+
+The controller's own trim at ss, 1.9 V and 0 C with high R and C, with every pixel lit in each trial, lands on code 9, and a pixel that then counts alone steps 20.74 mV, inside 19 to 21 mV (the trim_crossing_step row of `make held-code`, run on commit 019bed9).
 
 ## Area
 

@@ -36,4 +36,4 @@ With vwl held by an ideal source at attempt 2, tt still moves -1.12 mV from 1.7 
 
 ## Status
 
-The held_code_step row of `benches/held_code.toml` (`make held-code`) trims with the controller at 27 C and 1.8 V and holds the code. On the kept design a first run of it, with 3.5 us of windows before the photons, gave 21.52 mV at 0 C and 1.7 V at tt (code 12), 22.12 mV at ss (code 7) and 21.61 mV at ff (code 19). The row stays open in `signoff/pending` with the recorded run's figures, and the datasheet says where the held code leaves 19 to 21 mV.
+The held_code_step row of `benches/held_code.toml` (`make held-code`) trims with the controller at 27 C and 1.8 V and holds the code. On the kept design, `make held-code` on commit 019bed9 gives 21.55 mV at 0 C and 1.7 V at tt (code 12), 22.14 mV at ss (code 7) and 21.64 mV at ff (code 19), and 18.87 mV at 70 C and 1.9 V at ss. The row stays open in `signoff/pending` with these figures, and the datasheet says where the held code leaves 19 to 21 mV.
