@@ -32,7 +32,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from the clean-clone CI run of commit 019bed9 on 2026-12-21 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. That run was stopped in the planted faults of `signoff/ingate.toml`, after every row of its table had been judged, so it printed no verdict for ingate, no figures for pixel_quad and no CPU time. In it the operation bench met its 90-minute limit, so its rows have no figure, and mismatch_vwl_settled failed with the photons after 5 us of windows; commit e4a0188 starts them after 6 us and gives the operation bench 150 minutes. The held-code rows come from `make held-code` on commit 019bed9, outside CI.
+Figures from the clean-clone CI runs of commits 019bed9 and e4a0188 on 2026-12-21 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The two commits differ only in the mismatch bench's settle (5 us of windows before the photons in 019bed9, 6 us in e4a0188) and the operation bench's time limit (90 and 150 minutes). Every figure below is that of e4a0188, whose spec table ended OPEN with 25 of 28 items passed, the three failures all listed in `signoff/pending`; 019bed9 gave the same figures to the digits shown, except that its operation bench met its 90-minute limit and its mismatch_vwl_settled failed (0.253 mV). The held-code rows come from `make held-code` on commit 019bed9, outside CI.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -45,8 +45,8 @@ Figures from the clean-clone CI run of commit 019bed9 on 2026-12-21 (`bash .ci/r
 | step_sigma, mean over 30 samples | at most 6% | 3.28 | | |
 | offset_sigma, 30 samples (mean -3.71 mV) | at most 4 mV | 2.98 | | |
 | noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.30 | 0.29 | 0.33 |
-| supply_current, with the routed controller | at most 12 uA | no figure (time limit); about 16.8 in a run outside CI (open) | | |
-| function_tt, reads after power-up and trim | 0 | no figure (time limit) | | |
+| supply_current, with the routed controller | at most 12 uA | 17.10 (13.82 analog, 3.28 controller; open) | | |
+| function_tt, reads after power-up and trim | 0 | 0 | | |
 | buffer_phase_margin | at least 60 deg | 84.1 | 85.1 | 82.8 |
 | model_agreement, model against transistors at codes 8, 16 and 24 | at most 5% | 1.30 | 2.45 | 2.24 |
 | logic_bench, failures of the controller's benches on the model | 0 | 0 | | |
@@ -62,9 +62,9 @@ Figures from the clean-clone CI run of commit 019bed9 on 2026-12-21 (`bash .ci/r
 | project: dark_after_lit, in counts | under 0.05 | 0.005 | 0.005 | 0.021 |
 | project: dark_hold, 100 us with the windows running | at most 1 mV | 0.11 | 0.17 | 0.31 |
 | project: eight_against_one | at most 1% | 0.39 | 0.30 | 0.20 |
-| project: supply_budget, with the routed controller | at most 11.5 uA | no figure (time limit); about 16.8 (open) | | |
+| project: supply_budget, with the routed controller | at most 11.5 uA | 17.10 (open) | | |
 | project: gate_line_rise, the window line's closing edge | at most 150 ps | 144 | 183 (open) | 116 |
-| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.033 / 0.253 (missed at 5 us) / 0.000 | 0.089 / - / 0.000 | 0.009 / - / 0.000 |
+| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.033 / 0.116 / 0.000 | 0.089 / - / 0.000 | 0.009 / - / 0.000 |
 | held_code: held_code_step, a lone pixel at the code trimmed at 27 C and 1.8 V, worst of the four crossings of 1.7 and 1.9 V with 0 and 70 C | 19 to 21 mV | 21.55 (code 12, open) | 22.14 (ss, code 7, open) | 21.64 (ff, code 19, open) |
 | held_code: trim_crossing_step, a lone pixel after a trim at ss, 1.9 V, 0 C | 19 to 21 mV | | 20.74 (code 9) | |
 | crossings: trim_range_code3, at ff, 1.9 V, 70 C, high R and C / ss, 1.7 V, 0 C, low R and C | at most 20 mV | 19.94 / 14.97 | | |

@@ -222,9 +222,9 @@ The controller (`rtl/controller.sv`) runs the trim, the load and the readout. It
 | Die area | 5,579 um2 (core 5,107 um2, cells 3,262 um2) |
 | Current at the operation bench's activity, synthesized | 2.85 uA |
 | Current at the same activity, routed, with its wiring | 3.28 uA |
-| Column at tt with the routed controller, the supply_current row | about 16.8 uA (limit 12 uA, open) |
+| Column at tt with the routed controller, the supply_current row | 13.82 + 3.28 = 17.10 uA (limit 12 uA, open) |
 
-The operation bench runs the same flow and adds the routed figure, at the activity of its own run, to the current that ngspice measures, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks and violations are from the flow bench in the clean-clone CI run of commit 019bed9, and the die area and the controller's currents from the flow and operation benches in the CI run of commit d2d9d2b. The column's current is from a run of the operation bench's deck at code 16 outside CI, on the design before the 1:7 level buffer and the 0.45 V vtransfer; the operation bench had no figure in the CI run of commit 019bed9, where it met its 90-minute limit. `signoff/pending` gives the parts of the 16.8 uA.
+The operation bench runs the same flow and adds the routed figure, at the activity of its own run, to the current that ngspice measures, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks and violations are from the flow bench in the clean-clone CI run of commit 019bed9, and the die area and the controller's currents from the flow and operation benches in the CI run of commit d2d9d2b. The column's 17.10 uA is from the operation bench in the CI run of commit e4a0188, and `signoff/pending` gives where it goes.
 
 ## Crossed corners
 
