@@ -73,7 +73,7 @@ Figures from the clean-clone CI runs of commits 019bed9 and e4a0188 on 2026-12-2
 
 The trim_step row trims at each corner's own supply and temperature. A code trimmed once at 27 C and 1.8 V and stored, as the production trim does, leaves 19 to 21 mV at 0 C and 1.7 V at every process and at 70 C and 1.9 V at ss (the held_code_step row), which fails the specification's trim_step row there. The held code's rows are in `benches/held_code.toml`, outside CI, because its three controller trims cost over an hour of CPU. The decks with a fixed code use code 16 or 17. The logic and flow rows are commands that no analog corner bears on, so signoff prints them at tt. The stretch rows gate nothing. The open items are listed in `signoff/pending`, each with its reason.
 
-In the CI run of e4a0188, ingate's spec table alone took 6999 s of wall time on 8 cores, and its planted faults were still running when these figures were recorded, so that run's verdict, fault results, pixel_quad figures and CPU time are not in this table. The last CI run with a printed time, of commit 0ab6b66, took 4853 s of wall time and 327.9 CPU-minutes on 8 cores, far over the budget of 200 CPU-minutes, and the column and operation benches each take over an hour a corner, over the 30 minutes that a bench run may take. On a 2-core machine this sign-off would not land within 120 minutes. Cutting it is the next work: the column and operation benches' 232 us of power-up, trim and readout, and the spacing bench's 100 us of running windows, dominate.
+The CI run of e4a0188 took 8565 s of wall time and 696.2 CPU-minutes on 8 cores, far over the budget of 200 CPU-minutes. It ended SIGNOFF PASS for column_sink, crossings and pixel_quad and SIGNOFF FAIL for ingate: its spec table was OPEN, and in its faults string_pins_swapped was caught, so its pending row had to go (removed in the commit after it), while driver_pullup_narrow stays open. The last CI run with a printed time, of commit 0ab6b66, took 4853 s of wall time and 327.9 CPU-minutes on 8 cores, far over the budget of 200 CPU-minutes, and the column and operation benches each take over an hour a corner, over the 30 minutes that a bench run may take. On a 2-core machine this sign-off would not land within 120 minutes. Cutting it is the next work: the column and operation benches' 232 us of power-up, trim and readout, and the spacing bench's 100 us of running windows, dominate.
 
 ## Set-up and use
 
