@@ -7,11 +7,12 @@ Vrst_source vrst_source 0 {vrst}
 .option method=trap klu
 .param code=17
 
-* Pixel k first takes 3k photons in consecutive windows at 11 us, then one
-* photon in each of three cycles of 112.5 us, so its steps are counts 3k+1
+* Pixel k first takes 3k photons in consecutive windows at 6 us, then one
+* photon in each of three cycles of 106.5 us, so its steps are counts 3k+1
 * to 3k+3 and each is read after a hold of 100 us. The windows and the clock
-* run for 11 us before each photon, and through the holds the windows park
-* at vdd and the clock rests high, so the preset parks every bucket.
+* run for 6 us from power-up and for 5 us before each cycle's photon, and
+* through the holds the windows park at vdd and the clock rests high, so the
+* preset parks every bucket.
 .include parts/flatness_sources.spice
 Vreset reset_source 0 pwl(0 {vdd} 2.005u {vdd} 2.0051u 0)
 Vselect0 select0_source 0 0
@@ -22,13 +23,13 @@ set num_threads=1
 save v(xdut.vwl) v(xdut.xquad0.xpixel0_store) v(xdut.xquad0.xpixel1_store) v(xdut.xquad0.xpixel2_store)
 + v(xdut.xquad0.xpixel3_store) v(xdut.xquad1.xpixel0_store) v(xdut.xquad1.xpixel1_store)
 + v(xdut.xquad1.xpixel2_store) v(xdut.xquad1.xpixel3_store)
-tran 1n 449u 0 1u
+tran 1n 427u 0 1u
 
 * vwl over the last microsecond before each cycle's photon
 let vwl_move_mv = 0
 let j = 0
 while j lt 3
-  let photon = 123.52585u + j * 112.5u
+  let photon = 113.02585u + j * 106.5u
   let t_early = photon - 1.1u
   let t_early_end = photon - 1.05u
   let t_late = photon - 0.1u

@@ -11,7 +11,7 @@ from benches import lit  # noqa: E402
 
 TARGET_MV = 20.0
 SEARCH_CODES = (8, 24)
-LIT = 100
+LIT = 80
 
 
 def deck(header, netlist, code, runs):

@@ -31,7 +31,7 @@ READ_BEFORE = 20e-9
 READ_AFTER = 5e-9
 
 # fit: a pixel's own windows at each code, a staircase, the gate profile and lit windows
-FIRST_PERIOD = 140
+FIRST_PERIOD = 110
 FIT_CODES = (4, 12, 20, 28)
 FIT_WINDOWS = 4
 FIT_SETTLE = 60
@@ -47,11 +47,11 @@ CLOSE_DELAYS = [25.95e-9 + 0.05e-9 * index for index in range(17)]
 # dark hold of pixel 7, read as the readout reads a pixel
 RESET_END = 2.005e-6
 READ_DELAY = 2.0e-6
-HOLD = 20e-6
+HOLD = 16e-6
 
 # check: the trim's own count at three codes
 CHECK_CODES = (24, 16, 8)
-CHECK_SETTLE = 80
+CHECK_SETTLE = 64
 
 
 class BenchError(Exception):

@@ -13,7 +13,7 @@ from benches import lit  # noqa: E402
 CODE = 16
 # pulse-path transistors of one pixel: M1, MC2, M3, M9, MC10, M11, M12, M5, M14, M13, M15
 PULSE_DEVICES = 11
-LIT = 100
+LIT = 80
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt")
 # nets of the pulse path, as the schematic names them and as the drawn quad labels them
 PULSE_NETS = re.compile(r"(^|[._/])(anode\d*|node2|node3|bucket|fill)$")

@@ -1,4 +1,4 @@
-"""Operation bench: power-up, trim and a frame at 1 Mcount/s, with the controller's own current"""
+"""Operation bench: power-up, load of the stored code and a frame at 1 Mcount/s, with the controller's own current"""
 
 import importlib.util
 import os
@@ -21,42 +21,62 @@ SLOT_CLOCKS = PHASES["slot"]
 SIGNAL_SAMPLE = PHASES["signal_sample"]
 SELECT_CLOCKS = PHASES["reset_sample"] + 1
 PIXELS = 8
+READ_PIXELS = 2
+CODE = 12
 RATE = 1e6
 PHOTON_DELAY = 25.85e-9
 READ_DELAY = 20e-9
-WARM = 8e-6
+WARM = 6e-6
 SEED = 20261219
 
 
 def trim_done_time():
+    """End of a trim that start begins, as the held-code bench and the controller's power run it."""
     return START_EDGE + TRIM_CLOCKS * CLOCK
+
+
+def readout_start():
+    """End of the load, where the readout's first frame begins."""
+    return START_EDGE + timing.load_clocks() * CLOCK
 
 
 def second_frame_time():
     """Start of the frame whose reads are scored, where the supply current is averaged."""
-    return trim_done_time() + PIXELS * SLOT_CLOCKS * CLOCK
+    return readout_start() + PIXELS * SLOT_CLOCKS * CLOCK
+
+
+def scored_end():
+    """End of the second frame's first slot, over which the supply current is averaged."""
+    return second_frame_time() + SLOT_CLOCKS * CLOCK
 
 
 def end_time():
-    """Just after pixel 7's signal read in the second frame."""
-    return trim_done_time() + (2 * PIXELS - 1) * SLOT_CLOCKS * CLOCK + (SIGNAL_SAMPLE + 5) * CLOCK
+    """Just after the signal read of the last read pixel in the second frame."""
+    return second_frame_time() + (READ_PIXELS - 1) * SLOT_CLOCKS * CLOCK + (SIGNAL_SAMPLE + 5) * CLOCK
 
 
 def restart_time():
-    """Windows stop after the trim and run again from here, before the scored frame."""
+    """Windows are shut from power-up and run from here, before the scored frame."""
     return second_frame_time() - WARM - CLOCK
+
+
+def power_window():
+    """Start and end of a readout slot in a run that trims, for the routed controller's current,
+    which is the same in every slot whether the code was trimmed or loaded."""
+    start = trim_done_time() + PIXELS * SLOT_CLOCKS * CLOCK
+    return start, start + SLOT_CLOCKS * CLOCK
 
 
 def selected(pixel, window):
     """Whether the pixel is selected, and so blind, in this clock period."""
-    clock = window - round(trim_done_time() / CLOCK)
+    clock = window - round(readout_start() / CLOCK)
     return clock >= 0 and clock // SLOT_CLOCKS % PIXELS == pixel and clock % SLOT_CLOCKS < SELECT_CLOCKS
 
 
 def schedule(seed=SEED):
     """Windows with a photon for each pixel: at RATE over the column once vwl has settled again,
     in every window whether its pixel is selected or not, and in the last window before each
-    pixel is selected for its signal read and the last one before that read."""
+    read pixel is selected for its signal read and the last one before that read."""
     rng = np.random.default_rng(seed)
     first = round((restart_time() + WARM) / CLOCK)
     last = int(end_time() / CLOCK) - 1
@@ -65,14 +85,14 @@ def schedule(seed=SEED):
         if rng.random() < RATE * CLOCK:
             photons[int(rng.integers(PIXELS))].add(window)
     slot_zero = round(second_frame_time() / CLOCK)
-    for pixel in range(PIXELS):
+    for pixel in range(READ_PIXELS):
         slot = slot_zero + pixel * SLOT_CLOCKS
         photons[pixel] |= {slot - 1, slot + SIGNAL_SAMPLE - 1}
     return {pixel: sorted(windows) for pixel, windows in photons.items()}
 
 
 def trigger_source(pixel, windows):
-    """One SPAD's trigger: the test laser while exposed, and its own photons after the trim."""
+    """One SPAD's trigger: its own photons in the scored frame."""
     points = ["0 0"]
     for window in windows:
         start = window * CLOCK + PHOTON_DELAY
@@ -81,7 +101,7 @@ def trigger_source(pixel, windows):
     lines = [f"Vphoton{pixel} photon{pixel} 0 pwl("]
     lines += [f"+ {point}" for point in points]
     lines[-1] += " )"
-    lines.append(f"Btrigger{pixel} trigger{pixel} 0 V = max(v(photon{pixel}), v(laser) * v(expose) / {{vdd}})")
+    lines.append(f"Rtrigger{pixel} photon{pixel} trigger{pixel} 1")
     return "\n".join(lines)
 
 
@@ -97,32 +117,28 @@ def laser_sources():
 
 
 def window_sources():
-    """Windows through the trim, shut in the first readout frame, and running again 8 us
-    before the scored frame until the end. A pulse source sets breakpoints only for its
-    NP pulses."""
-    trim_windows = round(trim_done_time() / CLOCK) + 4
+    """Windows shut through the load and the first frame, and running from 6 us before the
+    scored frame until the end. A pulse source sets breakpoints only for its NP pulses."""
     restart = restart_time()
     frame_windows = round((end_time() - restart) / CLOCK) + 2
-    return "\n".join([
-        f"Vwindow_trim window_trim 0 pulse(0 {{vdd}} 25n 100p 100p 1.4n 50n {trim_windows})",
-        f"Vwindow_frame window_frame 0 pulse(0 {{vdd}} {restart + 25e-9:.9g} 100p 100p 1.4n 50n {frame_windows})",
-        "Bwindow window_source 0 V = v(window_trim) + v(window_frame)",
-    ])
+    return f"Vwindow window_source 0 pulse(0 {{vdd}} {restart + 25e-9:.9g} 100p 100p 1.4n 50n {frame_windows})"
 
 
-def controller_part(folder):
-    """The controller fragment with the project's root written in, as signoff does for decks."""
-    text = (ROOT / "benches" / "parts" / "controller.spice").read_text().replace("$ROOT", str(ROOT))
+def controller_part(folder, trim=True):
+    """The controller fragment, with slots of 250 clocks, set to trim or to load CODE, and
+    with the project's root written in, as signoff does for decks."""
+    parts = ROOT / "benches" / "parts"
+    text = f".param trim_start={int(trim)} code_in={0 if trim else CODE}\n"
+    text += (parts / "controller.spice").read_text() + (parts / "controller_frame.spice").read_text()
     path = folder / "controller.spice"
-    path.write_text(text)
+    path.write_text(text.replace("$ROOT", str(ROOT)))
     return path
 
 
 def deck(photons, header, netlist, controller):
-    compares = [START_EDGE + clock * CLOCK for clock in timing.compares()]
     parts = ROOT / "benches" / "parts"
     lines = [
-        "ingate operation: power-up, trim and a frame at 1 Mcount/s",
+        "ingate operation: power-up, load and a frame at 1 Mcount/s",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{parts / "rig.spice"}"',
@@ -131,20 +147,19 @@ def deck(photons, header, netlist, controller):
         ".option method=trap klu",
         "Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 22.4n 50n)",
         window_sources(),
-        laser_sources(),
         *(trigger_source(pixel, photons[pixel]) for pixel in range(PIXELS)),
         ".control",
         "set num_threads=1",
-        "save v(col) v(ref_out) v(sample) v(decision) v(code0) v(code1) v(code2) v(code3) v(code4)"
+        "set xtrtol=7",
+        "save v(col) v(ref_out) v(sample) v(trim_done) v(code0) v(code1) v(code2) v(code3) v(code4)"
         " i(vsupply) i(vhi_source) i(vrst_source) i(vref_source) i(vq_source)",
         f"tran 1n {end_time():.9g} 0 5n",
     ]
-    for trial, time in enumerate(compares):
-        lines += [f"meas tran decision{trial} find v(decision) at={time:.9g}"]
+    lines += ["meas tran readout_time when v(trim_done)=0.85 rise=1"]
     for name in ("vsupply", "vhi_source", "vrst_source", "vref_source", "vq_source"):
-        lines += [f"meas tran current_{name} avg i({name}) from={second_frame_time():.9g} to={end_time():.9g}"]
-    for edge in range(1, 4 * PIXELS):
-        lines += [f"meas tran sample{edge} when v(sample)=0.85 rise={edge} td={trim_done_time() - 100e-9:.9g}",
+        lines += [f"meas tran current_{name} avg i({name}) from={second_frame_time():.9g} to={scored_end():.9g}"]
+    for edge in range(1, 2 * PIXELS + 2 * READ_PIXELS):
+        lines += [f"meas tran sample{edge} when v(sample)=0.85 rise={edge} td={readout_start() - 100e-9:.9g}",
                   f"let at{edge} = sample{edge} + {READ_DELAY:.3g}",
                   f"meas tran col{edge} find v(col) at=$&at{edge}",
                   f"meas tran ref{edge} find v(ref_out) at=$&at{edge}"]
@@ -160,10 +175,10 @@ def values(text):
     return found
 
 
-def reads(found, photons):
+def reads(found, photons, pixels=READ_PIXELS):
     """Counts of the second frame against the photons each pixel got since its reset sample."""
     errors, lines = 0, []
-    for pixel in range(PIXELS):
+    for pixel in range(pixels):
         reset_edge, signal_edge = 2 * pixel + 2, 2 * PIXELS + 2 * pixel + 1
         try:
             reset_time, signal_time = found[f"sample{reset_edge}"], found[f"sample{signal_edge}"]
@@ -199,7 +214,7 @@ def main():
     # simulate the column with the controller
     photons = schedule()
     print(f"photons per pixel: {[len(photons[pixel]) for pixel in range(PIXELS)]}", file=sys.stderr)
-    (folder / "operation.sp").write_text(deck(photons, header, netlist, controller_part(folder)))
+    (folder / "operation.sp").write_text(deck(photons, header, netlist, controller_part(folder, trim=False)))
     print("running ngspice", file=sys.stderr)
     done = subprocess.run(["ngspice", "-b", "operation.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "operation.log").write_text(done.stdout + done.stderr)
@@ -208,23 +223,25 @@ def main():
         return 1
     found = values(done.stdout)
 
-    # score the reads
+    # score the reads, once the load has ended where the controller's sequence puts it
     try:
+        if abs(found["readout_time"] - readout_start()) > CLOCK / 2:
+            raise RuntimeError(f"the readout began at {found['readout_time'] * 1e6:.3f} us, "
+                               f"expected {readout_start() * 1e6:.3f} us")
         errors, lines = reads(found, photons)
-        decisions = "".join(str(int(found[f"decision{trial}"] > 0.85)) for trial in range(6))
         analog = -found["current_vsupply"] + sum(abs(found[f"current_{name}"]) for name in ("vhi_source", "vrst_source", "vref_source", "vq_source"))
     except (KeyError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines), file=sys.stderr)
 
-    # Add the routed controller's current, from this run's decisions, with a flow of
-    # its own, because d_cosim draws none.
+    # Add the routed controller's current over a readout slot, with a flow of its own,
+    # because d_cosim draws none.
     flow = load_module("flow_run", ROOT / "flow" / "run.py")
     (folder / "flow").mkdir(exist_ok=True)
     try:
         files = flow.run_orfs(folder / "flow")
-        controller, _, _ = flow.routed_power(folder / "flow", files, decisions)
+        controller, _, _ = flow.routed_power(folder / "flow", files)
     except flow.FlowError as error:
         print(f"error: the routed controller's current could not be computed: {error}", file=sys.stderr)
         return 1

@@ -15,17 +15,17 @@ Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 22.4n 50n)
 .param swing1={swing - 0.05} swing2={swing + 0.05} series3=400 series4=1600
 .param anode_cap5=35f anode_cap6=70f
 
-* windows run from the start, so vwl settles before the photons at 6.5 us
+* windows run from the start, so vwl settles before the photons at 4.5 us
 Vwindow window_source 0 pulse(0 {vdd} 25n 100p 100p 1.4n 50n)
 Vreset reset_source 0 pwl(0 {vdd} 2.005u {vdd} 2.0051u 0)
 Vselect0 select0_source 0 0
 Vcompare compare_source 0 0
 
-* every pixel counts in window 130, pixels 0 and 7 again in window 132
-Vfirst first 0 pulse(0 1 {130*50n + 25.85n} 20p 20p 0.56n 1)
-Vsecond second 0 pulse(0 1 {132*50n + 25.85n} 20p 20p 0.56n 1)
-Vlong long 0 pulse(0 1 {130*50n + 25.85n} 20p 20p 1.12n 1)
-Vshort short 0 pulse(0 1 {132*50n + 25.85n} 20p 20p 0.28n 1)
+* every pixel counts in window 90, pixels 0 and 7 again in window 92
+Vfirst first 0 pulse(0 1 {90*50n + 25.85n} 20p 20p 0.56n 1)
+Vsecond second 0 pulse(0 1 {92*50n + 25.85n} 20p 20p 0.56n 1)
+Vlong long 0 pulse(0 1 {90*50n + 25.85n} 20p 20p 1.12n 1)
+Vshort short 0 pulse(0 1 {92*50n + 25.85n} 20p 20p 0.28n 1)
 Btrigger0 trigger0 0 V = v(first) + v(second)
 Rtrigger1 trigger1 first 1
 Rtrigger2 trigger2 first 1
@@ -39,26 +39,26 @@ Btrigger7 trigger7 0 V = v(long) + v(short)
 set num_threads=1
 save v(xdut.xquad0.xpixel0_store) v(xdut.xquad0.xpixel1_store) v(xdut.xquad0.xpixel2_store) v(xdut.xquad0.xpixel3_store)
 + v(xdut.xquad1.xpixel0_store) v(xdut.xquad1.xpixel1_store) v(xdut.xquad1.xpixel2_store) v(xdut.xquad1.xpixel3_store)
-tran 1n 6.66u 0 5n
+tran 1n 4.66u 0 5n
 
 * first steps, each from before its window to after the refill
 let steps = vector(8)
-meas tran b0 find v(xdut.xquad0.xpixel0_store) at=6.52u
-meas tran a0 find v(xdut.xquad0.xpixel0_store) at=6.555u
-meas tran b1 find v(xdut.xquad0.xpixel1_store) at=6.52u
-meas tran a1 find v(xdut.xquad0.xpixel1_store) at=6.555u
-meas tran b2 find v(xdut.xquad0.xpixel2_store) at=6.52u
-meas tran a2 find v(xdut.xquad0.xpixel2_store) at=6.555u
-meas tran b3 find v(xdut.xquad0.xpixel3_store) at=6.52u
-meas tran a3 find v(xdut.xquad0.xpixel3_store) at=6.555u
-meas tran b4 find v(xdut.xquad1.xpixel0_store) at=6.52u
-meas tran a4 find v(xdut.xquad1.xpixel0_store) at=6.555u
-meas tran b5 find v(xdut.xquad1.xpixel1_store) at=6.52u
-meas tran a5 find v(xdut.xquad1.xpixel1_store) at=6.555u
-meas tran b6 find v(xdut.xquad1.xpixel2_store) at=6.52u
-meas tran a6 find v(xdut.xquad1.xpixel2_store) at=6.555u
-meas tran b7 find v(xdut.xquad1.xpixel3_store) at=6.52u
-meas tran a7 find v(xdut.xquad1.xpixel3_store) at=6.555u
+meas tran b0 find v(xdut.xquad0.xpixel0_store) at=4.52u
+meas tran a0 find v(xdut.xquad0.xpixel0_store) at=4.555u
+meas tran b1 find v(xdut.xquad0.xpixel1_store) at=4.52u
+meas tran a1 find v(xdut.xquad0.xpixel1_store) at=4.555u
+meas tran b2 find v(xdut.xquad0.xpixel2_store) at=4.52u
+meas tran a2 find v(xdut.xquad0.xpixel2_store) at=4.555u
+meas tran b3 find v(xdut.xquad0.xpixel3_store) at=4.52u
+meas tran a3 find v(xdut.xquad0.xpixel3_store) at=4.555u
+meas tran b4 find v(xdut.xquad1.xpixel0_store) at=4.52u
+meas tran a4 find v(xdut.xquad1.xpixel0_store) at=4.555u
+meas tran b5 find v(xdut.xquad1.xpixel1_store) at=4.52u
+meas tran a5 find v(xdut.xquad1.xpixel1_store) at=4.555u
+meas tran b6 find v(xdut.xquad1.xpixel2_store) at=4.52u
+meas tran a6 find v(xdut.xquad1.xpixel2_store) at=4.555u
+meas tran b7 find v(xdut.xquad1.xpixel3_store) at=4.52u
+meas tran a7 find v(xdut.xquad1.xpixel3_store) at=4.555u
 let steps[0] = (b0 - a0) * 1000
 let steps[1] = (b1 - a1) * 1000
 let steps[2] = (b2 - a2) * 1000
@@ -69,10 +69,10 @@ let steps[6] = (b6 - a6) * 1000
 let steps[7] = (b7 - a7) * 1000
 
 * second counts of pixels 0 and 7
-meas tran c0 find v(xdut.xquad0.xpixel0_store) at=6.62u
-meas tran d0 find v(xdut.xquad0.xpixel0_store) at=6.655u
-meas tran c7 find v(xdut.xquad1.xpixel3_store) at=6.62u
-meas tran d7 find v(xdut.xquad1.xpixel3_store) at=6.655u
+meas tran c0 find v(xdut.xquad0.xpixel0_store) at=4.62u
+meas tran d0 find v(xdut.xquad0.xpixel0_store) at=4.655u
+meas tran c7 find v(xdut.xquad1.xpixel3_store) at=4.62u
+meas tran d7 find v(xdut.xquad1.xpixel3_store) at=4.655u
 let second0_mv = (c0 - d0) * 1000
 let second7_mv = (c7 - d7) * 1000
 

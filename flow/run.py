@@ -191,8 +191,9 @@ def routed_power(work, files, decisions_text=DECISIONS):
         decisions = power.parse_decisions(decisions_text)
     except power.PowerError as error:
         raise FlowError(str(error)) from None
-    microseconds = round(operation.end_time() * 1e6, 3)
-    window_start = round(operation.second_frame_time() * 1e6, 3)
+    start, end = operation.power_window()
+    microseconds = round(end * 1e6, 3)
+    window_start = round(start * 1e6, 3)
 
     progress("simulating the routed netlist with the operation bench's activity")
     build = work / "power_routed"

@@ -10,8 +10,7 @@ RESET_CLOCKS = 2
 SYNC_CLOCKS = 2
 COUNT_WINDOWS = 8
 SETTLES = ("SETTLE4_LAST", "SETTLE3_LAST", "SETTLE2_LAST", "SETTLE1_LAST", "SETTLE0_LAST")
-NAMES = (*SETTLES, "COUNT_LAST", "COMPARE_LAST", "COMPARE_PULSE", "SIGNAL_SAMPLE", "RESET_SAMPLE",
-         "SLOT_LAST")
+NAMES = (*SETTLES, "COUNT_LAST", "COMPARE_LAST", "COMPARE_PULSE", "SIGNAL_SAMPLE", "RESET_SAMPLE")
 
 
 class TimingError(Exception):
@@ -23,7 +22,8 @@ def phase_lengths(text=None):
     if text is None:
         text = RTL.read_text()
     found = dict(re.findall(r"localparam\s+logic\s*\[7:0\]\s+(\w+)\s*=\s*8'd(\d+)\s*;", text))
-    missing = [name for name in NAMES if name not in found]
+    slot = re.search(r"parameter\s+int\s+SLOT_CLOCKS\s*=\s*(\d+)", text)
+    missing = [name for name in NAMES if name not in found] + ([] if slot else ["SLOT_CLOCKS"])
     if missing:
         raise TimingError(f"the RTL gives no {', '.join(missing)}")
     last = {name: int(found[name]) for name in NAMES}
@@ -31,7 +31,7 @@ def phase_lengths(text=None):
         raise TimingError(f"a count phase has {last['COUNT_LAST'] + 1} windows, expected {COUNT_WINDOWS}")
     return {"settle": [last[name] + 1 for name in SETTLES], "compare": last["COMPARE_LAST"] + 1,
             "compare_pulse": last["COMPARE_PULSE"], "signal_sample": last["SIGNAL_SAMPLE"],
-            "reset_sample": last["RESET_SAMPLE"], "slot": last["SLOT_LAST"] + 1}
+            "reset_sample": last["RESET_SAMPLE"], "slot": int(slot.group(1))}
 
 
 def trial_starts(text=None):
@@ -56,6 +56,12 @@ def trim_clocks(rounding=True, text=None):
     final = phase_lengths(text)["settle"][4] + RESET_CLOCKS
     _, bits_end, rounding_end = trial_starts(text)
     return (rounding_end if rounding else bits_end) + final
+
+
+def load_clocks(text=None):
+    """Clocks from the edge that first samples load to trim_done. A load settles as long as
+    the first trial does."""
+    return SYNC_CLOCKS + phase_lengths(text)["settle"][0] + RESET_CLOCKS
 
 
 def exposures(text=None):

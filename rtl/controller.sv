@@ -64,7 +64,10 @@ module controller_toggle #(
 endmodule
 
 module controller #(
-  parameter int TRIM_PIXEL = 0
+  parameter int TRIM_PIXEL = 0,
+  // A bench may shorten the wait part to shorten the frame. 250 clocks read
+  // every pixel 10,000 times a second, and a slot needs at least 91.
+  parameter int SLOT_CLOCKS = 250
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -94,7 +97,7 @@ module controller #(
   localparam logic [7:0] SIGNAL_SAMPLE   = 8'd40;
   localparam logic [7:0] PIXEL_RESET_END = 8'd42;
   localparam logic [7:0] RESET_SAMPLE    = 8'd82;
-  localparam logic [7:0] SLOT_LAST       = 8'd249;
+  localparam logic [7:0] SLOT_LAST       = 8'(SLOT_CLOCKS - 1);
 
   // Split each readout slot into a signal part (clocks 0 to 39), a reset part
   // (40 and 41), a level part (42 to 81), a release part (82 to 89) and a

@@ -1,11 +1,13 @@
 // ingate controller for d_cosim
 `timescale 1ns / 1ps
 
-module controller_cosim (
+module controller_cosim #(
+  parameter int SLOT_CLOCKS = 250
+) (
   input  logic [9:0]  inputs,
   output logic [26:0] outputs
 );
-  controller core (
+  controller #(.SLOT_CLOCKS(SLOT_CLOCKS)) core (
     .clk(inputs[0]),
     .rst_n(inputs[1]),
     .start(inputs[2]),

@@ -12,27 +12,29 @@ FLAT = 1.4e-9
 PHOTON_DELAY = 25.85e-9
 PHOTON_EDGE = 20e-12
 PHOTON_FLAT = 0.56e-9
-WARM = 220
+WARM_FIRST = 120
+WARM = 100
 AFTER = 3
-CYCLE = 2250
+FIRST_CYCLE = 2160
+CYCLE = 2130
 CYCLES = 3
 PIXELS = 8
 PRELOAD = 3
-END = 449e-6
+END = 427e-6
 OUT = Path(__file__).resolve().parent.parent / "benches" / "parts" / "flatness_sources.spice"
 
 
 def runs():
     """First window and window count of each run: the preload, then one run a cycle."""
-    preload = (0, WARM + PRELOAD * (PIXELS - 1) + AFTER)
-    cycles = [((cycle + 1) * CYCLE, WARM + AFTER) for cycle in range(CYCLES)]
+    preload = (0, WARM_FIRST + PRELOAD * (PIXELS - 1) + AFTER)
+    cycles = [(FIRST_CYCLE + cycle * CYCLE, WARM + AFTER) for cycle in range(CYCLES)]
     return [preload, *cycles]
 
 
 def photon_windows(pixel):
     """Windows in which a pixel takes a photon: 3k in the preload, then one a cycle."""
-    preload = [WARM + index for index in range(PRELOAD * pixel)]
-    return preload + [WARM + (cycle + 1) * CYCLE for cycle in range(CYCLES)]
+    preload = [WARM_FIRST + index for index in range(PRELOAD * pixel)]
+    return preload + [FIRST_CYCLE + cycle * CYCLE + WARM for cycle in range(CYCLES)]
 
 
 def window_points(running):

@@ -14,7 +14,7 @@ CLOCK = operation.CLOCK
 def fake_run(counts, step=0.02, gain=0.85, reset_level=0.75):
     """Printed values of a run in which pixel p collected counts[p] after its reset sample."""
     found = {}
-    start = operation.trim_done_time()
+    start = operation.readout_start()
     for pixel in range(operation.PIXELS):
         slot = start + pixel * operation.SLOT_CLOCKS * CLOCK
         reset_edge = 2 * pixel + 2
@@ -29,7 +29,7 @@ def fake_run(counts, step=0.02, gain=0.85, reset_level=0.75):
 
 def photons_for(counts):
     """Windows between each pixel's reset sample and its next signal sample."""
-    first = round(operation.trim_done_time() / CLOCK)
+    first = round(operation.readout_start() / CLOCK)
     photons = {}
     for pixel, count in enumerate(counts):
         start = first + pixel * operation.SLOT_CLOCKS + 90
@@ -39,23 +39,23 @@ def photons_for(counts):
 
 def test_known_counts_read_back():
     counts = [0, 1, 2, 3, 5, 8, 13, 21]
-    errors, lines = operation.reads(fake_run(counts), photons_for(counts))
+    errors, lines = operation.reads(fake_run(counts), photons_for(counts), operation.PIXELS)
     print("\n".join(lines))
     assert errors == 0
 
 
 def test_doubled_step_is_caught():
     counts = [0, 1, 2, 3, 5, 8, 13, 21]
-    errors, _ = operation.reads(fake_run(counts, step=0.04), photons_for(counts))
+    errors, _ = operation.reads(fake_run(counts, step=0.04), photons_for(counts), operation.PIXELS)
     assert errors == 7
 
 
 def test_photon_before_reset_sample_is_not_counted():
     counts = [4] * 8
     photons = photons_for(counts)
-    first = round(operation.trim_done_time() / CLOCK)
+    first = round(operation.readout_start() / CLOCK)
     photons[3].append(first + 3 * operation.SLOT_CLOCKS + 10)
-    errors, lines = operation.reads(fake_run(counts), photons)
+    errors, lines = operation.reads(fake_run(counts), photons, operation.PIXELS)
     assert errors == 0, lines
 
 
@@ -63,7 +63,7 @@ def test_swapped_samples_fail():
     counts = [2] * 8
     found = fake_run(counts)
     found["col4"], found["col19"] = found["col19"], found["col4"]
-    errors, _ = operation.reads(found, photons_for(counts))
+    errors, _ = operation.reads(found, photons_for(counts), operation.PIXELS)
     assert errors == 1
 
 
@@ -72,7 +72,7 @@ def test_missing_sample_fails():
     found = fake_run(counts)
     del found["sample6"]
     with pytest.raises(RuntimeError, match="sample6"):
-        operation.reads(found, photons_for(counts))
+        operation.reads(found, photons_for(counts), operation.PIXELS)
 
 
 def test_photon_while_selected_is_not_counted():
@@ -81,7 +81,7 @@ def test_photon_while_selected_is_not_counted():
     slot = round(operation.second_frame_time() / CLOCK) + 3 * operation.SLOT_CLOCKS
     photons[3] += [slot, slot + 20, slot + operation.SIGNAL_SAMPLE - 1]
     assert all(operation.selected(3, window) for window in photons[3][-3:])
-    errors, lines = operation.reads(fake_run(counts), photons)
+    errors, lines = operation.reads(fake_run(counts), photons, operation.PIXELS)
     assert errors == 0, lines
 
 
@@ -91,7 +91,7 @@ def test_photon_before_select_is_counted():
     slot = round(operation.second_frame_time() / CLOCK) + 5 * operation.SLOT_CLOCKS
     photons[5].append(slot - 1)
     assert not operation.selected(5, slot - 1)
-    errors, _ = operation.reads(fake_run(counts), photons)
+    errors, _ = operation.reads(fake_run(counts), photons, operation.PIXELS)
     assert errors == 1
 
 
@@ -104,9 +104,20 @@ def test_schedule_rate_and_read_photons():
     slot_zero = round(operation.second_frame_time() / CLOCK)
     for pixel, chosen in photons.items():
         slot = slot_zero + pixel * operation.SLOT_CLOCKS
-        assert slot - 1 in chosen and slot + operation.SIGNAL_SAMPLE - 1 in chosen
-        assert min(chosen) * CLOCK + operation.PHOTON_DELAY > operation.restart_time() + operation.WARM
+        edges = slot - 1 in chosen and slot + operation.SIGNAL_SAMPLE - 1 in chosen
+        assert edges == (pixel < operation.READ_PIXELS)
+        if chosen:
+            assert min(chosen) * CLOCK + operation.PHOTON_DELAY > operation.restart_time() + operation.WARM
     assert any(operation.selected(pixel, window) for pixel in photons for window in photons[pixel])
+
+
+def test_only_read_pixels_are_scored():
+    counts = [1, 2, 0, 0, 0, 0, 0, 0]
+    found = fake_run(counts)
+    for pixel in range(operation.READ_PIXELS, operation.PIXELS):
+        del found[f"col{2 * operation.PIXELS + 2 * pixel + 1}"]
+    errors, lines = operation.reads(found, photons_for(counts))
+    assert errors == 0 and len(lines) == operation.READ_PIXELS
 
 
 def test_schedule_is_seeded():

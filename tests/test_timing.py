@@ -10,6 +10,8 @@ from measure import timing
 ROOT = Path(__file__).resolve().parents[1]
 
 RTL_TEXT = """
+  parameter int SLOT_CLOCKS = 250
+) (
   localparam logic [7:0] SETTLE4_LAST    = 8'd143;
   localparam logic [7:0] SETTLE3_LAST    = 8'd111;
   localparam logic [7:0] SETTLE2_LAST    = 8'd87;
@@ -20,7 +22,7 @@ RTL_TEXT = """
   localparam logic [7:0] COMPARE_PULSE   = 8'd14;
   localparam logic [7:0] SIGNAL_SAMPLE   = 8'd40;
   localparam logic [7:0] RESET_SAMPLE    = 8'd82;
-  localparam logic [7:0] SLOT_LAST       = 8'd249;
+  localparam logic [7:0] SLOT_LAST       = 8'(SLOT_CLOCKS - 1);
 """
 
 
@@ -51,6 +53,23 @@ def test_missing_constant_fails():
     print("RTL without SETTLE_LAST", flush=True)
     with pytest.raises(timing.TimingError, match="SETTLE2_LAST"):
         timing.phase_lengths(RTL_TEXT.replace("SETTLE2_LAST", "SETTLE2_END"))
+
+
+def test_load_length():
+    print("load of a settle of 144 clocks", flush=True)
+    assert timing.load_clocks(text=RTL_TEXT) == 2 + 144 + 2
+
+
+def test_slot_from_parameter():
+    print("slot of 250 clocks from the parameter", flush=True)
+    assert timing.phase_lengths(RTL_TEXT)["slot"] == 250
+    assert timing.phase_lengths(RTL_TEXT.replace("= 250", "= 100"))["slot"] == 100
+
+
+def test_missing_slot_fails():
+    print("RTL without SLOT_CLOCKS", flush=True)
+    with pytest.raises(timing.TimingError, match="SLOT_CLOCKS"):
+        timing.phase_lengths(RTL_TEXT.replace("SLOT_CLOCKS = 250", "SLOTS = 250"))
 
 
 def test_garbled_count_fails():

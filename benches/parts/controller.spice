@@ -1,18 +1,27 @@
 * controller in co-simulation
 
-* input pins, straight into the bridges
+* Input pins, through 50 Ohm into the bridges. Where the bench sets
+* trim_start=1, start pulses and the controller trims. Where it sets
+* trim_start=0, load pulses and the controller takes code_in.
 Vrst_n rst_n_source 0 pwl(0 0 120n 0 220n {vdd})
 Rrst_n rst_n_source rst_n 50
-Vstart start_source 0 pwl(0 0 220n 0 220.1n {vdd} 330n {vdd} 330.1n 0)
+Vstart start_source 0 pwl(0 0 220n 0 220.1n {vdd * trim_start} 330n {vdd * trim_start} 330.1n 0)
 Rstart start_source start 50
-Rload load 0 50
-Rcode_in0 code_in0 0 50
-Rcode_in1 code_in1 0 50
-Rcode_in2 code_in2 0 50
-Rcode_in3 code_in3 0 50
-Rcode_in4 code_in4 0 50
+Vload load_source 0 pwl(0 0 220n 0 220.1n {vdd * (1 - trim_start)} 330n {vdd * (1 - trim_start)} 330.1n 0)
+Rload load_source load 50
+Vcode_in0 code_in0_source 0 {vdd * (floor(code_in / 1) - 2 * floor(code_in / 2))}
+Rcode_in0 code_in0_source code_in0 50
+Vcode_in1 code_in1_source 0 {vdd * (floor(code_in / 2) - 2 * floor(code_in / 4))}
+Rcode_in1 code_in1_source code_in1 50
+Vcode_in2 code_in2_source 0 {vdd * (floor(code_in / 4) - 2 * floor(code_in / 8))}
+Rcode_in2 code_in2_source code_in2 50
+Vcode_in3 code_in3_source 0 {vdd * (floor(code_in / 8) - 2 * floor(code_in / 16))}
+Rcode_in3 code_in3_source code_in3 50
+Vcode_in4 code_in4_source 0 {vdd * (floor(code_in / 16) - 2 * floor(code_in / 32))}
+Rcode_in4 code_in4_source code_in4 50
 
-* bridges and the synthesizable controller
+* bridges and the synthesizable controller, whose d_cosim model a bench
+* includes from controller_frame.spice or controller_short_frame.spice
 abridge_in [code_in4 code_in3 code_in2 code_in1 code_in0 load decision start rst_n clk]
 + [d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_load d_decision d_start d_rst_n d_clk] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
@@ -21,7 +30,6 @@ acontroller [d_code_in4 d_code_in3 d_code_in2 d_code_in1 d_code_in0 d_load d_dec
 + [d_trim_done d_sample d_expose d_compare d_win_en d_rst_ref
 + d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0
 + d_code4 d_code3 d_code2 d_code1 d_code0] controller
-.model controller d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=10p
 
 abridge_out [d_trim_done d_sample d_expose d_compare d_win_en d_rst_ref
 + d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0

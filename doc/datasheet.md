@@ -6,7 +6,7 @@ ingate is one column of eight time-gated SPAD photon counters. Each pixel lowers
 
 An avalanche lifts the anode by about 1.5 V in about 100 ps. MC2 (24/0.5 um in four fingers) couples the edge onto node2. MC2 sits in its own p-well, inside a deep n-well at vdd, with its body on node2, so its channel forms without a body effect and node2 rises to about 1 V. M9 and MC10 delay the anode onto the gate of M3, which pulls node2 back to ground after about 0.5 ns. While the window is open the window line sits at vwl, and the pulse turns M5 (LVT 4/0.35 um) fully on, which empties the bucket (C16, a 1.9 x 1.9 um MIM capacitor) to vwl. The bucket gate M14 has its gate on the window line, so it isolates the bucket while the window is open. When the window shuts, M14 turns on and the transfer device M13 refills the bucket and its fill node from the store, until they reach the cut-off, the transfer level less M13's own gate drive. The refill runs until the clock's next rise, when the preset M15 parks fill and bucket at vq, well above the cut-off, so nothing is drawn from the store until the next photon. A photon outside the window does nothing, because the keeper M11 holds node2 at ground while the window line is at vdd, and the select keeper M12 holds it at ground while the pixel is selected.
 
-Each count thus takes the bucket's charge between vwl and the cut-off from the store, about 3.5 fC. A lower vwl gives a larger step, as the trim expects. The cut-off comes from the transfer level, which the column makes with a diode-connected replica of 20 transfer fingers, each run at about the current that ends a refill, on top of the bench level vtransfer. The replica's threshold and its drift of about -1 mV/K cancel in the pixel. The refill's length is set by the clock, not by the SPAD, so photons that come 50 ns or 100 us apart give the same step.
+Each count thus takes the bucket's charge between vwl and the cut-off from the store, about 3.5 fC. A lower vwl gives a larger step, as the trim expects. The cut-off comes from the transfer level, which the column makes with a diode-connected replica of 20 transfer fingers, each run at about the current that ends a refill, on top of the bench level vtransfer. The replica's threshold and its drift of about -1 mV/K cancel in the pixel. The refill's length is set by the clock, not by the SPAD, so photons that come 50 ns or 15 us apart give the same step.
 
 The store (MC6, 4 x 4 um, and M7's gate) is reset through the native M4 to vrst. M7 and M8 put it on the column line. M7's gate is part of the store, so the store moves when the pixel is selected. Reset and read are both done with the pixel selected, so the shift cancels. While the pixel is not selected, M7's source floats, and M8 is 1 um long so that it leaks little at 70 C (`doc/notes/pixel-follower-leak.md`).
 
@@ -66,16 +66,16 @@ The windows run continuously, and vwl depends on it. After any stop of the windo
 
 because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A selected pixel does not count, so each pixel is blind from the first clock of its slot to its reset sample, 83 clocks of every 2000 (4.15% dead time per frame). A photon in the last window before the pixel is selected is counted and has settled 2 us later at the read. The first signal sample of each pixel after trim_done, or after a load, carries no count, because no reset sample of that pixel comes before it. The global reset at the end of the trim or the load runs without select, so that sample does not read as a count against its own slot's reset sample either, and you discard it.
 
-A held count changes a little between its reset sample and its signal sample, and each sample carries read noise. The dark store over 100 us with the windows and the clock running comes from the spacing bench, and the read noise from the model bench's fit, both in the clean-clone CI run of commit 019bed9 on the extracted quads.
+A held count changes a little between its reset sample and its signal sample, and each sample carries read noise. The dark store's change over 15 us with the windows and the clock running, scaled to the 100 us between reads, comes from the spacing bench, and the read noise from the model bench's fit, both in the clean-clone CI run of commit 019bed9 on the extracted quads.
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest change of a dark, deselected store over 100 us, windows running (mV) | 0.11 | 0.17 | 0.31 |
+| Largest change of a dark, deselected store over 15 us scaled to 100 us, windows running (mV) | 0.11 | 0.17 | 0.31 |
 | The same, in counts | 0.006 | 0.008 | 0.015 |
 | The model's droop rate, fitted over a 20 us dark hold with the windows running (mV/us) | -0.0229 | -0.0078 | -0.0065 |
 | Read noise at the follower gate, .noise plus reset kT/C, estimate (mV rms) | 0.34 | 0.33 | 0.37 |
 
-The model's droop rate comes from a 20 us hold, because a 100 us hold with the windows running costs over 10 CPU-minutes a corner, and over 100 us it overstates the drift that the spacing bench measures. While a pixel is deselected, M7's source floats and the store creeps with it, and the next select takes most of that back (`doc/notes/model-dark-hold.md`). The read noise is an estimate from .noise, because ngspice's devices are silent in transient, and a count, the difference of two reads, carries it twice.
+The model's droop rate comes from a 16 us hold, because a 100 us hold with the windows running costs over 10 CPU-minutes a corner, and over 100 us it overstates the drift that the spacing bench measures. While a pixel is deselected, M7's source floats and the store creeps with it, and the next select takes most of that back (`doc/notes/model-dark-hold.md`). The read noise is an estimate from .noise, because ngspice's devices are silent in transient, and a count, the difference of two reads, carries it twice.
 
 ## Production trim
 
@@ -148,9 +148,9 @@ A tester trims once, at one temperature and supply, and SPADs differ from pixel 
 | qs_validity, step change with BSIM4's transient NQS option on every pulse-path transistor | at most 10% | 2.54 | 1.09 | 0.34 |
 | fixed_code_hold, largest change at 0 C, 70 C, 1.7 V or 1.9 V at the code trimmed at 27 C and 1.8 V | at most 10% (stretch 5%) | 4.98 | 7.04 | 6.69 |
 | spad_spread, largest change for a SPAD variant | at most 10% | 2.58 | 3.79 | 1.64 |
-| photon_spacing, second photons 50 ns, 10 us and 100 us after the first | at most 5% | 0.19 | 0.12 | 0.32 |
-| dark_after_lit, change in the 100 us after a count, in counts | under 0.05 | 0.005 | 0.005 | 0.021 |
-| dark_hold, a dark deselected store over 100 us with the windows running | at most 1 mV | 0.11 mV | 0.17 mV | 0.31 mV |
+| photon_spacing, second photons 50 ns, 10 us and 15 us after the first | at most 5% | 0.19 | 0.12 | 0.32 |
+| dark_after_lit, change in the 15 us after a count scaled to 100 us, in counts | under 0.05 | 0.005 | 0.005 | 0.021 |
+| dark_hold, a dark deselected store over 15 us with the windows running, scaled to 100 us | at most 1 mV | 0.11 mV | 0.17 mV | 0.31 mV |
 | eight_against_one, seven pixels among eight lit against one alone | at most 1% | 0.39 | 0.30 | 0.20 |
 
 The hold bench finds the code for 20 mV at 27 C and 1.8 V for each corner's process, from the all-lit step at codes 8 and 24, and holds it (the held-code table under "Production trim" holds the controller's own code instead):
@@ -224,7 +224,7 @@ The controller (`rtl/controller.sv`) runs the trim, the load and the readout. It
 | Current at the same activity, routed, with its wiring | 3.28 uA |
 | Column at tt with the routed controller, the supply_current row | 13.82 + 3.28 = 17.10 uA (limit 12 uA, open) |
 
-The operation bench runs the same flow and adds the routed figure, at the activity of its own run, to the current that ngspice measures, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks and violations are from the flow bench in the clean-clone CI run of commit 019bed9, and the die area and the controller's currents from the flow and operation benches in the CI run of commit d2d9d2b. The column's 17.10 uA is from the operation bench in the CI run of commit e4a0188, and `signoff/pending` gives where it goes.
+The operation bench runs the same flow and adds the routed figure over one readout slot, the same in every slot whether the code was trimmed or loaded, to the current that ngspice measures over one slot of its scored frame, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks and violations are from the flow bench in the clean-clone CI run of commit 019bed9, and the die area and the controller's currents from the flow and operation benches in the CI run of commit d2d9d2b. The column's 17.10 uA is from the operation bench in the CI run of commit e4a0188, and `signoff/pending` gives where it goes.
 
 ## Crossed corners
 

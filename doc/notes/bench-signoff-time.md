@@ -26,3 +26,42 @@ With the landed pixel the trim still landed on code 20 at tt with a step of 20.3
 ## Offset bench after the quads were drawn
 
 With both quads extracted the clean-clone CI run of commit 6e01c78 cost 158.4 CPU-minutes against the budget of 160. The offset bench's ramp now starts after 1 us instead of 2 us, because every level it needs is already at its operating point at the start, so each sample simulates 7 us instead of 8 us. The first six samples at tt give the same offsets before and after (0.333, 0.335, -0.663, -0.664, 1.332 and -0.668 mV).
+
+## After the pixel rework and the project's own benches
+
+The clean-clone CI run of commit e4a0188 cost 696.2 CPU-minutes on 8 cores and its ingate sign-off alone ran 8565 s. On a 2-core machine it did not finish within CI's 7200 s. The column bench took 66 to 70 minutes a corner and the operation bench 91 minutes, both over the 30 minutes that a bench run may take.
+
+The cause is the cost of a clock period, not only of a window. With the drawn quads a period of the whole column costs about 120 time points with the windows running, and a period with only the clock and the preset line switching costs about half as much. So the column bench's 3750 readout periods after the trim cost more than the trim's 840 periods of windows. XSPICE also lowers trtol to 1 in the two benches with the co-simulated controller, while every other bench runs at the default of 7.
+
+| Bench | Change | Simulated time, old / new |
+|---|---|---|
+| column | slots of 100 clocks (the controller's SLOT_CLOCKS, a 40 us frame), trtol 7, windows 6 us before the burst, eight counts in pixel 0 | 232 us / 119.5 us |
+| operation | the stored code loaded in place of a trim, windows only from 6 us before the scored frame through its first two slots, the supply averaged over one slot, pixels 0 and 1 read, trtol 7 | 232 us / 122.8 us |
+| spacing | second photons 50 ns, 10 us and 15 us after the first, store changes over 15 us scaled to 100 us | 108.6 us / 21.1 us |
+| flatness | windows for 6 us from power-up and 5 us before each cycle's photon | 449 us, 44 us with windows / 427 us, 21 us with windows |
+| mismatch, a sample | vwl started at its settled level at tt, photons after 4 us | 6.1 us / 4.1 us |
+| offset, a sample | ramp from 12 mV below vref to 6 mV above | 7 us / 5.5 us |
+| hold and nqs, a run | photons after 4 us | 5.06 us / 4.06 us |
+| eight and spad_spread | photons after 4.5 us | 6.67 us / 4.67 us |
+
+The fault string_pins_swapped moves to the crossings configuration, where trim_range_code3 catches it in two short runs, in place of the model bench at three corners.
+
+Runs with `signoff sim` at tt, on the loaded 8-core machine, gave these figures against the CI run of e4a0188:
+
+| Row | e4a0188 | new benches |
+|---|---|---|
+| step_sigma, 30 samples | 3.2758% | 3.2758% |
+| offset_sigma, 30 samples | 2.9810 mV | 2.9810 mV |
+| mismatch_vwl_settled, worst sample | 0.116 mV | 0.154 mV |
+| step_flatness, tt / ss_cold | 0.19 / 0.46% | 0.19 / 0.46% |
+| flatness_vwl_settled, tt / ss_cold | 0.000 / 0.000 mV | - / 0.092 mV |
+| fixed_code_hold, ss_cold | 7.036% | 7.036% |
+| spad_spread, ss_cold | 3.79% | 3.78% |
+| eight_against_one, ss_cold | 0.30% | 0.30% |
+| photon_spacing / dark_after_lit / dark_hold, tt, with 25 us in place of 15 us | 0.19% / 0.005 / 0.11 mV | 0.20% / 0.004 / 0.11 mV |
+| supply_current, tt | 17.10 uA | 17.06 uA |
+| function_tt, tt | 0 | 0 |
+
+Restarting the flatness bench's windows for only 4 us left vwl moving by 0.28 mV at tt, over the row's 0.25 mV, so its restarts take 5 us. Starting the mismatch photons after 3.5 us left one sample at 0.251 mV, so they start after 4 us.
+
+With trtol 7 and the product's 100 us frame the column bench trimmed code 13 at tt and stepped 20.58 mV, against code 12 and 20.50 mV with trtol 1, and it ran 1.6 times as fast. With 40 us frames and trtol 1, pixel 7, whose eight counts came 0.3 us after its reset sample, stepped 20.12 mV at code 12 (19.36 mV a count at its storage node while deselected, against 20.08 mV 7.4 us after the reset sample in the 100 us frame). The burst now puts its eight counts into pixel 0, 35 us after its reset sample, and with trtol 7 the bench trimmed code 12 at tt and stepped 20.22 mV (19.86 mV a count while deselected), read all eight pixels right and took 18 CPU-minutes with few runs beside it. So the 40 us frame reads the step after trim about 1.4% lower at tt than the 100 us frame did. The operation bench keeps the 100 us frame.
