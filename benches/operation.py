@@ -1,4 +1,4 @@
-"""Operation bench: power-up, load of the stored code and a frame at 1 Mcount/s, with the controller's own current"""
+"""Operation bench: power-up, trim and a frame at 1 Mcount/s, with the controller's own current"""
 
 import importlib.util
 import os
@@ -21,8 +21,7 @@ SLOT_CLOCKS = PHASES["slot"]
 SIGNAL_SAMPLE = PHASES["signal_sample"]
 SELECT_CLOCKS = PHASES["reset_sample"] + 1
 PIXELS = 8
-READ_PIXELS = 2
-CODE = 12
+LIT_SLOTS = 2
 RATE = 1e6
 PHOTON_DELAY = 25.85e-9
 READ_DELAY = 20e-9
@@ -31,18 +30,12 @@ SEED = 20261219
 
 
 def trim_done_time():
-    """End of a trim that start begins, as the held-code bench and the controller's power run it."""
     return START_EDGE + TRIM_CLOCKS * CLOCK
-
-
-def readout_start():
-    """End of the load, where the readout's first frame begins."""
-    return START_EDGE + timing.load_clocks() * CLOCK
 
 
 def second_frame_time():
     """Start of the frame whose reads are scored, where the supply current is averaged."""
-    return readout_start() + PIXELS * SLOT_CLOCKS * CLOCK
+    return trim_done_time() + PIXELS * SLOT_CLOCKS * CLOCK
 
 
 def scored_end():
@@ -50,49 +43,52 @@ def scored_end():
     return second_frame_time() + SLOT_CLOCKS * CLOCK
 
 
+def lit_end():
+    """Windows stop after the signal read of the last pixel of the lit slots."""
+    return second_frame_time() + (LIT_SLOTS - 1) * SLOT_CLOCKS * CLOCK + (SIGNAL_SAMPLE + 5) * CLOCK
+
+
 def end_time():
-    """Just after the signal read of the last read pixel in the second frame."""
-    return second_frame_time() + (READ_PIXELS - 1) * SLOT_CLOCKS * CLOCK + (SIGNAL_SAMPLE + 5) * CLOCK
+    """Just after pixel 7's signal read in the second frame."""
+    return trim_done_time() + (2 * PIXELS - 1) * SLOT_CLOCKS * CLOCK + (SIGNAL_SAMPLE + 5) * CLOCK
 
 
 def restart_time():
-    """Windows are shut from power-up and run from here, before the scored frame."""
+    """Windows stop after the trim and run again from here, before the scored frame."""
     return second_frame_time() - WARM - CLOCK
 
 
 def power_window():
-    """Start and end of a readout slot in a run that trims, for the routed controller's current,
-    which is the same in every slot whether the code was trimmed or loaded."""
-    start = trim_done_time() + PIXELS * SLOT_CLOCKS * CLOCK
-    return start, start + SLOT_CLOCKS * CLOCK
+    """Start and end of the scored slot, for the routed controller's current."""
+    return second_frame_time(), scored_end()
 
 
 def selected(pixel, window):
     """Whether the pixel is selected, and so blind, in this clock period."""
-    clock = window - round(readout_start() / CLOCK)
+    clock = window - round(trim_done_time() / CLOCK)
     return clock >= 0 and clock // SLOT_CLOCKS % PIXELS == pixel and clock % SLOT_CLOCKS < SELECT_CLOCKS
 
 
 def schedule(seed=SEED):
     """Windows with a photon for each pixel: at RATE over the column once vwl has settled again,
     in every window whether its pixel is selected or not, and in the last window before each
-    read pixel is selected for its signal read and the last one before that read."""
+    pixel of the lit slots is selected for its signal read and the last one before that read."""
     rng = np.random.default_rng(seed)
     first = round((restart_time() + WARM) / CLOCK)
-    last = int(end_time() / CLOCK) - 1
+    last = int(lit_end() / CLOCK) - 1
     photons = {pixel: set() for pixel in range(PIXELS)}
     for window in range(first, last):
         if rng.random() < RATE * CLOCK:
             photons[int(rng.integers(PIXELS))].add(window)
     slot_zero = round(second_frame_time() / CLOCK)
-    for pixel in range(READ_PIXELS):
+    for pixel in range(LIT_SLOTS):
         slot = slot_zero + pixel * SLOT_CLOCKS
         photons[pixel] |= {slot - 1, slot + SIGNAL_SAMPLE - 1}
     return {pixel: sorted(windows) for pixel, windows in photons.items()}
 
 
 def trigger_source(pixel, windows):
-    """One SPAD's trigger: its own photons in the scored frame."""
+    """One SPAD's trigger: the test laser while exposed, and its own photons after the trim."""
     points = ["0 0"]
     for window in windows:
         start = window * CLOCK + PHOTON_DELAY
@@ -101,7 +97,7 @@ def trigger_source(pixel, windows):
     lines = [f"Vphoton{pixel} photon{pixel} 0 pwl("]
     lines += [f"+ {point}" for point in points]
     lines[-1] += " )"
-    lines.append(f"Rtrigger{pixel} photon{pixel} trigger{pixel} 1")
+    lines.append(f"Btrigger{pixel} trigger{pixel} 0 V = max(v(photon{pixel}), v(laser) * v(expose) / {{vdd}})")
     return "\n".join(lines)
 
 
@@ -117,18 +113,24 @@ def laser_sources():
 
 
 def window_sources():
-    """Windows shut through the load and the first frame, and running from 6 us before the
-    scored frame until the end. A pulse source sets breakpoints only for its NP pulses."""
+    """Windows through the trim, shut in the first readout frame, and running again 6 us
+    before the scored frame until the signal read of its last lit slot. A pulse source sets
+    breakpoints only for its NP pulses."""
+    trim_windows = round(trim_done_time() / CLOCK) + 4
     restart = restart_time()
-    frame_windows = round((end_time() - restart) / CLOCK) + 2
-    return f"Vwindow window_source 0 pulse(0 {{vdd}} {restart + 25e-9:.9g} 100p 100p 1.4n 50n {frame_windows})"
+    frame_windows = round((lit_end() - restart) / CLOCK) + 2
+    return "\n".join([
+        f"Vwindow_trim window_trim 0 pulse(0 {{vdd}} 25n 100p 100p 1.4n 50n {trim_windows})",
+        f"Vwindow_frame window_frame 0 pulse(0 {{vdd}} {restart + 25e-9:.9g} 100p 100p 1.4n 50n {frame_windows})",
+        "Bwindow window_source 0 V = v(window_trim) + v(window_frame)",
+    ])
 
 
-def controller_part(folder, trim=True):
-    """The controller fragment, with slots of 250 clocks, set to trim or to load CODE, and
-    with the project's root written in, as signoff does for decks."""
+def controller_part(folder):
+    """The controller fragment, set to trim with slots of 250 clocks, with the project's root
+    written in, as signoff does for decks."""
     parts = ROOT / "benches" / "parts"
-    text = f".param trim_start={int(trim)} code_in={0 if trim else CODE}\n"
+    text = ".param trim_start=1 code_in=0\n"
     text += (parts / "controller.spice").read_text() + (parts / "controller_frame.spice").read_text()
     path = folder / "controller.spice"
     path.write_text(text.replace("$ROOT", str(ROOT)))
@@ -136,9 +138,10 @@ def controller_part(folder, trim=True):
 
 
 def deck(photons, header, netlist, controller):
+    compares = [START_EDGE + clock * CLOCK for clock in timing.compares()]
     parts = ROOT / "benches" / "parts"
     lines = [
-        "ingate operation: power-up, load and a frame at 1 Mcount/s",
+        "ingate operation: power-up, trim and a frame at 1 Mcount/s",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{parts / "rig.spice"}"',
@@ -147,19 +150,21 @@ def deck(photons, header, netlist, controller):
         ".option method=trap klu",
         "Vclk clk_source 0 pulse(0 {vdd} 0 100p 100p 22.4n 50n)",
         window_sources(),
+        laser_sources(),
         *(trigger_source(pixel, photons[pixel]) for pixel in range(PIXELS)),
         ".control",
         "set num_threads=1",
         "set xtrtol=7",
-        "save v(col) v(ref_out) v(sample) v(trim_done) v(code0) v(code1) v(code2) v(code3) v(code4)"
+        "save v(col) v(ref_out) v(sample) v(decision) v(code0) v(code1) v(code2) v(code3) v(code4)"
         " i(vsupply) i(vhi_source) i(vrst_source) i(vref_source) i(vq_source)",
         f"tran 1n {end_time():.9g} 0 5n",
     ]
-    lines += ["meas tran readout_time when v(trim_done)=0.85 rise=1"]
+    for trial, time in enumerate(compares):
+        lines += [f"meas tran decision{trial} find v(decision) at={time:.9g}"]
     for name in ("vsupply", "vhi_source", "vrst_source", "vref_source", "vq_source"):
         lines += [f"meas tran current_{name} avg i({name}) from={second_frame_time():.9g} to={scored_end():.9g}"]
-    for edge in range(1, 2 * PIXELS + 2 * READ_PIXELS):
-        lines += [f"meas tran sample{edge} when v(sample)=0.85 rise={edge} td={readout_start() - 100e-9:.9g}",
+    for edge in range(1, 4 * PIXELS):
+        lines += [f"meas tran sample{edge} when v(sample)=0.85 rise={edge} td={trim_done_time() - 100e-9:.9g}",
                   f"let at{edge} = sample{edge} + {READ_DELAY:.3g}",
                   f"meas tran col{edge} find v(col) at=$&at{edge}",
                   f"meas tran ref{edge} find v(ref_out) at=$&at{edge}"]
@@ -175,7 +180,7 @@ def values(text):
     return found
 
 
-def reads(found, photons, pixels=READ_PIXELS):
+def reads(found, photons, pixels=PIXELS):
     """Counts of the second frame against the photons each pixel got since its reset sample."""
     errors, lines = 0, []
     for pixel in range(pixels):
@@ -214,7 +219,7 @@ def main():
     # simulate the column with the controller
     photons = schedule()
     print(f"photons per pixel: {[len(photons[pixel]) for pixel in range(PIXELS)]}", file=sys.stderr)
-    (folder / "operation.sp").write_text(deck(photons, header, netlist, controller_part(folder, trim=False)))
+    (folder / "operation.sp").write_text(deck(photons, header, netlist, controller_part(folder)))
     print("running ngspice", file=sys.stderr)
     done = subprocess.run(["ngspice", "-b", "operation.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "operation.log").write_text(done.stdout + done.stderr)
@@ -223,25 +228,23 @@ def main():
         return 1
     found = values(done.stdout)
 
-    # score the reads, once the load has ended where the controller's sequence puts it
+    # score the reads
     try:
-        if abs(found["readout_time"] - readout_start()) > CLOCK / 2:
-            raise RuntimeError(f"the readout began at {found['readout_time'] * 1e6:.3f} us, "
-                               f"expected {readout_start() * 1e6:.3f} us")
         errors, lines = reads(found, photons)
+        decisions = "".join(str(int(found[f"decision{trial}"] > 0.85)) for trial in range(6))
         analog = -found["current_vsupply"] + sum(abs(found[f"current_{name}"]) for name in ("vhi_source", "vrst_source", "vref_source", "vq_source"))
     except (KeyError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines), file=sys.stderr)
 
-    # Add the routed controller's current over a readout slot, with a flow of its own,
-    # because d_cosim draws none.
+    # Add the routed controller's current over the scored slot, from this run's decisions,
+    # with a flow of its own, because d_cosim draws none.
     flow = load_module("flow_run", ROOT / "flow" / "run.py")
     (folder / "flow").mkdir(exist_ok=True)
     try:
         files = flow.run_orfs(folder / "flow")
-        controller, _, _ = flow.routed_power(folder / "flow", files)
+        controller, _, _ = flow.routed_power(folder / "flow", files, decisions)
     except flow.FlowError as error:
         print(f"error: the routed controller's current could not be computed: {error}", file=sys.stderr)
         return 1

@@ -58,12 +58,6 @@ def trim_clocks(rounding=True, text=None):
     return (rounding_end if rounding else bits_end) + final
 
 
-def load_clocks(text=None):
-    """Clocks from the edge that first samples load to trim_done. A load settles as long as
-    the first trial does."""
-    return SYNC_CLOCKS + phase_lengths(text)["settle"][0] + RESET_CLOCKS
-
-
 def exposures(text=None):
     """First clock of each run of exposed windows after the start edge, with its length."""
     phases = phase_lengths(text)

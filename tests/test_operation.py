@@ -14,7 +14,7 @@ CLOCK = operation.CLOCK
 def fake_run(counts, step=0.02, gain=0.85, reset_level=0.75):
     """Printed values of a run in which pixel p collected counts[p] after its reset sample."""
     found = {}
-    start = operation.readout_start()
+    start = operation.trim_done_time()
     for pixel in range(operation.PIXELS):
         slot = start + pixel * operation.SLOT_CLOCKS * CLOCK
         reset_edge = 2 * pixel + 2
@@ -29,7 +29,7 @@ def fake_run(counts, step=0.02, gain=0.85, reset_level=0.75):
 
 def photons_for(counts):
     """Windows between each pixel's reset sample and its next signal sample."""
-    first = round(operation.readout_start() / CLOCK)
+    first = round(operation.trim_done_time() / CLOCK)
     photons = {}
     for pixel, count in enumerate(counts):
         start = first + pixel * operation.SLOT_CLOCKS + 90
@@ -53,7 +53,7 @@ def test_doubled_step_is_caught():
 def test_photon_before_reset_sample_is_not_counted():
     counts = [4] * 8
     photons = photons_for(counts)
-    first = round(operation.readout_start() / CLOCK)
+    first = round(operation.trim_done_time() / CLOCK)
     photons[3].append(first + 3 * operation.SLOT_CLOCKS + 10)
     errors, lines = operation.reads(fake_run(counts), photons, operation.PIXELS)
     assert errors == 0, lines
@@ -98,26 +98,17 @@ def test_photon_before_select_is_counted():
 def test_schedule_rate_and_read_photons():
     photons = operation.schedule()
     windows = [window for pixel in photons for window in photons[pixel]]
-    span = (operation.end_time() - operation.restart_time() - operation.WARM) / 1e-6
+    span = (operation.lit_end() - operation.restart_time() - operation.WARM) / 1e-6
     print(f"{len(windows)} photons in {span:.1f} us")
     assert 0.7 * span < len(windows) < 1.3 * span + 2 * operation.PIXELS
     slot_zero = round(operation.second_frame_time() / CLOCK)
     for pixel, chosen in photons.items():
         slot = slot_zero + pixel * operation.SLOT_CLOCKS
         edges = slot - 1 in chosen and slot + operation.SIGNAL_SAMPLE - 1 in chosen
-        assert edges == (pixel < operation.READ_PIXELS)
+        assert edges == (pixel < operation.LIT_SLOTS)
         if chosen:
             assert min(chosen) * CLOCK + operation.PHOTON_DELAY > operation.restart_time() + operation.WARM
     assert any(operation.selected(pixel, window) for pixel in photons for window in photons[pixel])
-
-
-def test_only_read_pixels_are_scored():
-    counts = [1, 2, 0, 0, 0, 0, 0, 0]
-    found = fake_run(counts)
-    for pixel in range(operation.READ_PIXELS, operation.PIXELS):
-        del found[f"col{2 * operation.PIXELS + 2 * pixel + 1}"]
-    errors, lines = operation.reads(found, photons_for(counts))
-    assert errors == 0 and len(lines) == operation.READ_PIXELS
 
 
 def test_schedule_is_seeded():

@@ -55,11 +55,6 @@ def test_missing_constant_fails():
         timing.phase_lengths(RTL_TEXT.replace("SETTLE2_LAST", "SETTLE2_END"))
 
 
-def test_load_length():
-    print("load of a settle of 144 clocks", flush=True)
-    assert timing.load_clocks(text=RTL_TEXT) == 2 + 144 + 2
-
-
 def test_slot_from_parameter():
     print("slot of 250 clocks from the parameter", flush=True)
     assert timing.phase_lengths(RTL_TEXT)["slot"] == 250

@@ -38,7 +38,7 @@ Figures from the clean-clone CI runs of commits 019bed9 and e4a0188 on 2026-12-2
 |---|---|---|---|---|
 | trim_step, mean of eight steps after a trim at the corner's own supply and temperature | 19 to 21 mV | 20.50 | 20.10 | 20.93 |
 | trimmed code | none (0 to 31) | 12 | 3 | 27 |
-| function, count errors over eight pixels | 0 | 0 | 0 | 0 |
+| function, count errors over eight pixels, read in 40 us frames | 0 | 0 | 0 | 0 |
 | step_flatness, 16 steps after 100 us holds | at most 10% | 0.19 | 0.46 | 1.32 |
 | gate_mid, mid-window photon | at least 90% | 97.63 | 99.16 | 97.87 |
 | gate_late, photon 1 ns after the window | at most 5% | 0.017 | 0.025 | 0.010 |
@@ -46,7 +46,7 @@ Figures from the clean-clone CI runs of commits 019bed9 and e4a0188 on 2026-12-2
 | offset_sigma, 30 samples (mean -3.71 mV) | at most 4 mV | 2.98 | | |
 | noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.30 | 0.29 | 0.33 |
 | supply_current, with the routed controller | at most 12 uA | 17.10 (13.82 analog, 3.28 controller; open) | | |
-| function_tt, reads after power-up and trim | 0 | 0 | | |
+| function_tt, reads over a frame after power-up and trim, 1 Mcount/s from 6 us before the frame through its first two slots | 0 | 0 | | |
 | buffer_phase_margin | at least 60 deg | 84.1 | 85.1 | 82.8 |
 | model_agreement, model against transistors at codes 8, 16 and 24 | at most 5% | 1.30 | 2.45 | 2.24 |
 | logic_bench, failures of the controller's benches on the model | 0 | 0 | | |
@@ -58,9 +58,9 @@ Figures from the clean-clone CI runs of commits 019bed9 and e4a0188 on 2026-12-2
 | project: qs_validity, NQS on the pulse path | at most 10% | 2.54 | 1.09 | 0.34 |
 | project: fixed_code_hold, 0 to 70 C and 1.7 to 1.9 V at one code, one at a time | at most 10% | 4.98 | 7.04 | 6.69 |
 | project: spad_spread, SPAD variants | at most 10% | 2.58 | 3.79 | 1.64 |
-| project: photon_spacing, 50 ns, 10 us and 100 us | at most 5% | 0.19 | 0.12 | 0.32 |
-| project: dark_after_lit, in counts | under 0.05 | 0.005 | 0.005 | 0.021 |
-| project: dark_hold, 100 us with the windows running | at most 1 mV | 0.11 | 0.17 | 0.31 |
+| project: photon_spacing, 50 ns, 10 us and 15 us | at most 5% | 0.19 | 0.12 | 0.32 |
+| project: dark_after_lit, over 15 us scaled to 100 us, in counts | under 0.05 | 0.005 | 0.005 | 0.021 |
+| project: dark_hold, over 15 us with the windows running, scaled to 100 us | at most 1 mV | 0.11 | 0.17 | 0.31 |
 | project: eight_against_one | at most 1% | 0.39 | 0.30 | 0.20 |
 | project: supply_budget, with the routed controller | at most 11.5 uA | 17.10 (open) | | |
 | project: gate_line_rise, the window line's closing edge | at most 150 ps | 144 | 183 (open) | 116 |

@@ -178,12 +178,12 @@ The figures come from the clean-clone CI run of commit 019bed9 on 2026-12-21, wi
 | window_driver | the line opens WINDOW_OPEN_DELAY_NS after the window input rises and shuts WINDOW_CLOSE_DELAY_NS after it falls |
 | pixel, step | s(n, vwl) = 1000 STEP_GAIN (CUT_V - vwl) (1 - STEP_DRIFT n) in mV, with vwl and CUT_V in volts, landing on the store at the next rise of the preset (clk high, or win_en low) |
 | pixel, gate | g(t) = 1 / ((1 + exp(-(t - t_open - GATE_OPEN_NS) / GATE_OPEN_TAU_NS)) (1 + exp((t - t_close - GATE_CLOSE_NS) / GATE_CLOSE_TAU_NS))) |
-| pixel, hold | the store moves by DROOP_MV_PER_US while held, fitted over a 20 us dark hold with the windows and the clock running, and reset release leaves vrst - RELEASE_MV |
+| pixel, hold | the store moves by DROOP_MV_PER_US while held, fitted over a 16 us dark hold with the windows and the clock running, and reset release leaves vrst - RELEASE_MV |
 | reference_follower | release leaves vref - REFERENCE_RELEASE_MV |
 | column_sink | col = FOLLOWER_GAIN store - FOLLOWER_SHIFT_V, plus a seeded Gaussian draw of NOISE_MV at each sample and compare |
 | comparator | decision = col - ref_out + FOLLOWER_GAIN OFFSET_MV > 0 |
 
-The model bench (`benches/model.py`, the model_agreement row) fits every parameter at each corner from one transistor run of the column with both quads extracted and the clock and the windows running throughout, and a .noise run. The fit part counts one pixel in four windows at each of codes 4, 12, 20 and 28, a staircase of 12 counts, photons stepped across both window edges, and two windows with seven pixels lit for the lift of vwl, and reads a dark pixel 2 us after its release and again 20 us later. The same run then counts the trim's eight lit windows after a reset at codes 24, 16 and 8, the model runs the same stimulus, and the largest difference of the mean step is step_error_pct. `model/README.md` gives the fit in full.
+The model bench (`benches/model.py`, the model_agreement row) fits every parameter at each corner from one transistor run of the column with both quads extracted and the clock and the windows running throughout, and a .noise run. The fit part counts one pixel in four windows at each of codes 4, 12, 20 and 28, a staircase of 12 counts, photons stepped across both window edges, and two windows with seven pixels lit for the lift of vwl, and reads a dark pixel 2 us after its release and again 16 us later. The same run then counts the trim's eight lit windows after a reset at codes 24, 16 and 8, the model runs the same stimulus, and the largest difference of the mean step is step_error_pct. `model/README.md` gives the fit in full.
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -210,7 +210,7 @@ The figures come from the clean-clone CI run of commit 019bed9. With the windows
 
 ## Controller
 
-The controller (`rtl/controller.sv`) runs the trim, the load and the readout. Its registers are grouped behind the kit's integrated clock gates (`sky130_fd_sc_hd__dlclkp_1`), so each group is clocked only on the edges where it changes, and it counts its long phases in a ripple counter. rst_n, start and load reach it through two-flop synchronisers, which are clocked only while the controller is idle.
+The controller (`rtl/controller.sv`) runs the trim, the load and the readout. Its registers are grouped behind the kit's integrated clock gates (`sky130_fd_sc_hd__dlclkp_1`), so each group is clocked only on the edges where it changes, and it counts its long phases in a ripple counter. rst_n, start and load reach it through two-flop synchronisers, which are clocked only while the controller is idle. Its parameter SLOT_CLOCKS sets the readout slot, 250 clocks in the product, which reads every pixel 10,000 times a second. The column bench co-simulates a build with 100-clock slots, which keeps every part of the slot but the wait and makes the frame 40 us.
 
 `flow/run.py` takes it through the kit's stock OpenROAD flow (sky130hd): synthesis, floorplan, placement, the clock tree stage, routing and finishing, and then times the routed design with its extracted parasitics at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, one corner per session. Every ripple stage after count[0] has a generated clock on the kit inverter that follows it, and the flow fails if any register is unclocked. Every output is constrained to settle before the window opens at clk's falling edge. The tree stage builds no buffered tree, because a buffer tree on clk drew 4.5 to 31 uA, and the controller's own gates drive at most 13 sinks each (`doc/notes/controller-routed-current.md`).
 
@@ -224,7 +224,7 @@ The controller (`rtl/controller.sv`) runs the trim, the load and the readout. It
 | Current at the same activity, routed, with its wiring | 3.28 uA |
 | Column at tt with the routed controller, the supply_current row | 13.82 + 3.28 = 17.10 uA (limit 12 uA, open) |
 
-The operation bench runs the same flow and adds the routed figure over one readout slot, the same in every slot whether the code was trimmed or loaded, to the current that ngspice measures over one slot of its scored frame, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks and violations are from the flow bench in the clean-clone CI run of commit 019bed9, and the die area and the controller's currents from the flow and operation benches in the CI run of commit d2d9d2b. The column's 17.10 uA is from the operation bench in the CI run of commit e4a0188, and `signoff/pending` gives where it goes.
+The operation bench runs the same flow and adds the routed figure, at the activity of its own run over the scored readout slot, to the current that ngspice measures over that slot, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks and violations are from the flow bench in the clean-clone CI run of commit 019bed9, and the die area and the controller's currents from the flow and operation benches in the CI run of commit d2d9d2b. The column's 17.10 uA is from the operation bench in the CI run of commit e4a0188, and `signoff/pending` gives where it goes.
 
 ## Crossed corners
 

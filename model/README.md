@@ -71,11 +71,11 @@ A testbench can change two variables by hierarchical reference, before the run o
 - a staircase of 12 counts in one pixel at code 12, for STEP_DRIFT,
 - photons stepped across both edges of the window in two pixels, and the line's edges in the period before the first photon, for the gate profile and the window delays,
 - two windows in which pixels 0 to 6 count together, as in the trim, for LEVEL_LIFT_MV,
-- pixel 7 dark, read 2 us after the release of reset and again 20 us later, for RELEASE_MV and DROOP_MV_PER_US, and the replica read with it, for REFERENCE_RELEASE_MV.
+- pixel 7 dark, read 2 us after the release of reset and again 16 us later, for RELEASE_MV and DROOP_MV_PER_US, and the replica read with it, for REFERENCE_RELEASE_MV.
 
 The `.noise` run and its operating point give NOISE_MV, FOLLOWER_GAIN and FOLLOWER_SHIFT_V. The fit runs no comparator, so OFFSET_MV is 0.
 
-The dark hold lasts 20 us, not the readout's 100 us, because a 100 us hold with the windows running costs over 10 CPU-minutes a corner. Over the readout's 100 us the model extrapolates the 20 us rate, which overstates the change: at tt the rate puts 1.31 mV on a 100 us hold, where a run with a 100 us hold gave 0.29 mV (`doc/notes/model-dark-hold.md`).
+The dark hold lasts 16 us, not the readout's 100 us, because a 100 us hold with the windows running costs over 10 CPU-minutes a corner. Over the readout's 100 us the model extrapolates the hold's rate, which overstates the change: at tt the rate of a 20 us hold put 1.31 mV on a 100 us hold, where a run with a 100 us hold gave 0.29 mV (`doc/notes/model-dark-hold.md`).
 
 The bench reads vtrim_hi and vtrim_lo from `benches/parts/rig.spice` for the taps of its level fit, and `benches/logic.py` and `scripts/production_trim.py` pass the same levels to their testbenches, so LEVEL_GAIN and LEVEL_SHIFT_V hold for the rig's string.
 

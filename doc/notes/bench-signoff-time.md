@@ -36,7 +36,7 @@ The cause is the cost of a clock period, not only of a window. With the drawn qu
 | Bench | Change | Simulated time, old / new |
 |---|---|---|
 | column | slots of 100 clocks (the controller's SLOT_CLOCKS, a 40 us frame), trtol 7, windows 6 us before the burst, eight counts in pixel 0 | 232 us / 119.5 us |
-| operation | the stored code loaded in place of a trim, windows only from 6 us before the scored frame through its first two slots, the supply averaged over one slot, pixels 0 and 1 read, trtol 7 | 232 us / 122.8 us |
+| operation | windows after the trim only from 6 us before the scored frame through its first two slots, the supply averaged over the first slot, trtol 7 | 232 us, 140 us with windows / 232 us, 63 us with windows |
 | spacing | second photons 50 ns, 10 us and 15 us after the first, store changes over 15 us scaled to 100 us | 108.6 us / 21.1 us |
 | flatness | windows for 6 us from power-up and 5 us before each cycle's photon | 449 us, 44 us with windows / 427 us, 21 us with windows |
 | mismatch, a sample | vwl started at its settled level at tt, photons after 4 us | 6.1 us / 4.1 us |
@@ -59,8 +59,7 @@ Runs with `signoff sim` at tt, on the loaded 8-core machine, gave these figures 
 | spad_spread, ss_cold | 3.79% | 3.78% |
 | eight_against_one, ss_cold | 0.30% | 0.30% |
 | photon_spacing / dark_after_lit / dark_hold, tt, with 25 us in place of 15 us | 0.19% / 0.005 / 0.11 mV | 0.20% / 0.004 / 0.11 mV |
-| supply_current, tt | 17.10 uA | 17.06 uA |
-| function_tt, tt | 0 | 0 |
+| supply_current, tt, with a load in place of the trim and pixels 0 and 1 read | 17.10 uA | 17.06 uA |
 
 Restarting the flatness bench's windows for only 4 us left vwl moving by 0.28 mV at tt, over the row's 0.25 mV, so its restarts take 5 us. Starting the mismatch photons after 3.5 us left one sample at 0.251 mV, so they start after 4 us.
 
