@@ -32,39 +32,39 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from the clean-clone CI runs of commits 019bed9 and e4a0188 on 2026-12-21 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The two commits differ only in the mismatch bench's settle (5 us of windows before the photons in 019bed9, 6 us in e4a0188) and the operation bench's time limit (90 and 150 minutes). Every figure below is that of e4a0188, whose spec table ended OPEN with 25 of 28 items passed, the three failures all listed in `signoff/pending`; 019bed9 gave the same figures to the digits shown, except that its operation bench met its 90-minute limit and its mismatch_vwl_settled failed (0.253 mV). The held-code rows come from `make held-code` on commit 019bed9, outside CI.
+Figures from the clean-clone CI run of commit 05d86f4 on 2026-12-22 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The spec table ended OPEN with 25 of 28 items passed, the three failures all listed in `signoff/pending`. The held-code rows come from `make held-code` on commit 019bed9, outside CI.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim_step, mean of eight steps after a trim at the corner's own supply and temperature | 19 to 21 mV | 20.50 | 20.10 | 20.93 |
-| trimmed code | none (0 to 31) | 12 | 3 | 27 |
+| trim_step, mean of eight steps after a trim at the corner's own supply and temperature | 19 to 21 mV | 20.22 | 19.73 | 20.62 |
+| trimmed code | none (0 to 31) | 12 | 3 | 25 |
 | function, count errors over eight pixels, read in 40 us frames | 0 | 0 | 0 | 0 |
-| step_flatness, 16 steps after 100 us holds | at most 10% | 0.19 | 0.46 | 1.32 |
+| step_flatness, 16 steps after 100 us holds | at most 10% | 0.19 | 0.46 | 1.25 |
 | gate_mid, mid-window photon | at least 90% | 97.63 | 99.16 | 97.87 |
 | gate_late, photon 1 ns after the window | at most 5% | 0.017 | 0.025 | 0.010 |
 | step_sigma, mean over 30 samples | at most 6% | 3.28 | | |
 | offset_sigma, 30 samples (mean -3.71 mV) | at most 4 mV | 2.98 | | |
 | noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.30 | 0.29 | 0.33 |
-| supply_current, with the routed controller | at most 12 uA | 17.10 (13.82 analog, 3.28 controller; open) | | |
+| supply_current, with the routed controller | at most 12 uA | 17.07 (13.82 analog, 3.25 controller; open) | | |
 | function_tt, reads over a frame after power-up and trim, 1 Mcount/s from 6 us before the frame through its first two slots | 0 | 0 | | |
 | buffer_phase_margin | at least 60 deg | 84.1 | 85.1 | 82.8 |
-| model_agreement, model against transistors at codes 8, 16 and 24 | at most 5% | 1.30 | 2.45 | 2.24 |
+| model_agreement, model against transistors at codes 8, 16 and 24 | at most 5% | 1.12 | 2.28 | 1.02 |
 | logic_bench, failures of the controller's benches on the model | 0 | 0 | | |
 | flow_setup_slack, routed controller, slow and fast with 5% derate | at least 0 ns | 7.18 | | |
 | flow_hold_slack, the same | at least 0 ns | 0.091 | | |
 | flow_violations, routing and antenna | 0 | 0 | | |
 | stretch: gate_mid_1ns (1.0 ns window) | at least 95% | 96.3 | 73.2 (missed) | 99.7 |
-| stretch: step_flatness_24 | at most 10% | 1.27 | 2.68 | 1.64 |
-| project: qs_validity, NQS on the pulse path | at most 10% | 2.54 | 1.09 | 0.34 |
-| project: fixed_code_hold, 0 to 70 C and 1.7 to 1.9 V at one code, one at a time | at most 10% | 4.98 | 7.04 | 6.69 |
-| project: spad_spread, SPAD variants | at most 10% | 2.58 | 3.79 | 1.64 |
-| project: photon_spacing, 50 ns, 10 us and 15 us | at most 5% | 0.19 | 0.12 | 0.32 |
-| project: dark_after_lit, over 15 us scaled to 100 us, in counts | under 0.05 | 0.005 | 0.005 | 0.021 |
-| project: dark_hold, over 15 us with the windows running, scaled to 100 us | at most 1 mV | 0.11 | 0.17 | 0.31 |
+| stretch: step_flatness_24 | at most 10% | 1.25 | 2.74 | 1.54 |
+| project: qs_validity, NQS on the pulse path | at most 10% | 2.53 | 1.09 | 0.34 |
+| project: fixed_code_hold, 0 to 70 C and 1.7 to 1.9 V at one code, one at a time | at most 10% | 4.98 | 7.04 | 6.70 |
+| project: spad_spread, SPAD variants | at most 10% | 2.58 | 3.78 | 1.64 |
+| project: photon_spacing, 50 ns, 10 us and 15 us | at most 5% | 0.20 | 0.004 | 0.31 |
+| project: dark_after_lit, over 15 us scaled to 100 us, in counts | under 0.05 | 0.002 | 0.001 | 0.022 |
+| project: dark_hold, over 15 us with the windows running, scaled to 100 us | at most 1 mV | 0.11 | 0.17 | 0.33 |
 | project: eight_against_one | at most 1% | 0.39 | 0.30 | 0.20 |
-| project: supply_budget, with the routed controller | at most 11.5 uA | 17.10 (open) | | |
+| project: supply_budget, with the routed controller | at most 11.5 uA | 17.07 (open) | | |
 | project: gate_line_rise, the window line's closing edge | at most 150 ps | 144 | 183 (open) | 116 |
-| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.033 / 0.116 / 0.000 | 0.089 / - / 0.000 | 0.009 / - / 0.000 |
+| project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.033 / 0.154 / 0.049 | 0.089 / - / 0.092 | 0.009 / - / 0.028 |
 | held_code: held_code_step, a lone pixel at the code trimmed at 27 C and 1.8 V, worst of the four crossings of 1.7 and 1.9 V with 0 and 70 C | 19 to 21 mV | 21.55 (code 12, open) | 22.14 (ss, code 7, open) | 21.64 (ff, code 19, open) |
 | held_code: trim_crossing_step, a lone pixel after a trim at ss, 1.9 V, 0 C | 19 to 21 mV | | 20.74 (code 9) | |
 | crossings: trim_range_code3, at ff, 1.9 V, 70 C, high R and C / ss, 1.7 V, 0 C, low R and C | at most 20 mV | 19.94 / 14.97 | | |
@@ -73,7 +73,9 @@ Figures from the clean-clone CI runs of commits 019bed9 and e4a0188 on 2026-12-2
 
 The trim_step row trims at each corner's own supply and temperature. A code trimmed once at 27 C and 1.8 V and stored, as the production trim does, leaves 19 to 21 mV at 0 C and 1.7 V at every process and at 70 C and 1.9 V at ss (the held_code_step row), which fails the specification's trim_step row there. The held code's rows are in `benches/held_code.toml`, outside CI, because its three controller trims cost over an hour of CPU. The decks with a fixed code use code 16 or 17. The logic and flow rows are commands that no analog corner bears on, so signoff prints them at tt. The stretch rows gate nothing. The open items are listed in `signoff/pending`, each with its reason.
 
-The CI run of e4a0188 took 8565 s of wall time and 696.2 CPU-minutes on 8 cores, far over the budget of 200 CPU-minutes. It ended SIGNOFF PASS for column_sink, crossings and pixel_quad and SIGNOFF FAIL for ingate: its spec table was OPEN, and in its faults string_pins_swapped was caught, so its pending row had to go (removed in the commit after it), while driver_pullup_narrow stays open. The last CI run with a printed time, of commit 0ab6b66, took 4853 s of wall time and 327.9 CPU-minutes on 8 cores, far over the budget of 200 CPU-minutes, and the column and operation benches each take over an hour a corner, over the 30 minutes that a bench run may take. On a 2-core machine this sign-off would not land within 120 minutes. Cutting it is the next work: the column and operation benches' 232 us of power-up, trim and readout, and the spacing bench's 100 us of running windows, dominate.
+The column bench runs the controller with slots of 100 clocks (its parameter SLOT_CLOCKS, 250 in the product), so that a frame lasts 40 us, and its step after trim reads about 1.4% lower at tt than with the product's 100 us frame (20.50 mV in the CI run of e4a0188). The operation bench keeps the product's frame, and the flatness bench holds each step for the full 100 us. The spacing bench scales its stores' change over 15 us to the 100 us between reads. `doc/notes/bench-signoff-time.md` gives every bench's simulated time.
+
+The CI run of 05d86f4 took 4332 s of wall time and 325.2 CPU-minutes on 8 cores, with eight runs at once. It ended SIGNOFF PASS for column_sink, crossings and pixel_quad and SIGNOFF OPEN for ingate, whose failures in spec and faults are all on the pending list. That is still over the budget of 200 CPU-minutes, and on this machine the column bench took 27 to 28 minutes a corner and the operation bench about 40 minutes, where a bench run may take 30. No run has been made on a 2-core machine. The column bench takes 84 CPU-minutes over its three corners, the 30 mismatch samples 39, the operation bench 37, and the hold, flatness, model and offset benches 22 to 23 each. Before these cuts the CI run of e4a0188 took 8565 s and 696.2 CPU-minutes, and on a 2-core machine it did not finish within CI's 7200 s.
 
 ## Set-up and use
 

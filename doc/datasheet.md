@@ -66,13 +66,13 @@ The windows run continuously, and vwl depends on it. After any stop of the windo
 
 because ref_out carries vref, 160 mV or eight steps below the reset level, through a matched follower. A selected pixel does not count, so each pixel is blind from the first clock of its slot to its reset sample, 83 clocks of every 2000 (4.15% dead time per frame). A photon in the last window before the pixel is selected is counted and has settled 2 us later at the read. The first signal sample of each pixel after trim_done, or after a load, carries no count, because no reset sample of that pixel comes before it. The global reset at the end of the trim or the load runs without select, so that sample does not read as a count against its own slot's reset sample either, and you discard it.
 
-A held count changes a little between its reset sample and its signal sample, and each sample carries read noise. The dark store's change over 15 us with the windows and the clock running, scaled to the 100 us between reads, comes from the spacing bench, and the read noise from the model bench's fit, both in the clean-clone CI run of commit 019bed9 on the extracted quads.
+A held count changes a little between its reset sample and its signal sample, and each sample carries read noise. The dark store's change over 15 us with the windows and the clock running, scaled to the 100 us between reads, comes from the spacing bench, and the read noise from the model bench's fit, both in the clean-clone CI run of commit 05d86f4 on the extracted quads.
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Largest change of a dark, deselected store over 15 us scaled to 100 us, windows running (mV) | 0.11 | 0.17 | 0.31 |
-| The same, in counts | 0.006 | 0.008 | 0.015 |
-| The model's droop rate, fitted over a 20 us dark hold with the windows running (mV/us) | -0.0229 | -0.0078 | -0.0065 |
+| Largest change of a dark, deselected store over 15 us scaled to 100 us, windows running (mV) | 0.11 | 0.17 | 0.33 |
+| The same, in counts | 0.006 | 0.009 | 0.016 |
+| The model's droop rate, fitted over a 16 us dark hold with the windows running (mV/us) | -0.0206 | -0.0041 | -0.0049 |
 | Read noise at the follower gate, .noise plus reset kT/C, estimate (mV rms) | 0.34 | 0.33 | 0.37 |
 
 The model's droop rate comes from a 16 us hold, because a 100 us hold with the windows running costs over 10 CPU-minutes a corner, and over 100 us it overstates the drift that the spacing bench measures. While a pixel is deselected, M7's source floats and the store creeps with it, and the next select takes most of that back (`doc/notes/model-dark-hold.md`). The read noise is an estimate from .noise, because ngspice's devices are silent in transient, and a count, the difference of two reads, carries it twice.
@@ -119,19 +119,19 @@ These figures are of the plateau pixel, and the production trim has not been rer
 
 ## Results
 
-The results table in the README gives every row of the specification at each corner, with both quads and the sink pair extracted. The trim lands on code 12 at tt, 3 at ss_cold and 27 at ff_hot, inside codes 3 to 28 but with no margin left at ss_cold (see "Crossed corners" for the range at the crossings).
+The results table in the README gives every row of the specification at each corner, with both quads and the sink pair extracted. The trim lands on code 12 at tt, 3 at ss_cold and 25 at ff_hot, inside codes 3 to 28 but with no margin left at ss_cold (see "Crossed corners" for the range at the crossings).
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Step after trim, mean of eight (mV) | 20.50 | 20.10 | 20.93 |
-| Trimmed code | 12 | 3 | 27 |
-| vwl at the trimmed code (mV) | 107 | 156 | 55 |
-| Reset release drop, store / replica (mV) | 2.51 / 2.80 | 2.07 / 2.35 | 2.96 / 3.30 |
+| Step after trim, mean of eight (mV) | 20.22 | 19.73 | 20.62 |
+| Trimmed code | 12 | 3 | 25 |
+| vwl at the trimmed code (mV) | 107 | 156 | 59 |
+| Reset release drop, store / replica (mV) | 2.52 / 2.80 | 2.07 / 2.36 | 2.98 / 3.29 |
 | Anode 45 ns after an avalanche (mV) | -0.001 | 0.030 | 0.000 |
-| First 16 steps after 100 us holds, spread about their mean (%) | 0.19 | 0.46 | 1.32 |
-| First 24 steps, the stretch row (%) | 1.27 | 2.68 | 1.64 |
+| First 16 steps after 100 us holds, spread about their mean (%) | 0.19 | 0.46 | 1.25 |
+| First 24 steps, the stretch row (%) | 1.25 | 2.74 | 1.54 |
 
-The figures come from the clean-clone CI run of commit 019bed9 (column, gate and flatness benches). The comparator's mean offset with the follower pair, over the 30 samples of the offset bench of that run, is -3.71 mV, which puts the trimmed step about 2% above 20 mV.
+The figures come from the clean-clone CI run of commit 05d86f4 (column, gate and flatness benches). The column bench reads its frames in 40 us, with slots of 100 clocks, and its step after trim lies about 1.4% below what the 100 us frame gave at tt (20.50 mV in the CI run of e4a0188). The comparator's mean offset with the follower pair, over the 30 samples of the offset bench of that run, is -3.71 mV, which puts the trimmed step about 2% above 20 mV.
 
 ![Share of a full step against photon delay](plots/gate_profile.png)
 
@@ -145,27 +145,27 @@ A tester trims once, at one temperature and supply, and SPADs differ from pixel 
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| qs_validity, step change with BSIM4's transient NQS option on every pulse-path transistor | at most 10% | 2.54 | 1.09 | 0.34 |
-| fixed_code_hold, largest change at 0 C, 70 C, 1.7 V or 1.9 V at the code trimmed at 27 C and 1.8 V | at most 10% (stretch 5%) | 4.98 | 7.04 | 6.69 |
-| spad_spread, largest change for a SPAD variant | at most 10% | 2.58 | 3.79 | 1.64 |
-| photon_spacing, second photons 50 ns, 10 us and 15 us after the first | at most 5% | 0.19 | 0.12 | 0.32 |
-| dark_after_lit, change in the 15 us after a count scaled to 100 us, in counts | under 0.05 | 0.005 | 0.005 | 0.021 |
-| dark_hold, a dark deselected store over 15 us with the windows running, scaled to 100 us | at most 1 mV | 0.11 mV | 0.17 mV | 0.31 mV |
+| qs_validity, step change with BSIM4's transient NQS option on every pulse-path transistor | at most 10% | 2.53 | 1.09 | 0.34 |
+| fixed_code_hold, largest change at 0 C, 70 C, 1.7 V or 1.9 V at the code trimmed at 27 C and 1.8 V | at most 10% (stretch 5%) | 4.98 | 7.04 | 6.70 |
+| spad_spread, largest change for a SPAD variant | at most 10% | 2.58 | 3.78 | 1.64 |
+| photon_spacing, second photons 50 ns, 10 us and 15 us after the first | at most 5% | 0.20 | 0.004 | 0.31 |
+| dark_after_lit, change in the 15 us after a count scaled to 100 us, in counts | under 0.05 | 0.002 | 0.001 | 0.022 |
+| dark_hold, a dark deselected store over 15 us with the windows running, scaled to 100 us | at most 1 mV | 0.11 mV | 0.17 mV | 0.33 mV |
 | eight_against_one, seven pixels among eight lit against one alone | at most 1% | 0.39 | 0.30 | 0.20 |
 
 The hold bench finds the code for 20 mV at 27 C and 1.8 V for each corner's process, from the all-lit step at codes 8 and 24, and holds it (the held-code table under "Production trim" holds the controller's own code instead):
 
 | Process | Held code | 27 C, 1.8 V | 1.7 V | 1.9 V | 0 C | 70 C |
 |---|---|---|---|---|---|---|
-| tt | 10 | 19.86 mV | 20.85 | 19.54 | 20.41 | 19.45 |
-| ss | 6 | 19.97 mV | 21.38 | 19.48 | 20.21 | 19.53 |
+| tt | 10 | 19.87 mV | 20.86 | 19.55 | 20.41 | 19.46 |
+| ss | 6 | 19.99 mV | 21.40 | 19.50 | 20.23 | 19.56 |
 | ff | 17 | 20.48 mV | 21.19 | 19.11 | 20.18 | 19.90 |
 
 Temperature moves the step by at most 2.8%, and the supply by up to 7.0%, at ss and 1.7 V. Each of these moves one condition at a time; at the crossings of supply and temperature the held step leaves 19 to 21 mV (see "Held code").
 
 The SPAD variants are a swing 50 mV lower and higher than 1.5 V, half and twice the 800 Ohm series resistance, 0.7 and 1.4 times the 50 fF anode capacitance, and twice and half the 0.56 ns avalanche. Every variant stays within 3.8% of the nominal SPAD's step: twice the avalanche length at ss_cold gives 96.2%, half of it at tt 102.6%, and twice the series resistance 98.5%, 99.5% and 99.4% at tt, ss_cold and ff_hot.
 
-The figures come from the clean-clone CI run of commit 019bed9 on 2026-12-21, with both quads extracted.
+The figures come from the clean-clone CI run of commit 05d86f4 on 2026-12-22, with both quads extracted.
 
 ## Model
 
@@ -187,26 +187,26 @@ The model bench (`benches/model.py`, the model_agreement row) fits every paramet
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| STEP_GAIN, CUT_V | 0.0814, 0.371 V | 0.0948, 0.376 V | 0.0747, 0.340 V |
-| STEP_DRIFT | 0.00061 | 0.00043 | 0.00072 |
-| LEVEL_GAIN, LEVEL_SHIFT_V | 0.751, 11.3 mV | 0.775, 7.3 mV | 0.696, 20.7 mV |
-| LEVEL_TAU_US | 0.74 | 0.83 | 0.66 |
-| LEVEL_LIFT_MV | 0.237 | 0.252 | 0.229 |
+| STEP_GAIN, CUT_V | 0.0814, 0.372 V | 0.0949, 0.376 V | 0.0748, 0.341 V |
+| STEP_DRIFT | 0.00101 | 0.00076 | 0.00114 |
+| LEVEL_GAIN, LEVEL_SHIFT_V | 0.751, 11.5 mV | 0.775, 7.5 mV | 0.697, 20.9 mV |
+| LEVEL_TAU_US | 0.72 | 0.82 | 0.65 |
+| LEVEL_LIFT_MV | 0.230 | 0.245 | 0.224 |
 | WINDOW_OPEN_DELAY_NS, WINDOW_CLOSE_DELAY_NS | 0.148, 0.178 | 0.189, 0.225 | 0.124, 0.144 |
 | GATE_OPEN_NS, GATE_OPEN_TAU_NS | -0.089, 0.004 | -0.096, 0.003 | -0.089, 0.002 |
-| GATE_CLOSE_NS, GATE_CLOSE_TAU_NS | -0.439, 0.066 | -0.566, 0.081 | -0.369, 0.053 |
-| DROOP_MV_PER_US | -0.0229 | -0.0078 | -0.0065 |
+| GATE_CLOSE_NS, GATE_CLOSE_TAU_NS | -0.439, 0.066 | -0.565, 0.081 | -0.368, 0.053 |
+| DROOP_MV_PER_US | -0.0206 | -0.0041 | -0.0049 |
 | FOLLOWER_GAIN, FOLLOWER_SHIFT_V | 0.851, 0.398 V | 0.837, 0.416 V | 0.856, 0.362 V |
 | NOISE_MV | 0.339 | 0.327 | 0.366 |
 
 | Step with all eight pixels lit (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Code 8, transistors / model | 19.52 / 19.48 | 22.87 / 22.86 | 15.61 / 15.48 |
-| Code 16, transistors / model | 22.66 / 22.37 | 26.96 / 26.30 | 18.16 / 17.95 |
-| Code 24, transistors / model | 25.12 / 25.26 | 29.73 / 29.73 | 19.96 / 20.41 |
-| step_error_pct (limit 5%) | 1.30 | 2.45 | 2.24 |
+| Code 8, transistors / model | 19.47 / 19.53 | 22.89 / 22.93 | 15.62 / 15.52 |
+| Code 16, transistors / model | 22.68 / 22.42 | 26.98 / 26.37 | 18.17 / 17.98 |
+| Code 24, transistors / model | 25.54 / 25.31 | 30.20 / 29.80 | 20.37 / 20.44 |
+| step_error_pct (limit 5%) | 1.12 | 2.28 | 1.02 |
 
-The figures come from the clean-clone CI run of commit 019bed9. With the windows running, vwl moves by only 0.70 to 0.78 of the tap's step (LEVEL_GAIN), so a code moves vwl by about 4.6 mV at tt.
+The figures come from the clean-clone CI run of commit 05d86f4. With the windows running, vwl moves by only 0.70 to 0.77 of the tap's step (LEVEL_GAIN), so a code moves vwl by about 4.6 mV at tt.
 
 ## Controller
 
@@ -220,11 +220,11 @@ The controller (`rtl/controller.sv`) runs the trim, the load and the readout. It
 | Hold slack, worst of slow and fast | 0.091 ns |
 | Routing and antenna violations | 0 |
 | Die area | 5,579 um2 (core 5,107 um2, cells 3,262 um2) |
-| Current at the operation bench's activity, synthesized | 2.85 uA |
-| Current at the same activity, routed, with its wiring | 3.28 uA |
-| Column at tt with the routed controller, the supply_current row | 13.82 + 3.28 = 17.10 uA (limit 12 uA, open) |
+| Current over the operation bench's scored readout slot, synthesized | 2.83 uA |
+| Current over the same slot, routed, with its wiring | 3.25 uA |
+| Column at tt with the routed controller, the supply_current row | 13.82 + 3.25 = 17.07 uA (limit 12 uA, open) |
 
-The operation bench runs the same flow and adds the routed figure, at the activity of its own run over the scored readout slot, to the current that ngspice measures over that slot, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks and violations are from the flow bench in the clean-clone CI run of commit 019bed9, and the die area and the controller's currents from the flow and operation benches in the CI run of commit d2d9d2b. The column's 17.10 uA is from the operation bench in the CI run of commit e4a0188, and `signoff/pending` gives where it goes.
+The operation bench runs the same flow and adds the routed figure, at the activity of its own run over the scored readout slot, to the current that ngspice measures over that slot, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks, violations and the controller's currents are from the flow and operation benches in the clean-clone CI run of commit 05d86f4, and the die area from the flow bench in the CI run of commit d2d9d2b. The column's 17.07 uA is from the operation bench of the same run of 05d86f4, and `signoff/pending` gives where it goes.
 
 ## Crossed corners
 

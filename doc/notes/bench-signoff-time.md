@@ -64,3 +64,17 @@ Runs with `signoff sim` at tt, on the loaded 8-core machine, gave these figures 
 Restarting the flatness bench's windows for only 4 us left vwl moving by 0.28 mV at tt, over the row's 0.25 mV, so its restarts take 5 us. Starting the mismatch photons after 3.5 us left one sample at 0.251 mV, so they start after 4 us.
 
 With trtol 7 and the product's 100 us frame the column bench trimmed code 13 at tt and stepped 20.58 mV, against code 12 and 20.50 mV with trtol 1, and it ran 1.6 times as fast. With 40 us frames and trtol 1, pixel 7, whose eight counts came 0.3 us after its reset sample, stepped 20.12 mV at code 12 (19.36 mV a count at its storage node while deselected, against 20.08 mV 7.4 us after the reset sample in the 100 us frame). The burst now puts its eight counts into pixel 0, 35 us after its reset sample, and with trtol 7 the bench trimmed code 12 at tt and stepped 20.22 mV (19.86 mV a count while deselected), read all eight pixels right and took 18 CPU-minutes with few runs beside it. So the 40 us frame reads the step after trim about 1.4% lower at tt than the 100 us frame did. The operation bench keeps the 100 us frame.
+
+The clean-clone CI run of commit 396c8d6, with these benches and an operation bench that loaded code 12 and read pixels 0 and 1, took 3747 s and 306.3 CPU-minutes on 8 cores. That bench did not match the function_tt row, which reads a frame from power-up and trim, so the operation bench trims again and reads all eight pixels (commit 05d86f4). The CI run of 05d86f4 took 4332 s and 325.2 CPU-minutes on 8 cores, still over the budget of 200, with these shares of the spec check's 291 run-minutes:
+
+| Bench | Run-minutes |
+|---|---|
+| column, three corners | 83.5 |
+| mismatch, 30 samples | 38.6 |
+| operation | 37.1 |
+| hold, three corners | 22.9 |
+| flatness, three corners | 22.7 |
+| model, three corners | 22.4 |
+| offset, 30 samples | 21.7 |
+
+The faults added 15 run-minutes, 12.2 of them for string_high_pins_swapped on the model bench. The operation bench took about 40 minutes and each column corner 27 to 28 minutes with eight runs at once, against the 30 minutes that a bench run may take. The column bench's trim (840 clocks of windows) and its 40 us frames, and the operation bench's trim and 100 us frames, are the next to cut.
