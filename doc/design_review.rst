@@ -203,8 +203,8 @@ The controller's SystemVerilog and its benches were then read by hand as a logic
    * - 31
      - The model compared with the transistors after trim cannot fail, because both trims land within half a code of 20 mV even when the model's step is 20% off, so a model fault in the pixel would pass.
      - high
-     - The model bench fits its parameters from its own runs (single photons at codes 4, 12, 20 and 28, a staircase, the gate profile and a dark hold) and compares the model with the transistors at codes 8, 16 and 24, in a separate run with all eight pixels lit as in the trim. The planted model fault swaps two pins of the trim string, which moves the fit's codes but not the checked ones, so the fit cannot follow it.
-     - ``model_agreement`` (2.68, 1.79 and 2.32%), and ``faults``, entry ``string_pins_swapped`` (5.4 to 10.5%).
+     - The model bench fits its parameters from its own runs (single photons at codes 4, 12, 20 and 28, a staircase, the gate profile and a dark hold) and compares the model with the transistors at codes 8, 16 and 24, in a separate run with all eight pixels lit as in the trim. The planted model fault swaps two pins of the trim string, which moves fit and checked codes apart, so the fit cannot follow it.
+     - ``model_agreement`` (1.12, 2.28 and 1.02%, CI run of 05d86f4), and ``faults``, entry ``string_high_pins_swapped`` (13.5 to 16.9%).
    * - 32
      - The supply row binds at 11.67 uA with 2.88 uA for the synthesized controller, and the routed controller's clock distribution and wiring come on top.
      - high
