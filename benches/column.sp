@@ -2,7 +2,6 @@ ingate column: power-up, trim, counts 8 to 1 in pixels 0 to 7, readout
 
 .include parts/rig.spice
 Vrst_source vrst_source 0 {vrst}
-.param trim_start=1 code_in=0
 .include parts/controller.spice
 .include parts/controller_short_frame.spice
 

@@ -127,11 +127,10 @@ def window_sources():
 
 
 def controller_part(folder):
-    """The controller fragment, set to trim with slots of 250 clocks, with the project's root
-    written in, as signoff does for decks."""
+    """The controller fragment with slots of 250 clocks and the project's root written in, as
+    signoff does for decks."""
     parts = ROOT / "benches" / "parts"
-    text = ".param trim_start=1 code_in=0\n"
-    text += (parts / "controller.spice").read_text() + (parts / "controller_frame.spice").read_text()
+    text = (parts / "controller.spice").read_text() + (parts / "controller_frame.spice").read_text()
     path = folder / "controller.spice"
     path.write_text(text.replace("$ROOT", str(ROOT)))
     return path
@@ -180,10 +179,10 @@ def values(text):
     return found
 
 
-def reads(found, photons, pixels=PIXELS):
+def reads(found, photons):
     """Counts of the second frame against the photons each pixel got since its reset sample."""
     errors, lines = 0, []
-    for pixel in range(pixels):
+    for pixel in range(PIXELS):
         reset_edge, signal_edge = 2 * pixel + 2, 2 * PIXELS + 2 * pixel + 1
         try:
             reset_time, signal_time = found[f"sample{reset_edge}"], found[f"sample{signal_edge}"]

@@ -39,14 +39,14 @@ def photons_for(counts):
 
 def test_known_counts_read_back():
     counts = [0, 1, 2, 3, 5, 8, 13, 21]
-    errors, lines = operation.reads(fake_run(counts), photons_for(counts), operation.PIXELS)
+    errors, lines = operation.reads(fake_run(counts), photons_for(counts))
     print("\n".join(lines))
     assert errors == 0
 
 
 def test_doubled_step_is_caught():
     counts = [0, 1, 2, 3, 5, 8, 13, 21]
-    errors, _ = operation.reads(fake_run(counts, step=0.04), photons_for(counts), operation.PIXELS)
+    errors, _ = operation.reads(fake_run(counts, step=0.04), photons_for(counts))
     assert errors == 7
 
 
@@ -55,7 +55,7 @@ def test_photon_before_reset_sample_is_not_counted():
     photons = photons_for(counts)
     first = round(operation.trim_done_time() / CLOCK)
     photons[3].append(first + 3 * operation.SLOT_CLOCKS + 10)
-    errors, lines = operation.reads(fake_run(counts), photons, operation.PIXELS)
+    errors, lines = operation.reads(fake_run(counts), photons)
     assert errors == 0, lines
 
 
@@ -63,7 +63,7 @@ def test_swapped_samples_fail():
     counts = [2] * 8
     found = fake_run(counts)
     found["col4"], found["col19"] = found["col19"], found["col4"]
-    errors, _ = operation.reads(found, photons_for(counts), operation.PIXELS)
+    errors, _ = operation.reads(found, photons_for(counts))
     assert errors == 1
 
 
@@ -72,7 +72,7 @@ def test_missing_sample_fails():
     found = fake_run(counts)
     del found["sample6"]
     with pytest.raises(RuntimeError, match="sample6"):
-        operation.reads(found, photons_for(counts), operation.PIXELS)
+        operation.reads(found, photons_for(counts))
 
 
 def test_photon_while_selected_is_not_counted():
@@ -81,7 +81,7 @@ def test_photon_while_selected_is_not_counted():
     slot = round(operation.second_frame_time() / CLOCK) + 3 * operation.SLOT_CLOCKS
     photons[3] += [slot, slot + 20, slot + operation.SIGNAL_SAMPLE - 1]
     assert all(operation.selected(3, window) for window in photons[3][-3:])
-    errors, lines = operation.reads(fake_run(counts), photons, operation.PIXELS)
+    errors, lines = operation.reads(fake_run(counts), photons)
     assert errors == 0, lines
 
 
@@ -91,7 +91,7 @@ def test_photon_before_select_is_counted():
     slot = round(operation.second_frame_time() / CLOCK) + 5 * operation.SLOT_CLOCKS
     photons[5].append(slot - 1)
     assert not operation.selected(5, slot - 1)
-    errors, _ = operation.reads(fake_run(counts), photons, operation.PIXELS)
+    errors, _ = operation.reads(fake_run(counts), photons)
     assert errors == 1
 
 

@@ -1,24 +1,16 @@
 * controller in co-simulation
 
-* Input pins, through 50 Ohm into the bridges. Where the bench sets
-* trim_start=1, start pulses and the controller trims. Where it sets
-* trim_start=0, load pulses and the controller takes code_in.
+* input pins, straight into the bridges
 Vrst_n rst_n_source 0 pwl(0 0 120n 0 220n {vdd})
 Rrst_n rst_n_source rst_n 50
-Vstart start_source 0 pwl(0 0 220n 0 220.1n {vdd * trim_start} 330n {vdd * trim_start} 330.1n 0)
+Vstart start_source 0 pwl(0 0 220n 0 220.1n {vdd} 330n {vdd} 330.1n 0)
 Rstart start_source start 50
-Vload load_source 0 pwl(0 0 220n 0 220.1n {vdd * (1 - trim_start)} 330n {vdd * (1 - trim_start)} 330.1n 0)
-Rload load_source load 50
-Vcode_in0 code_in0_source 0 {vdd * (floor(code_in / 1) - 2 * floor(code_in / 2))}
-Rcode_in0 code_in0_source code_in0 50
-Vcode_in1 code_in1_source 0 {vdd * (floor(code_in / 2) - 2 * floor(code_in / 4))}
-Rcode_in1 code_in1_source code_in1 50
-Vcode_in2 code_in2_source 0 {vdd * (floor(code_in / 4) - 2 * floor(code_in / 8))}
-Rcode_in2 code_in2_source code_in2 50
-Vcode_in3 code_in3_source 0 {vdd * (floor(code_in / 8) - 2 * floor(code_in / 16))}
-Rcode_in3 code_in3_source code_in3 50
-Vcode_in4 code_in4_source 0 {vdd * (floor(code_in / 16) - 2 * floor(code_in / 32))}
-Rcode_in4 code_in4_source code_in4 50
+Rload load 0 50
+Rcode_in0 code_in0 0 50
+Rcode_in1 code_in1 0 50
+Rcode_in2 code_in2 0 50
+Rcode_in3 code_in3 0 50
+Rcode_in4 code_in4 0 50
 
 * bridges and the synthesizable controller, whose d_cosim model a bench
 * includes from controller_frame.spice or controller_short_frame.spice
