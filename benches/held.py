@@ -15,6 +15,8 @@ PIXELS = 8
 PERIOD = 50e-9
 LIT = 100
 COUNT = 8
+RELEASE = 1.005e-6
+SELECT_AFTER = 295e-9
 STORE = "xdut.xquad0.xpixel0_store"
 CODE_BITS = " + ".join(f"(v(code{bit}) gt 0.85)*{2 ** bit}" for bit in range(4, -1, -1))
 CROSSINGS = ((0, 1.7), (0, 1.9), (70, 1.7), (70, 1.9))
@@ -64,10 +66,25 @@ def trim_deck(header, netlist, controller):
     return "\n".join(lines) + "\n"
 
 
-def lone_deck(header, netlist, code):
+def timing(right_after):
+    """Reset release, reselection and the two store readings of the lone pixel.
+
+    By default the reset ends 1 us into the windows and the store is read
+    just before the first photon and after the eighth. Right after its
+    deselection, the follower's source rises and lifts the store for some
+    microseconds, so the store is read as the readout reads it, with the
+    select on before the deselection and again after the eighth photon.
+    """
+    if not right_after:
+        return RELEASE, 1.0, LIT * PERIOD + 20e-9, (LIT + COUNT) * PERIOD + 5e-9
+    release, reselect = LIT * PERIOD - SELECT_AFTER, (LIT + COUNT) * PERIOD
+    return release, reselect, release + SELECT_AFTER - 5e-9, reselect + SELECT_AFTER - 5e-9
+
+
+def lone_deck(header, netlist, code, right_after=False):
     """Pixel 0 reset with select and then counting eight photons alone, at a fixed code."""
     parts = ROOT / "benches" / "parts"
-    before, after = LIT * PERIOD + 20e-9, (LIT + COUNT) * PERIOD + 5e-9
+    release, reselect, before, after = timing(right_after)
     lines = [
         "ingate held code: a lone pixel at the trimmed code",
         f'.include "{header}"',
@@ -75,7 +92,7 @@ def lone_deck(header, netlist, code):
         f'.include "{parts / "rig.spice"}"',
         "Vrst_source vrst_source 0 {vrst}",
         f'.include "{parts / "drive.spice"}"',
-        f".param code={code} lit={LIT}",
+        f".param code={code} lit={LIT} release={release:.9g} reselect={reselect:.9g}",
         ".option method=trap klu",
         f'.include "{parts / "lone_pixel.spice"}"',
         ".control",
@@ -117,6 +134,8 @@ def main():
     parser.add_argument("--trim", type=condition, default=(27.0, 1.8), help="temperature and supply of the trim")
     parser.add_argument("--hold", type=condition, nargs="+", default=list(CROSSINGS),
                         help="temperatures and supplies at which the code is held")
+    parser.add_argument("--right-after", action="store_true",
+                        help="photons from the first window after the pixel's deselection")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -137,7 +156,7 @@ def main():
             name = tag(temp, vdd)
             path = folder / f"header_{name}.spice"
             path.write_text(ngspice.header_at(header, temp=temp, vdd=vdd))
-            found = ngspice.run(folder, f"lone_{name}", lone_deck(path, netlist, code))
+            found = ngspice.run(folder, f"lone_{name}", lone_deck(path, netlist, code, args.right_after))
             steps[name], move = ngspice.need(found, "step", "vwl_move_mv")
             moves.append(move)
             ngspice.progress(f"{temp:g} C, {vdd:g} V: {steps[name]:.3f} mV, vwl moved {move:.3f} mV in its last us")
