@@ -83,8 +83,8 @@ production-trim: all
 	  --values $(PRODUCTION)_model/spec/model/tt/ingate_model_values.svh --out build/production_trim \
 	  | tee -a build/production.log
 
-# held code over supply and temperature, the trim at ss, 1.9 V, 0 C, and the step right after
-# the select at ff, 1.9 V, 0 C, outside CI
+# held code over supply and temperature, the trim at ss, 1.9 V, 0 C, the step right after
+# the select at ff, 1.9 V, 0 C, and a lone pixel late in the frame, outside CI
 held-code: all
 	signoff sim benches/held_code.toml held --corner tt,ss_cold,ff_hot -j 3 \
 	  --out build/signoff/held_code | tee build/held_code.log
@@ -92,6 +92,8 @@ held-code: all
 	  --out build/signoff/trim_crossing | tee -a build/held_code.log
 	signoff sim benches/held_code.toml right_after --corner ff_1v9_0c \
 	  --out build/signoff/held_right_after | tee -a build/held_code.log
+	signoff sim benches/held_code.toml late --corner tt,ss_cold,ff_hot,ss_1v9_0c -j 4 \
+	  --out build/signoff/held_late | tee -a build/held_code.log
 
 # tests and sign-off, as CI runs them
 test: all

@@ -1,6 +1,7 @@
 """Held code: a lone pixel's step at the code that the controller trims, held at other supplies and temperatures"""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -17,6 +18,8 @@ LIT = 100
 COUNT = 8
 RELEASE = 1.005e-6
 SELECT_AFTER = 295e-9
+SLOT_SELECT = 40 * PERIOD
+MID_WINDOW = 25.85e-9
 STORE = "xdut.xquad0.xpixel0_store"
 CODE_BITS = " + ".join(f"(v(code{bit}) gt 0.85)*{2 ** bit}" for bit in range(4, -1, -1))
 CROSSINGS = ((0, 1.7), (0, 1.9), (70, 1.7), (70, 1.9))
@@ -34,6 +37,13 @@ def condition(text):
 def tag(temp, vdd):
     """A name for a temperature and supply, such as 0c_1v7."""
     return f"{temp:g}c_" + f"{vdd:g}".replace(".", "v")
+
+
+def describe(temp, vdd):
+    """A temperature and supply in words, or the corner's own."""
+    if temp is None:
+        return "the corner's own temperature and supply"
+    return f"{temp:g} C and {vdd:g} V"
 
 
 def trim_deck(header, netlist, controller):
@@ -66,25 +76,35 @@ def trim_deck(header, netlist, controller):
     return "\n".join(lines) + "\n"
 
 
-def timing(right_after):
-    """Reset release, reselection and the two store readings of the lone pixel.
+def timing(right_after=False, late=None):
+    """Reset release, deselection, first lit period, reselection and the two store readings.
 
     By default the reset ends 1 us into the windows and the store is read
     just before the first photon and after the eighth. Right after its
     deselection, the follower's source rises and lifts the store for some
-    microseconds, so the store is read as the readout reads it, with the
-    select on before the deselection and again after the eighth photon.
+    microseconds, so there the store is read as the readout reads it, with
+    the select on before the deselection and again after the eighth photon.
+    Late in the frame the pixel is selected as in the readout's slot, for
+    40 clocks after the release and 40 clocks after the reselection, and
+    its photons start late seconds after the deselection.
     """
+    if late is not None:
+        deselect = RELEASE + SLOT_SELECT
+        lit = math.ceil(round((deselect + late - MID_WINDOW) / PERIOD, 6))
+        reselect = (lit + COUNT) * PERIOD
+        return RELEASE, deselect, lit, reselect, deselect - 5e-9, reselect + SLOT_SELECT - 5e-9
     if not right_after:
-        return RELEASE, 1.0, LIT * PERIOD + 20e-9, (LIT + COUNT) * PERIOD + 5e-9
+        return (RELEASE, RELEASE + SELECT_AFTER, LIT, 1.0,
+                LIT * PERIOD + 20e-9, (LIT + COUNT) * PERIOD + 5e-9)
     release, reselect = LIT * PERIOD - SELECT_AFTER, (LIT + COUNT) * PERIOD
-    return release, reselect, release + SELECT_AFTER - 5e-9, reselect + SELECT_AFTER - 5e-9
+    return release, LIT * PERIOD, LIT, reselect, LIT * PERIOD - 5e-9, reselect + SELECT_AFTER - 5e-9
 
 
-def lone_deck(header, netlist, code, right_after=False):
+def lone_deck(header, netlist, code, right_after=False, late=None):
     """Pixel 0 reset with select and then counting eight photons alone, at a fixed code."""
     parts = ROOT / "benches" / "parts"
-    release, reselect, before, after = timing(right_after)
+    release, deselect, lit, reselect, before, after = timing(right_after, late)
+    settled = before if late is None else lit * PERIOD + 20e-9
     lines = [
         "ingate held code: a lone pixel at the trimmed code",
         f'.include "{header}"',
@@ -92,7 +112,7 @@ def lone_deck(header, netlist, code, right_after=False):
         f'.include "{parts / "rig.spice"}"',
         "Vrst_source vrst_source 0 {vrst}",
         f'.include "{parts / "drive.spice"}"',
-        f".param code={code} lit={LIT} release={release:.9g} reselect={reselect:.9g}",
+        f".param code={code} lit={lit} release={release:.9g} deselect={deselect:.9g} reselect={reselect:.9g}",
         ".option method=trap klu",
         f'.include "{parts / "lone_pixel.spice"}"',
         ".control",
@@ -102,8 +122,8 @@ def lone_deck(header, netlist, code, right_after=False):
         f"meas tran store_before find v({STORE}) at={before:.9g}",
         f"meas tran store_after find v({STORE}) at={after:.9g}",
         f"let step = (store_before - store_after) / {COUNT} * 1000",
-        f"meas tran vwl_early avg v(xdut.vwl) from={before - 1e-6:.9g} to={before - 0.5e-6:.9g}",
-        f"meas tran vwl_late avg v(xdut.vwl) from={before - 0.5e-6:.9g} to={before:.9g}",
+        f"meas tran vwl_early avg v(xdut.vwl) from={settled - 1e-6:.9g} to={settled - 0.5e-6:.9g}",
+        f"meas tran vwl_late avg v(xdut.vwl) from={settled - 0.5e-6:.9g} to={settled:.9g}",
         "let vwl_move_mv = abs(vwl_late - vwl_early) * 1000",
         "print step vwl_move_mv",
         ".endc",
@@ -136,7 +156,13 @@ def main():
                         help="temperatures and supplies at which the code is held")
     parser.add_argument("--right-after", action="store_true",
                         help="photons from the first window after the pixel's deselection")
+    parser.add_argument("--late", type=float, metavar="SECONDS",
+                        help="photons from this long after a deselection 40 clocks after the release")
+    parser.add_argument("--own", action="store_true",
+                        help="trim and hold at the corner's own temperature and supply")
     args = parser.parse_args()
+    if args.own:
+        args.trim, args.hold = (None, None), [(None, None)]
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -145,7 +171,7 @@ def main():
         # trim with the controller
         trim_header = folder / "header_trim.spice"
         trim_header.write_text(ngspice.header_at(header, *args.trim))
-        ngspice.progress(f"trimming at {args.trim[0]:g} C and {args.trim[1]:g} V")
+        ngspice.progress(f"trimming at {describe(*args.trim)}")
         found = ngspice.run(folder, "trim", trim_deck(trim_header, netlist, operation.controller_part(folder)))
         code = trimmed_code(found, operation.trim_done_time())
         ngspice.progress(f"holding code {code}")
@@ -153,13 +179,13 @@ def main():
         # hold the code
         steps, moves = {}, []
         for temp, vdd in args.hold:
-            name = tag(temp, vdd)
+            name = tag(temp, vdd) if temp is not None else "own"
             path = folder / f"header_{name}.spice"
             path.write_text(ngspice.header_at(header, temp=temp, vdd=vdd))
-            found = ngspice.run(folder, f"lone_{name}", lone_deck(path, netlist, code, args.right_after))
+            found = ngspice.run(folder, f"lone_{name}", lone_deck(path, netlist, code, args.right_after, args.late))
             steps[name], move = ngspice.need(found, "step", "vwl_move_mv")
             moves.append(move)
-            ngspice.progress(f"{temp:g} C, {vdd:g} V: {steps[name]:.3f} mV, vwl moved {move:.3f} mV in its last us")
+            ngspice.progress(f"{describe(temp, vdd)}: {steps[name]:.3f} mV, vwl moved {move:.3f} mV in its last us")
         worst = furthest(steps)
     except ngspice.RunError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -133,13 +133,19 @@ def test_held_conditions_parse_and_name():
 def test_decks_carry_the_code_and_the_trim_end():
     print("held-code decks", flush=True)
     text = held.lone_deck(Path("h.spice"), "n.spice", 12)
-    assert ".param code=12 lit=100 release=1.005e-06 reselect=1" in text and "lone_pixel.spice" in text
+    assert ".param code=12 lit=100 release=1.005e-06 deselect=1.3e-06 reselect=1" in text
+    assert "lone_pixel.spice" in text
     assert "store_before find v(xdut.xquad0.xpixel0_store) at=5.02e-06" in text
     right_after = held.lone_deck(Path("h.spice"), "n.spice", 12, right_after=True)
-    assert ".param code=12 lit=100 release=4.705e-06 reselect=5.4e-06" in right_after
+    assert ".param code=12 lit=100 release=4.705e-06 deselect=5e-06 reselect=5.4e-06" in right_after
     assert "store_before find v(xdut.xquad0.xpixel0_store) at=4.995e-06" in right_after
     assert "store_after find v(xdut.xquad0.xpixel0_store) at=5.69e-06" in right_after
     assert "let step = (store_before - store_after) / 8 * 1000" in text
+    late = held.lone_deck(Path("h.spice"), "n.spice", 9, late=35e-6)
+    assert ".param code=9 lit=760 release=1.005e-06 deselect=3.005e-06 reselect=3.84e-05" in late
+    assert "store_before find v(xdut.xquad0.xpixel0_store) at=3e-06" in late
+    assert "store_after find v(xdut.xquad0.xpixel0_store) at=4.0395e-05" in late
+    assert "meas tran vwl_late avg v(xdut.vwl) from=3.752e-05 to=3.802e-05" in late
     trim = held.trim_deck(Path("h.spice"), "n.spice", Path("c.spice"))
     assert "meas tran trim_done_time when v(trim_done)=0.85 rise=1" in trim
     assert trim.count("Btrigger") == 8
