@@ -437,3 +437,8 @@ A reviewer with no part in the third pixel worked its plan and its schematic thr
      - high
      - The 1:7 mirror holds vwl.
      - ``trim_crossing_step`` (``make held-code``).
+   * - 70
+     - At ff and 0 C the held code's step falls 2.54 mV from 1.7 to 1.9 V (1.70 mV before the 1:7 mirror), through M5's channel charge and M9's gate on vdd.
+     - medium
+     - Open after four attempts (``doc/notes/pixel-held-code-supply-slope.md``).
+     - ``held_code_right_after`` (``make held-code``).
