@@ -84,7 +84,7 @@ production-trim: all
 	  | tee -a build/production.log
 
 # held code over supply and temperature, the trim at ss, 1.9 V, 0 C, the step right after
-# the select at ff, 1.9 V, 0 C, and a lone pixel late in the frame, outside CI
+# the select at ff, 1.9 V, 0 C, and a lone pixel early and late in the frame, outside CI
 held-code: all
 	signoff sim benches/held_code.toml held --corner tt,ss_cold,ff_hot -j 3 \
 	  --out build/signoff/held_code | tee build/held_code.log
@@ -94,6 +94,8 @@ held-code: all
 	  --out build/signoff/held_right_after | tee -a build/held_code.log
 	signoff sim benches/held_code.toml late --corner tt,ss_cold,ff_hot,ss_1v9_0c -j 4 \
 	  --out build/signoff/held_late | tee -a build/held_code.log
+	signoff sim benches/held_code.toml early --corner tt,ss_cold,ff_hot,ss_1v9_0c -j 4 \
+	  --out build/signoff/held_early | tee -a build/held_code.log
 
 # tests and sign-off, as CI runs them
 test: all
