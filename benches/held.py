@@ -86,13 +86,14 @@ def timing(right_after=False, late=None):
     the select on before the deselection and again after the eighth photon.
     Late in the frame the pixel is selected as in the readout's slot, for
     40 clocks after the release and 40 clocks after the reselection, and
-    its photons start late seconds after the deselection.
+    its photons start late seconds after the deselection, and never before
+    vwl has had 5 us of windows to settle.
     """
     if late is not None:
-        deselect = RELEASE + SLOT_SELECT
+        deselect = max(RELEASE + SLOT_SELECT, LIT * PERIOD + 5e-9 - late)
         lit = math.ceil(round((deselect + late - MID_WINDOW) / PERIOD, 6))
         reselect = (lit + COUNT) * PERIOD
-        return RELEASE, deselect, lit, reselect, deselect - 5e-9, reselect + SLOT_SELECT - 5e-9
+        return deselect - SLOT_SELECT, deselect, lit, reselect, deselect - 5e-9, reselect + SLOT_SELECT - 5e-9
     if not right_after:
         return (RELEASE, RELEASE + SELECT_AFTER, LIT, 1.0,
                 LIT * PERIOD + 20e-9, (LIT + COUNT) * PERIOD + 5e-9)

@@ -147,7 +147,8 @@ def test_decks_carry_the_code_and_the_trim_end():
     assert "store_after find v(xdut.xquad0.xpixel0_store) at=4.0395e-05" in late
     assert "meas tran vwl_late avg v(xdut.vwl) from=3.752e-05 to=3.802e-05" in late
     early = held.lone_deck(Path("h.spice"), "n.spice", 9, late=0.0)
-    assert ".param code=9 lit=60 release=1.005e-06 deselect=3.005e-06 reselect=3.4e-06" in early
+    assert ".param code=9 lit=100 release=3.005e-06 deselect=5.005e-06 reselect=5.4e-06" in early
+    assert "meas tran vwl_early avg v(xdut.vwl) from=4.02e-06 to=4.52e-06" in early
     trim = held.trim_deck(Path("h.spice"), "n.spice", Path("c.spice"))
     assert "meas tran trim_done_time when v(trim_done)=0.85 rise=1" in trim
     assert trim.count("Btrigger") == 8
