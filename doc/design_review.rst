@@ -442,3 +442,8 @@ A reviewer with no part in the third pixel worked its plan and its schematic thr
      - medium
      - Open after four attempts (``doc/notes/pixel-held-code-supply-slope.md``).
      - ``held_code_right_after`` (``make held-code``).
+   * - 71
+     - A lone pixel lit 35 us after its deselection stepped 21.51 mV at ff_hot: the comparator's kickback offset, -2 to -5.8 mV, aimed each trial up to 3.7% high.
+     - high
+     - Reference line 43 fF; offset within 0.2 mV.
+     - ``lone_late_step`` (``make held-code``).

@@ -32,7 +32,7 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from the clean-clone CI run of commit 05d86f4 on 2026-12-22 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The spec table ended OPEN with 25 of 28 items passed, the three failures all listed in `signoff/pending`. The held-code rows come from `make held-code` on commit 019bed9, outside CI.
+Figures from the clean-clone CI run of commit 05d86f4 on 2026-12-22 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The spec table ended OPEN with 25 of 28 items passed, the three failures all listed in `signoff/pending`. The held-code rows come from `make held-code` on commits 15e3b5a and 6934063 (the early rows), outside CI.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -65,13 +65,16 @@ Figures from the clean-clone CI run of commit 05d86f4 on 2026-12-22 (`bash .ci/r
 | project: supply_budget, with the routed controller | at most 11.5 uA | 17.07 (open) | | |
 | project: gate_line_rise, the window line's closing edge | at most 150 ps | 144 | 183 (open) | 116 |
 | project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.033 / 0.154 / 0.049 | 0.089 / - / 0.092 | 0.009 / - / 0.028 |
-| held_code: held_code_step, a lone pixel at the code trimmed at 27 C and 1.8 V, worst of the four crossings of 1.7 and 1.9 V with 0 and 70 C | 19 to 21 mV | 21.55 (code 12, open) | 22.14 (ss, code 7, open) | 21.64 (ff, code 19, open) |
-| held_code: trim_crossing_step, a lone pixel after a trim at ss, 1.9 V, 0 C | 19 to 21 mV | | 20.74 (code 9) | |
+| held_code: held_code_step, a lone pixel at the code trimmed at 27 C and 1.8 V, worst of the four crossings of 1.7 and 1.9 V with 0 and 70 C | 19 to 21 mV | 18.75 (code 11, open) | 22.14 (ss, code 7, open) | 18.45 (ff, code 17, open) |
+| held_code: held_code_right_after, the same at ff, 1.9 V, 0 C, read as the readout reads | 19 to 21 mV | | | 19.06 (ff, code 17) |
+| held_code: trim_crossing_step, a lone pixel read with select off after a trim at ss, 1.9 V, 0 C | 19 to 21 mV | | 20.21 (code 8) | |
+| held_code: lone_early_step, a lone pixel from the first window after its deselection, at the corner's own trim; ss, 1.9 V, 0 C in brackets | 19 to 21 mV | 20.12 (code 11) | 20.13 (code 3; 20.34, code 8) | 20.07 (code 22) |
+| held_code: lone_late_step, the same from 35 us after its deselection | 19 to 21 mV | 20.45 (code 11) | 20.51 (code 3; 20.70, code 8) | 20.42 (code 22) |
 | crossings: trim_range_code3, at ff, 1.9 V, 70 C, high R and C / ss, 1.7 V, 0 C, low R and C | at most 20 mV | 19.94 / 14.97 | | |
 | crossings: trim_range_code28, the same | at least 20 mV | 29.66 / 23.22 | | |
 | column_sink: sink_match, two extracted sinks | at most 1% | below 1e-10 | below 1e-10 | below 1e-10 |
 
-The trim_step row trims at each corner's own supply and temperature. A code trimmed once at 27 C and 1.8 V and stored, as the production trim does, leaves 19 to 21 mV at 0 C and 1.7 V at every process and at 70 C and 1.9 V at ss (the held_code_step row), which fails the specification's trim_step row there. The held code's rows are in `benches/held_code.toml`, outside CI, because its three controller trims cost over an hour of CPU. The decks with a fixed code use code 16 or 17. The logic and flow rows are commands that no analog corner bears on, so signoff prints them at tt. The stretch rows gate nothing. The open items are listed in `signoff/pending`, each with its reason.
+The trim_step row trims at each corner's own supply and temperature and lights every pixel, whose charge lifts vwl, so a pixel that counts alone steps more, and more again late in the frame, as the lone_early_step and lone_late_step rows give. A code trimmed once at 27 C and 1.8 V and stored, as the production trim does, leaves 19 to 21 mV at 0 C and 1.7 V and at 70 C and 1.9 V at every process (the held_code_step row), which fails the specification's trim_step row there. The held code's rows are in `benches/held_code.toml`, outside CI, because its thirteen controller trims cost over two hours of CPU. The decks with a fixed code use code 16 or 17. The logic and flow rows are commands that no analog corner bears on, so signoff prints them at tt. The stretch rows gate nothing. The open items are listed in `signoff/pending`, each with its reason.
 
 The column bench runs the controller with slots of 100 clocks (its parameter SLOT_CLOCKS, 250 in the product), so that a frame lasts 40 us, and its step after trim reads about 1.4% lower at tt than with the product's 100 us frame (20.50 mV in the CI run of e4a0188). The operation bench keeps the product's frame, and the flatness bench holds each step for the full 100 us. The spacing bench scales its stores' change over 15 us to the 100 us between reads. `doc/notes/bench-signoff-time.md` gives every bench's simulated time.
 
@@ -97,5 +100,5 @@ Both build the netlists of the leaf cells, the drawn layouts (`make layout`, whi
 | `make swing` | the step at code 17 for an anode swing 50 mV below and above 1.5 V, at every corner |
 | `make crossed-corners` | the gate, stability, noise and offset benches at the crossings of process, supply, temperature and passives, and the step at five codes across the trim range |
 | `make flatness-running` | the flatness bench at ff_hot with the windows running through the holds |
-| `make held-code` | the controller's trim at 27 C and 1.8 V for each process and a lone pixel's step at that code at the four crossings of 1.7 and 1.9 V with 0 and 70 C (held_code_step), and the trim at ss, 1.9 V, 0 C with a lone pixel's step after it (trim_crossing_step), from `benches/held_code.toml` |
+| `make held-code` | the controller's trim at 27 C and 1.8 V for each process and a lone pixel's step at that code at the four crossings of 1.7 and 1.9 V with 0 and 70 C (held_code_step), the same at ff, 1.9 V, 0 C read as the readout reads (held_code_right_after), the trim at ss, 1.9 V, 0 C with a lone pixel's step after it (trim_crossing_step), and the trim at each corner with a lone pixel's step from the first window and from 35 us after its deselection (lone_early_step, lone_late_step), from `benches/held_code.toml` |
 | `make production-trim` | the trim on the model over the 30 mismatch samples at tt, with the spread of the trimmed code and of the step after trim |

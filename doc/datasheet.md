@@ -94,11 +94,11 @@ A trim run at one supply and temperature sets the step there. The stored code do
 
 | Process, held code | 0 C, 1.7 V | 0 C, 1.9 V | 70 C, 1.7 V | 70 C, 1.9 V |
 |---|---|---|---|---|
-| tt, 12 | 21.55 | 20.13 | 20.67 | 19.20 |
+| tt, 11 | 21.04 | 19.77 | 20.27 | 18.75 |
 | ss, 7 | 22.14 | 19.69 | 20.40 | 18.87 |
-| ff, 19 | 21.64 | 19.12 | 20.73 | 19.10 |
+| ff, 17 | 21.07 | 18.82 | 20.21 | 18.45 |
 
-The step thus leaves 19 to 21 mV at 0 C and 1.7 V at every process, and at 70 C and 1.9 V at ss, which fails the specification's trim_step row there (the held_code_step row, open in `signoff/pending`). The figures come from `make held-code` on commit 019bed9 (a pixel reset with select on and counting eight photons alone at mid-window, the mean of its eight steps at the storage node).
+The step thus leaves 19 to 21 mV at 0 C and 1.7 V and at 70 C and 1.9 V at every process, and at 0 C and 1.9 V at ff, which fails the specification's trim_step row there (the held_code_step row, open in `signoff/pending`). Read as the readout reads it, with select on before the deselection and after the reselection, and counted from the first window after the deselection, the ff code 17 steps 19.06 mV at 0 C and 1.9 V (the held_code_right_after row). The figures come from `make held-code` on commit 15e3b5a (a pixel reset with select on and counting eight photons alone at mid-window, the mean of its eight steps at the storage node).
 
 ### Spread over parts
 
@@ -131,7 +131,18 @@ The results table in the README gives every row of the specification at each cor
 | First 16 steps after 100 us holds, spread about their mean (%) | 0.19 | 0.46 | 1.25 |
 | First 24 steps, the stretch row (%) | 1.25 | 2.74 | 1.54 |
 
-The figures come from the clean-clone CI run of commit 05d86f4 (column, gate and flatness benches). The column bench reads its frames in 40 us, with slots of 100 clocks, and its step after trim lies about 1.4% below what the 100 us frame gave at tt (20.50 mV in the CI run of e4a0188). The comparator's mean offset with the follower pair, over the 30 samples of the offset bench of that run, is -3.71 mV, which puts the trimmed step about 2% above 20 mV.
+The figures come from the clean-clone CI run of commit 05d86f4 (column, gate and flatness benches). The column bench reads its frames in 40 us, with slots of 100 clocks, and its step after trim lies about 1.4% below what the 100 us frame gave at tt (20.50 mV in the CI run of e4a0188). In that run the comparator's mean offset with the follower pair, over the 30 samples of the offset bench, was -3.71 mV, which put the trimmed step about 2% above 20 mV. The comparator's kickback sets that mean, at about 1 mV for each fF of load on either line, and the reference line now carries 43 fF, which leaves -0.01 to +0.15 mV without mismatch at tt, ss_cold, ff_hot and ss, 1.9 V, 0 C (the offset deck on commit 15e3b5a, outside CI). The table's trim figures are those of 05d86f4, with the earlier 47.2 fF.
+
+A pixel that counts alone steps more than the trial's eight lit pixels, whose charge lifts vwl, and its step grows by 1.6 to 1.9% over the tens of microseconds after its deselection, while the follower's floating source lifts its store. The trim at each corner, with every pixel lit, then gives a lone pixel, in mV:
+
+| Corner | Code | From the first window after its deselection | From 35 us after |
+|---|---|---|---|
+| tt | 11 | 20.12 | 20.45 |
+| ss_cold | 3 | 20.13 | 20.51 |
+| ff_hot | 22 | 20.07 | 20.42 |
+| ss, 1.9 V, 0 C, high R and C | 8 | 20.34 | 20.70 |
+
+These are the lone_early_step and lone_late_step rows of `make held-code` on commits 15e3b5a (late) and 6934063 (early), which differ only in the early rows' bench (the pixel reset with select on for 40 clocks after the release, as the readout's slot does, eight photons at mid-window, and the store read with select on before the deselection and 40 clocks after the reselection).
 
 ![Share of a full step against photon delay](plots/gate_profile.png)
 
@@ -245,7 +256,7 @@ Every crossing of `benches/crossed_corners.toml` was run once outside CI, with t
 
 Every crossing brackets 20 mV between codes 3 and 28. `make crossed-corners` (the gate, stability, noise and offset benches and the step at five codes at every crossing) was not rerun on the present design.
 
-The controller's own trim at ss, 1.9 V and 0 C with high R and C, with every pixel lit in each trial, lands on code 9, and a pixel that then counts alone steps 20.74 mV, inside 19 to 21 mV (the trim_crossing_step row of `make held-code`, run on commit 019bed9).
+The controller's own trim at ss, 1.9 V and 0 C with high R and C, with every pixel lit in each trial, lands on code 8. A pixel that then counts alone, read with select off, steps 20.21 mV (the trim_crossing_step row), and one read as the readout reads it steps 20.34 mV from the first window after its deselection and 20.70 mV from 35 us after it, all inside 19 to 21 mV (the lone_early_step and lone_late_step rows; `make held-code` on commits 15e3b5a and 6934063).
 
 ## Area
 
