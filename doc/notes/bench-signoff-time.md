@@ -40,7 +40,7 @@ The cause is the cost of a clock period, not only of a window. With the drawn qu
 | spacing | second photons 50 ns, 10 us and 15 us after the first, store changes over 15 us scaled to 100 us | 108.6 us / 21.1 us |
 | flatness | windows for 6 us from power-up and 5 us before each cycle's photon | 449 us, 44 us with windows / 427 us, 21 us with windows |
 | mismatch, a sample | vwl started at its settled level at tt, photons after 4 us | 6.1 us / 4.1 us |
-| offset, a sample | ramp from 12 mV below vref to 6 mV above | 7 us / 5.5 us |
+| offset, a sample | ramp from 12 mV below vref to 6 mV above (now 10 mV either side, 6 us) | 7 us / 5.5 us |
 | hold and nqs, a run | photons after 4 us | 5.06 us / 4.06 us |
 | eight and spad_spread | photons after 4.5 us | 6.67 us / 4.67 us |
 
@@ -78,3 +78,8 @@ The clean-clone CI run of commit 396c8d6, with these benches and an operation be
 | offset, 30 samples | 21.7 |
 
 The faults added 15 run-minutes, 12.2 of them for string_high_pins_swapped on the model bench. The operation bench took about 40 minutes and each column corner 27 to 28 minutes with eight runs at once, against the 30 minutes that a bench run may take. The column bench's trim (840 clocks of windows) and its 40 us frames, and the operation bench's trim and 100 us frames, are the next to cut.
+
+## Offset ramp after the offset was nulled
+
+The reference line's 43 fF moved the comparator's mean offset from -3.7 mV to near 0 mV, and the ramp from 12 mV below vref to 6 mV above no longer reached every sample: in the clean-clone CI run of 80b9977, sample 24 at tt did not flip within it and the offset_sigma row failed. The ramp now runs from 10 mV below vref to 10 mV above, 6 us a sample, and `signoff sim signoff/ingate.toml offset --corner tt` gives every sample, from -4.94 to +6.06 mV (mean +0.15 mV, sigma 2.95 mV).
+

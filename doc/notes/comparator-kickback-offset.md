@@ -32,4 +32,4 @@ With 43 fF the mean offset is +0.06 mV at tt, -0.01 at ss_cold, +0.15 at ff_hot 
 
 ## Status
 
-The row holds with attempt 1 (`make held-code` on commit 15e3b5a). The lone_early_step row, added with it, lights the pixel from the first window after its deselection and gives 20.12 mV at tt, 20.13 at ss_cold, 20.07 at ff_hot and 20.34 at ss, 1.9 V, 0 C (commit 6934063), so the store's rise after deselection still adds 1.6 to 1.9% late in the frame. The kickback still sets the offset at about 1 mV a fF of either line, so the reference line must be drawn to the column line's load when the column is drawn.
+The row holds with attempt 1 (`make held-code` on commit 15e3b5a). The lone_early_step row, added with it, lights the pixel from the first window after its deselection and gives 20.12 mV at tt, 20.13 at ss_cold, 20.07 at ff_hot and 20.34 at ss, 1.9 V, 0 C (commit 6934063), so the store's rise after deselection still adds 1.6 to 1.9% late in the frame. The offset bench's ramp was centred on the old mean, and the first CI run after the change lost a sample beyond its end; the ramp now spans 10 mV either side of vref (`doc/notes/bench-signoff-time.md`). The kickback still sets the offset at about 1 mV a fF of either line, so the reference line must be drawn to the column line's load when the column is drawn.
