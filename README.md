@@ -32,20 +32,20 @@ ingate is a hard macro for a disposable fluorescence assay chip: one column of e
 
 ## Results
 
-Figures from the clean-clone CI run of commit 05d86f4 on 2026-12-22 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The spec table ended OPEN with 25 of 28 items passed, the three failures all listed in `signoff/pending`. The held-code rows come from `make held-code` on commits 15e3b5a and 6934063 (the early rows), outside CI.
+Figures from the clean-clone CI run of commit 6ced3a5 on 2026-12-26 (`bash .ci/run` with an empty HOME and shared/ beside it), at the corners tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, high R and C) and ff_hot (1.9 V, 70 C, low R and C). Both pixel quads and the sink pair are simulated from their extracted layouts (Magic, capacitance only); the transfer level, reference follower, comparator, bias, trim string, level buffer and window driver are schematics. signoff's own table says "on the schematic" for every analog row, because some blocks of the column stay schematic. Mismatch rows use 30 fixed-seed samples at tt. The spec table ended OPEN with 25 of 28 items passed, the three failures all listed in `signoff/pending`. The held-code rows come from `make held-code` on commits 15e3b5a and 6934063 (the early rows), outside CI.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trim_step, mean of eight steps after a trim at the corner's own supply and temperature | 19 to 21 mV | 20.22 | 19.73 | 20.62 |
-| trimmed code | none (0 to 31) | 12 | 3 | 25 |
+| trim_step, mean of eight steps after a trim at the corner's own supply and temperature | 19 to 21 mV | 19.77 | 19.73 | 19.90 |
+| trimmed code | none (0 to 31) | 11 | 3 | 22 |
 | function, count errors over eight pixels, read in 40 us frames | 0 | 0 | 0 | 0 |
 | step_flatness, 16 steps after 100 us holds | at most 10% | 0.19 | 0.46 | 1.25 |
 | gate_mid, mid-window photon | at least 90% | 97.63 | 99.16 | 97.87 |
 | gate_late, photon 1 ns after the window | at most 5% | 0.017 | 0.025 | 0.010 |
 | step_sigma, mean over 30 samples | at most 6% | 3.28 | | |
-| offset_sigma, 30 samples (mean -3.71 mV) | at most 4 mV | 2.98 | | |
+| offset_sigma, 30 samples (mean +0.15 mV) | at most 4 mV | 2.95 | | |
 | noise, .noise plus reset kT/C (estimate) | at most 1 mV | 0.30 | 0.29 | 0.33 |
-| supply_current, with the routed controller | at most 12 uA | 17.07 (13.82 analog, 3.25 controller; open) | | |
+| supply_current, with the routed controller | at most 12 uA | 17.06 (13.81 analog, 3.25 controller; open) | | |
 | function_tt, reads over a frame after power-up and trim, 1 Mcount/s from 6 us before the frame through its first two slots | 0 | 0 | | |
 | buffer_phase_margin | at least 60 deg | 84.1 | 85.1 | 82.8 |
 | model_agreement, model against transistors at codes 8, 16 and 24 | at most 5% | 1.12 | 2.28 | 1.02 |
@@ -62,7 +62,7 @@ Figures from the clean-clone CI run of commit 05d86f4 on 2026-12-22 (`bash .ci/r
 | project: dark_after_lit, over 15 us scaled to 100 us, in counts | under 0.05 | 0.002 | 0.001 | 0.022 |
 | project: dark_hold, over 15 us with the windows running, scaled to 100 us | at most 1 mV | 0.11 | 0.17 | 0.33 |
 | project: eight_against_one | at most 1% | 0.39 | 0.30 | 0.20 |
-| project: supply_budget, with the routed controller | at most 11.5 uA | 17.07 (open) | | |
+| project: supply_budget, with the routed controller | at most 11.5 uA | 17.06 (open) | | |
 | project: gate_line_rise, the window line's closing edge | at most 150 ps | 144 | 183 (open) | 116 |
 | project: vwl settled before the photons (gate, mismatch, flatness) | at most 0.25 mV | 0.033 / 0.154 / 0.049 | 0.089 / - / 0.092 | 0.009 / - / 0.028 |
 | held_code: held_code_step, a lone pixel at the code trimmed at 27 C and 1.8 V, worst of the four crossings of 1.7 and 1.9 V with 0 and 70 C | 19 to 21 mV | 18.75 (code 11, open) | 22.14 (ss, code 7, open) | 18.45 (ff, code 17, open) |
@@ -78,7 +78,7 @@ The trim_step row trims at each corner's own supply and temperature and lights e
 
 The column bench runs the controller with slots of 100 clocks (its parameter SLOT_CLOCKS, 250 in the product), so that a frame lasts 40 us, and its step after trim reads about 1.4% lower at tt than with the product's 100 us frame (20.50 mV in the CI run of e4a0188). The operation bench keeps the product's frame, and the flatness bench holds each step for the full 100 us. The spacing bench scales its stores' change over 15 us to the 100 us between reads. `doc/notes/bench-signoff-time.md` gives every bench's simulated time.
 
-The CI run of 05d86f4 took 4332 s of wall time and 325.2 CPU-minutes on 8 cores, with eight runs at once. It ended SIGNOFF PASS for column_sink, crossings and pixel_quad and SIGNOFF OPEN for ingate, whose failures in spec and faults are all on the pending list. That is still over the budget of 200 CPU-minutes, and on this machine the column bench took 27 to 28 minutes a corner and the operation bench about 40 minutes, where a bench run may take 30. No run has been made on a 2-core machine. The column bench takes 84 CPU-minutes over its three corners, the 30 mismatch samples 39, the operation bench 37, and the hold, flatness, model and offset benches 22 to 23 each. Before these cuts the CI run of e4a0188 took 8565 s and 696.2 CPU-minutes, and on a 2-core machine it did not finish within CI's 7200 s.
+The CI run of 6ced3a5 took 2551 s of wall time and 162.4 CPU-minutes on 8 cores, with eight runs at once: inside the budget of 200 CPU-minutes, above the aim of 150. It ended SIGNOFF PASS for column_sink, crossings and pixel_quad and SIGNOFF OPEN for ingate, whose failures in spec and faults are all on the pending list. On this machine the column bench took 11 to 13 minutes a corner and the operation bench 21 minutes, inside the 30 minutes that a bench run may take. No run has been made on a 2-core machine. The CI run of 05d86f4 took 4332 s and 325.2 CPU-minutes with nearly the same benches, on another machine of this kind.
 
 ## Set-up and use
 

@@ -119,19 +119,19 @@ These figures are of the plateau pixel, and the production trim has not been rer
 
 ## Results
 
-The results table in the README gives every row of the specification at each corner, with both quads and the sink pair extracted. The trim lands on code 12 at tt, 3 at ss_cold and 25 at ff_hot, inside codes 3 to 28 but with no margin left at ss_cold (see "Crossed corners" for the range at the crossings).
+The results table in the README gives every row of the specification at each corner, with both quads and the sink pair extracted. The trim lands on code 11 at tt, 3 at ss_cold and 22 at ff_hot, inside codes 3 to 28 but with no margin left at ss_cold (see "Crossed corners" for the range at the crossings).
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Step after trim, mean of eight (mV) | 20.22 | 19.73 | 20.62 |
-| Trimmed code | 12 | 3 | 25 |
-| vwl at the trimmed code (mV) | 107 | 156 | 59 |
-| Reset release drop, store / replica (mV) | 2.52 / 2.80 | 2.07 / 2.36 | 2.98 / 3.29 |
+| Step after trim, mean of eight (mV) | 19.77 | 19.73 | 19.90 |
+| Trimmed code | 11 | 3 | 22 |
+| vwl at the trimmed code (mV) | 113 | 156 | 68 |
+| Reset release drop, store / replica (mV) | 2.51 / 2.80 | 2.07 / 2.36 | 2.98 / 3.29 |
 | Anode 45 ns after an avalanche (mV) | -0.001 | 0.030 | 0.000 |
 | First 16 steps after 100 us holds, spread about their mean (%) | 0.19 | 0.46 | 1.25 |
 | First 24 steps, the stretch row (%) | 1.25 | 2.74 | 1.54 |
 
-The figures come from the clean-clone CI run of commit 05d86f4 (column, gate and flatness benches). The column bench reads its frames in 40 us, with slots of 100 clocks, and its step after trim lies about 1.4% below what the 100 us frame gave at tt (20.50 mV in the CI run of e4a0188). In that run the comparator's mean offset with the follower pair, over the 30 samples of the offset bench, was -3.71 mV, which put the trimmed step about 2% above 20 mV. The comparator's kickback sets that mean, at about 1 mV for each fF of load on either line, and the reference line now carries 43 fF, which leaves -0.01 to +0.15 mV without mismatch at tt, ss_cold, ff_hot and ss, 1.9 V, 0 C (the offset deck on commit 15e3b5a, outside CI). The table's trim figures are those of 05d86f4, with the earlier 47.2 fF.
+The figures come from the clean-clone CI run of commit 6ced3a5 (column, gate and flatness benches). The column bench reads its frames in 40 us, with slots of 100 clocks, and its step after trim lies about 1.4% below what the 100 us frame gave at tt (20.50 mV in the CI run of e4a0188). The comparator's mean offset with the follower pair, over the 30 samples of the offset bench of that run, is +0.15 mV. The comparator's kickback sets that mean, at about 1 mV for each fF of load on either line, and the reference line's 43 fF leaves -0.01 to +0.15 mV without mismatch at tt, ss_cold, ff_hot and ss, 1.9 V, 0 C (the offset deck on commit 15e3b5a, outside CI).
 
 A pixel that counts alone steps more than the trial's eight lit pixels, whose charge lifts vwl, and its step grows by 1.6 to 1.9% over the tens of microseconds after its deselection, while the follower's floating source lifts its store. The trim at each corner, with every pixel lit, then gives a lone pixel, in mV:
 
@@ -233,9 +233,9 @@ The controller (`rtl/controller.sv`) runs the trim, the load and the readout. It
 | Die area | 5,579 um2 (core 5,107 um2, cells 3,262 um2) |
 | Current over the operation bench's scored readout slot, synthesized | 2.83 uA |
 | Current over the same slot, routed, with its wiring | 3.25 uA |
-| Column at tt with the routed controller, the supply_current row | 13.82 + 3.25 = 17.07 uA (limit 12 uA, open) |
+| Column at tt with the routed controller, the supply_current row | 13.81 + 3.25 = 17.06 uA (limit 12 uA, open) |
 
-The operation bench runs the same flow and adds the routed figure, at the activity of its own run over the scored readout slot, to the current that ngspice measures over that slot, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks, violations and the controller's currents are from the flow and operation benches in the clean-clone CI run of commit 05d86f4, and the die area from the flow bench in the CI run of commit d2d9d2b. The column's 17.07 uA is from the operation bench of the same run of 05d86f4, and `signoff/pending` gives where it goes.
+The operation bench runs the same flow and adds the routed figure, at the activity of its own run over the scored readout slot, to the current that ngspice measures over that slot, so the supply row holds the routed controller. The clock input clk carries about 11.3 fF of wire, gate and flop clock pins, whose 0.41 uA at 20 MHz comes from the clock's driver and is not in the supply row. The slacks, violations and the controller's currents are from the flow and operation benches in the clean-clone CI run of commit 6ced3a5, and the die area from the flow bench in the CI run of commit d2d9d2b. The column's 17.06 uA is from the operation bench of the same run of 6ced3a5, and `signoff/pending` gives where it goes.
 
 ## Crossed corners
 
