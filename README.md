@@ -78,7 +78,7 @@ The trim_step row trims at each corner's own supply and temperature and lights e
 
 The column bench runs the controller with slots of 100 clocks (its parameter SLOT_CLOCKS, 250 in the product), so that a frame lasts 40 us, and its step after trim reads about 1.4% lower at tt than with the product's 100 us frame (20.50 mV in the CI run of e4a0188). The operation bench keeps the product's frame, and the flatness bench holds each step for the full 100 us. The spacing bench scales its stores' change over 15 us to the 100 us between reads. `doc/notes/bench-signoff-time.md` gives every bench's simulated time.
 
-The CI run of 6ced3a5 took 2551 s of wall time and 162.4 CPU-minutes on 8 cores, with eight runs at once: inside the budget of 200 CPU-minutes, above the aim of 150. It ended SIGNOFF PASS for column_sink, crossings and pixel_quad and SIGNOFF OPEN for ingate, whose failures in spec and faults are all on the pending list. On this machine the column bench took 11 to 13 minutes a corner and the operation bench 21 minutes, inside the 30 minutes that a bench run may take. No run has been made on a 2-core machine. A second clean-clone run, of e96ef3f, which changes only documents, gave the same figures in 2956 s and 195.2 CPU-minutes on the same machine with nothing else running, so the cost of one run varies by a fifth and the budget's margin is small. The CI run of 05d86f4 took 4332 s and 325.2 CPU-minutes with nearly the same benches, on another machine of this kind.
+The CI run of 6ced3a5 took 2551 s of wall time and 162.4 CPU-minutes on 8 cores, with eight runs at once: inside the budget of 200 CPU-minutes, above the aim of 150. It ended SIGNOFF PASS for column_sink, crossings and pixel_quad and SIGNOFF OPEN for ingate, whose failures in spec and faults are all on the pending list. On this machine the column bench took 11 to 13 minutes a corner and the operation bench 21 minutes, inside the 30 minutes that a bench run may take. No run has been made on a 2-core machine. A second clean-clone run, of e96ef3f, which changes only documents, gave the same figures in 2956 s and 195.2 CPU-minutes on the same machine with nothing else running, with the column bench at 14 to 16 minutes a corner and the operation bench at 25, so the cost of one run varies by a fifth and the budget's margin is small. The CI run of 05d86f4 took 4332 s and 325.2 CPU-minutes with nearly the same benches, on another machine of this kind.
 
 ## Set-up and use
 
